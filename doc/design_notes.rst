@@ -1,0 +1,101 @@
+Design notes
+============
+
+Each entry is a design failure met on the way, with its cause and its fix. Figures name the run that made them;
+all of them so far come from the schematic.
+
+Output inverter crowbar current
+-------------------------------
+
+The first luzar_outbuf, with L of 3 um on both devices, drew 1.01 uA at its threshold at ff, 1.32 V, 0 C, over
+its own bound of 1 uA. At this bias the cold corner is worse than the hot one, and 85 C alone had shown 0.87 uA.
+The PMOS length went to 4 um, which gives 0.84 uA there for about 1 fF more on o2 (scratch runs of the inverter
+alone at every corner and crossing).
+
+ngspice names that collide with built-ins
+-----------------------------------------
+
+A deck parameter named ``ln`` shadows ngspice's ``ln()``, and the kit models then stop with "Undefined parameter
+[l]". Measures named ``tf`` and ``tr`` failed as well, since ``tf`` is also an analysis command. Bench parameters
+and measures now use whole words.
+
+Vectors lost between analyses
+-----------------------------
+
+A new analysis in a ``.control`` block drops the vectors of the one before, so a figure that spans two operating
+points (the switch resistance of the ladder, the trip voltage that the supply bench holds) is carried in a shell
+variable or a parameter set with ``alterparam`` before the next analysis.
+
+Bias mirror copied 1 uA as 1.15 uA
+----------------------------------
+
+The first NMOS mirror of luzar_bias (W 2 um, L 4 um, weak inversion) sat with its drain 0.45 V above the diode,
+and the kit's short NMOS has a high output conductance there. The pair went to W 1 um, L 16 um in strong
+inversion, which copies within 2.8 % (scratch run of the bias alone at tt).
+
+First stage short of gain
+-------------------------
+
+With the mirror load M3/M4 at W 4 um, L 4 um the macro gave 62.7 dB, of which 30 dB came from the first stage.
+The kit's NMOS output conductance at 1 uA is 0.2 to 0.5 uS almost whatever its length, so a longer channel buys
+little. L of 12 um gives about 35 dB in the first stage and the second stage supplies about 33 dB more (gain
+bench, 66.9 dB at worst over the three corners). The 44 dB budgeted for the first stage is not reached.
+
+Trim step too wide
+------------------
+
+The first cut gave a step of 0.87 mV. The pair was narrow (W 10 um, gm/Id 19.6), and the DAC units at W 2 um,
+L 20 um ran 9 % high because their drains sat at 0.31 V against 0.16 V on the reference diode. Units of W 1 um,
+L 40 um and a pair of W 14 um give 0.764 mV at tt (offset bench).
+
+Systematic offset
+-----------------
+
+With M6 at W 3 to 4 um, L 2 um the second stage tripped with n2 well below n1 and the offset was -1.3 mV. M6 at
+W 1.6 um matches its Vgs at 1.5 uA to M3's at 1 uA within 30 mV at every corner, and the offset at code 0 is
+0.5 mV or less (offset bench at tt, slow and fast).
+
+Gain measure at the end of a sweep
+----------------------------------
+
+At vcm 0.4 V the gain bench read o2 exactly at the end of its DC sweep, and rounding put the point outside it
+(``at=0.430001``), so the measure failed. Levels are now read just inside each sweep.
+
+Level checks that refused a good run
+------------------------------------
+
+Each level measure of the decks starts at -1, so that a measure that fails, and keeps its old value, shows. The
+first decks took any value below 0 V for such a failure, so an OUT that settles a microvolt below ground would
+void a good run. The stand-in tests of ``tests/decks.test`` showed it, and the decks now take only values below
+-0.5 V as a failed measure.
+
+Limit cycle near the trip point
+-------------------------------
+
+With VIN held 0.3 to 1 mV below the trip point after a large step, the first macro oscillated with a period of
+about 0.7 us. o2 swung from rail to rail, vbp moved by 16 mV and the tap line by 2.5 mV, and trim decisions near
+the end of the pass became coin flips (one search run at fast ended 1 LSB off). M7 and the tail M5 shared vbp. A
+fall of o2 pulled vbp down through M7's gate capacitance, the tail current rose, and until the mirror load caught
+up (its pole is near 50 ns) the step reached n2 as a kick in the same direction as the fall, which is a positive
+feedback loop. M7 now has a bias line of its own (vbp2, a second 1 uA diode of eight units), so o2 reaches only
+M7's own gate. A scratch run at tt with VIN at 0.1995 V (0.7 mV below the trip point) showed the cycle with the
+shared line and a steady o2 of 1.14 V with vbp2. The case is kept as the project row ``settling`` (settle bench,
+o2 ripple after holds 0.3 to 1 mV either side of the trip point), which gave 1099 mV with the shared line and
+under 0.1 uV with vbp2 at tt. Supply current at tt rose from 8.4 to 9.4 uA.
+
+After the change, the search run that had ended 1 LSB off (fast corner, sample 6) found the best code, with
+``code_error_lsb`` 0 (a single search run of the tester, outside CI).
+
+Budgets the first cut does not hold
+-----------------------------------
+
+These miss their budget while every row that depends on them is met (CI run of commit b7c3800, schematic):
+
+- Cgd2 is 6.2 fF against 5 fF, because the kit's gate overlap is 0.44 fF/um rather than 0.36. A narrower M2 would
+  widen the trim step, and the delay row has margin (151 ns at worst against 400 ns).
+- The mirror pole on n1 is near 50 ns against 20 ns, since M3 and M4 at L of 12 um add about 0.64 pF.
+- Each active DAC unit adds about 1 fF on its side, not 0.7 fF.
+- Supply current at tt is 9.4 uA with OUT high against a budget of 7.7 uA. The DAC's idle units are dumped to VDD
+  (about 0.5 uA at code 0) and vbp2 adds 1 uA. The limit is 12 uA.
+- At the resistor corner wcs the middle taps (3 and 4) see about 82 kOhm against 75 kOhm. The delay row runs at
+  taps 0.2 and 0.4 V only, so the project row ``delay_mid_tap`` runs the delay bench at tap 4 as well.

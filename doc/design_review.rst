@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before design work, by working concrete cases through it (headroom, range, decision timing,
+CPU time) rather than by simulation. The table keeps each fault that held, in the project's terms, with its fix and
+the row or test that now covers it. Cases A1 and A2 came from a second reading of the plan, and A3 from the first
+transistor runs, which changed the bias architecture and was reviewed the same way. Severity is fatal (the macro misses its main figure), serious (a binding row
+fails or has no margin at some corner) or minor. Rows of the sign-off configuration are named as in
+``signoff/luzar.limits.toml`` and ``signoff/luzar.toml``; a row that still stands in ``signoff/pending`` is marked
+open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Slow corner, offset +10.7 LSB. Four clocks a decision leave 2 us after the synchroniser, one LSB of
+       overdrive is only Itail/128 (14 nA), and n2 has moved a quarter of its swing when bit 1 is read, so the pass
+       ends at 9 against a best code of 11.
+     - fatal
+     - Eight clocks a decision (6 us), decisions timed from Iu, and a half-unit cell steered against the magnitude
+       units during the magnitude decisions, so that the pass rounds like the exhaustive search. The pass takes 50
+       clocks.
+     - Row ``trim_code`` (search bench, 8 samples at every corner), row ``offset_trimmed`` (trim bench), and the
+       Icarus bench ``tests/logic`` with residuals near half a step. The logic bench around the model
+       (``logic_bench``) comes with the model and is pending.
+   * - R2
+     - Slow corner, tap 0.4 V, edge against 1.5 mV of systematic offset. n2 couples through Cgd2 into a 147 kOhm
+       tap, which adds up to 56 fF to C1, and the first stage alone takes up to 350 ns of the 400 ns.
+     - serious
+     - Ladder at 2 uA (tap resistance at most 75 kOhm), a narrow M2 (Cgd2 at most 5 fF), systematic offset at most
+       1 mV, a C1 budget of 70 fF with every term, and a delay target of 260 ns.
+     - Row ``delay`` at taps 0.2 and 0.4 V, both edges, at every corner, and the project row ``delay_mid_tap``
+       at tap 4, where the ladder's source resistance is highest.
+   * - R3
+     - Fast corner (1.32 V, 85 C), tap 0.2 V. The pair's source is near 0.43 V and a short M6 trips near 0.28 V,
+       which leaves M2 about 0.15 V, so its output conductance rises fivefold and the first stage falls to 34 dB.
+     - serious
+     - A headroom budget (M2 at least 0.2 V at tap 0.2 V fast, M5 at least 0.15 V at tap 0.4 V slow), M6's length
+       chosen so that its Vgs stays within 0.1 V of M3's, and the pair's well tied to its common source.
+     - Row ``gain`` at taps 0.2 and 0.4 V at every corner. The crossing run at fast and hot with low supply is
+       pending until the corners are closed.
+   * - R4
+     - A 0.15 um wide NMOS DAC unit sized on the threshold and current-factor terms alone is 3.4 % with the kit's
+       4 nm width term, so the DNL at the major carry reaches 0.57 LSB at three sigma.
+     - serious
+     - Units at least 1 um wide and about 40 um2, and the active units' drain capacitance counted in C1.
+     - Rows ``trim_range``, ``trim_range_mismatch``, ``offset_trimmed`` and ``trim_code``.
+   * - R5
+     - An exhaustive search over 63 codes in each of 96 trim runs takes about 200 CPU minutes, past the CI aim.
+     - serious
+     - The search is its own bench (24 runs), the trim bench finds the code and measures one offset (60 runs), and
+       the locked ``offset_trimmed`` row takes 10 samples.
+     - The CPU time of each bench, measured in CI by ``tools/bench_times.tcl`` and kept in the README.
+   * - R6
+     - Typical corner, VIN at the threshold. o2 and OUT sit near mid-supply, and the kit cell that OUT drives adds
+       5 to 20 uA of crowbar current to 8 uA, past the 12 uA limit.
+     - serious
+     - The supply row is taken in both settled output states. The trip-point current is printed as its own figure
+       for the datasheet, the output inverter bounds its own crowbar current to 1 uA, and a hysteresis mode is
+       planned after the specification is built.
+     - Row ``supply_current``, the figures ``idd_trip_ua`` and ``load_trip_ua`` of the supply bench, and the
+       function bench's slow ramps, which count extra OUT edges.
+   * - R7
+     - A clock edge while OUT crosses between an adc_bridge's two thresholds gives UNKNOWN, which Icarus takes as x
+       and the synchroniser keeps, so TRIM becomes x.
+     - serious
+     - The bridge that reads OUT, and every input bridge, has one threshold at VDD/2.
+     - The search and function benches at every corner, and the reset test of ``tests/logic``, which fails on any
+       unknown output. Row ``logic_reset`` comes with the model bench and is pending.
+   * - A1
+     - A part is reset, LOAD restores its production code and TAP is set to 5. If TAP is registered only at START,
+       SEL stays at the reset tap (0.2 V), and only a new pass, which overwrites the 27 C code, moves the threshold.
+       Every transistor bench runs a pass first or drives SEL directly, so none shows it.
+     - serious
+     - SEL follows TAP whenever no pass runs and is held from START to DONE.
+     - The Icarus case in ``tests/logic``: reset, LOAD, change TAP without START, compare SEL and TRIM.
+   * - A2
+     - The plan accepts a step of 0.645 mV, and 31 steps give 19.995 mV. With 2 % per DAC unit the reference and
+       the units add about 0.8 % of sigma, so about half of all parts at such a corner miss 20 mV, while the
+       nominal ``trim_range`` row still passes.
+     - serious
+     - A step floor of 0.68 mV at every corner at 27 C, and the range judged over mismatch samples as well.
+     - Project rows ``trim_step`` (step at least 0.68 mV, every corner, 27 C) and ``trim_range_mismatch`` (30
+       samples at 27 C, mean less three sigma of the smaller of the two corrections at least 20 mV).
+   * - A3
+     - VIN held 0.3 to 1 mV below the trip point after a large step, typical corner. With M7 and the tail on one
+       vbp line, a fall of o2 pulls vbp down through M7's gate capacitance, the tail current rises, and the mirror
+       pole turns that step into a kick on n2 in the same direction. The comparator oscillates with a 0.7 us period
+       and trim decisions near a residual of one step become coin flips.
+     - serious
+     - M7 takes its bias from a line of its own (vbp2, a second 1 uA diode), so o2 reaches only M7's gate. Supply
+       current at tt rises by 1 uA.
+     - Project row ``settling`` (settle bench at every corner: o2 ripple at the end of holds 0.3 to 1 mV either
+       side of the trip point), and row ``trim_code``.

@@ -1,0 +1,290 @@
+namespace eval luzar {
+    variable period_us 1.0      ;# trim clock
+    variable start_us 3.5       ;# clock edge that samples START
+    variable pass_clocks 50
+}
+
+# TIMES OF THE PASS
+proc luzar::edge_us {clocks} {
+    variable start_us
+    variable period_us
+    return [expr {$start_us + $clocks * $period_us}]
+}
+
+# Sign decision, taken eight clocks after START, read a quarter period later.
+proc luzar::sign_read_us {} {
+    variable period_us
+    return [expr {[luzar::edge_us 8] + 0.25 * $period_us}]
+}
+
+proc luzar::done_read_us {} {
+    variable pass_clocks
+    return [expr {[luzar::edge_us $pass_clocks] + 1.0}]
+}
+
+proc luzar::tap_volts {vref tap} {
+    return [expr {$vref * (7 + $tap) / 21.0}]
+}
+
+proc luzar::node_name {code} {
+    if {$code < 0} {
+        return m[expr {-$code}]
+    }
+    if {$code > 0} {
+        return p$code
+    }
+    return z0
+}
+
+# DECK PARTS
+proc luzar::includes {setup files} {
+    set lines [list \
+        ".include [dict get $setup header]" \
+        ".include [dict get $setup netlist]"]
+    foreach file $files {
+        lappend lines ".include [file join [dict get $setup root] $file]"
+    }
+    return [join $lines \n]
+}
+
+# Bench elements come after the device under test, because every kit
+# device draws its mismatch in the order of expansion.
+proc luzar::bench_elements {} {
+    return [join {
+        {* SUPPLIES AND LOAD}
+        {vvdd vdd 0 {vdd}}
+        {vvref vref 0 {vref}}
+        {iibias vdd ibias {ibias}}
+        {xsource sig vin 0 rppd w=1u l=38.8u}
+        {xinverter outb out vdd 0 sg13g2_inv_1}
+        {xwire out 0 cparasitic c=10f}
+    } \n]
+}
+
+proc luzar::logic_pins {tap} {
+    variable period_us
+    set half_us [expr {$period_us / 2.0}]
+    set start_on [expr {[luzar::edge_us 0] - 0.7 * $period_us}]
+    set start_off [expr {$start_on + $period_us}]
+    set lines [list \
+        {* LOGIC PINS} \
+        [format "vclk clk 0 pulse(0 {vdd} %gu 5n 5n %gu %gu)" \
+            $half_us [expr {$half_us - 0.005}] $period_us] \
+        "vrst rst_n 0 pwl(0 0 2u 0 2.01u {vdd})" \
+        [format "vstart start 0 pwl(0 0 %gu 0 %gu {vdd} %gu {vdd} %gu 0)" \
+            $start_on [expr {$start_on + 0.01}] $start_off [expr {$start_off + 0.01}]] \
+        "vload load 0 0"]
+    foreach k {0 1 2 3 4 5} {
+        lappend lines "vcode$k code$k 0 0"
+    }
+    foreach k {0 1 2} {
+        lappend lines [format "vtap%d tap%d 0 %s" $k $k \
+            [expr {($tap >> $k) & 1 ? "{vdd}" : "0"}]]
+    }
+    return [join $lines \n]
+}
+
+proc luzar::macro_instance {} {
+    return [join {
+        {xdut vdd 0 vin vref ibias clk rst_n start load code0 code1 code2 code3 code4 code5}
+        {+ tap0 tap1 tap2 out trim0 trim1 trim2 trim3 trim4 trim5 done luzar}
+    } \n]
+}
+
+proc luzar::analog_instance {tap} {
+    return [join [list \
+        {xdut vdd 0 vin vref ibias sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 cal} \
+        {+ trim0 trim1 trim2 trim3 trim4 trim5 half out luzar_analog} \
+        {xcontrols vdd 0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 cal} \
+        "+ trim0 trim1 trim2 trim3 trim4 trim5 half luzar_controls tap=$tap code=0 cal=0 half=0"] \n]
+}
+
+# Code readout after DONE, the sign bit just after the first decision, and
+# the bias and tap lines before START, by which the offset run is matched
+# to this one. VIN must then sit well below the tap, because a comparator
+# left at its trip point moves both lines.
+proc luzar::pass_measures {} {
+    set done [format %gu [luzar::done_read_us]]
+    set sign [format %gu [luzar::sign_read_us]]
+    set quiet [format %gu [expr {[luzar::edge_us 0] - 0.2}]]
+    set lines [list \
+        "meas tran sign_v find v(trim5) at=$sign" \
+        "meas tran vbp_v find v(xdut.xanalog.vbp) at=$quiet" \
+        "meas tran tap_v find v(xdut.xanalog.tap) at=$quiet" \
+        "meas tran done_v find v(done) at=$done"]
+    foreach k {0 1 2 3 4 5} {
+        lappend lines "meas tran trim${k}_v find v(trim$k) at=$done"
+    }
+    return [join $lines \n]
+}
+
+# TRIM PASS WITH THE LOGIC
+proc luzar::pass_deck {setup title} {
+    set tap [dict get $setup tap]
+    set stop [format %gu [expr {[luzar::done_read_us] + 0.5}]]
+    return [join [list \
+        $title \
+        [luzar::includes $setup {netlist/luzar_analog.spice netlist/luzar_core.spice netlist/luzar.spice}] \
+        {} {* DEVICE UNDER TEST} [luzar::macro_instance] \
+        {} [luzar::bench_elements] \
+        "vsig sig 0 {vref*(7+$tap)/21-0.05}" \
+        {} [luzar::logic_pins $tap] \
+        {} .control \
+        "tran 10n $stop" \
+        [luzar::pass_measures] \
+        {echo "deck_end = 1"} \
+        .endc \
+        .end {}] \n]
+}
+
+# OFFSET AT GIVEN CODES, WITHOUT THE LOGIC
+# Each code gets a sweep of VIN around a first guess, then a fine sweep
+# around the crossing. A guess is "wide" (a wide coarse sweep) or an
+# expression of ngspice variables set by earlier codes.
+proc luzar::set_code_lines {code vdd} {
+    set lines {}
+    foreach k {0 1 2 3 4 5} bit [luzar::code_bits $code] {
+        lappend lines [format "alter v.xcontrols.vtrim%d dc=%g" $k [expr {$bit * $vdd}]]
+    }
+    return $lines
+}
+
+proc luzar::trip_lines {code guess setup} {
+    set name [luzar::node_name $code]
+    set vdd [dict get $setup vdd]
+    set centre [luzar::tap_volts [dict get $setup vref] [dict get $setup tap]]
+    set level [format %g [expr {$vdd / 2.0}]]
+    set lines [luzar::set_code_lines $code $vdd]
+    if {$guess eq "wide"} {
+        set step 250u
+        set fine 5u
+        lappend lines [format "dc vsig %g %g $step" [expr {$centre - 0.05}] [expr {$centre + 0.05}]]
+    } else {
+        set step 60u
+        set fine 5u
+        lappend lines \
+            "let guess = $guess" \
+            {let low = guess - 1.2m} \
+            {let high = guess + 1.2m} \
+            {set sweep_from = "$&low"} \
+            {set sweep_to = "$&high"} \
+            "dc vsig \$sweep_from \$sweep_to $step"
+    }
+
+    # The coarse crossing is known to one coarse step, so the fine sweep
+    # spans a step on each side. Vectors stay in the plot of their sweep,
+    # and a result that later codes need is kept as a variable.
+    lappend lines \
+        "meas dc coarse_$name when v(out)=$level rise=1" \
+        "let low = coarse_$name - $step" \
+        "let high = coarse_$name + $step" \
+        {set sweep_from = "$&low"} \
+        {set sweep_to = "$&high"} \
+        "dc vsig \$sweep_from \$sweep_to $fine" \
+        "meas dc trip_$name when v(out)=$level rise=1" \
+        "meas dc tap_$name find v(xdut.tap) when v(out)=$level rise=1" \
+        "set trip_$name = \"\$&trip_$name\""
+    return $lines
+}
+
+proc luzar::offset_deck {setup title guesses} {
+    set tap [dict get $setup tap]
+    set lines [list \
+        $title \
+        [luzar::includes $setup {netlist/luzar_analog.spice netlist/luzar_core.spice bench/luzar_controls.spice}] \
+        {} {* DEVICE UNDER TEST} [luzar::analog_instance $tap] \
+        {} [luzar::bench_elements] \
+        "vsig sig 0 {vref*(7+$tap)/21-0.05}" \
+        {} .control \
+        op \
+        {echo "vbp_ref = $&v(xdut.vbp)"} \
+        {echo "tap_ref = $&v(xdut.tap)"}]
+    foreach {code guess} $guesses {
+        lappend lines {*}[luzar::trip_lines $code $guess $setup]
+    }
+    lappend lines {echo "deck_end = 1"} .endc .end {}
+    return [join $lines \n]
+}
+
+# FUNCTION AFTER THE PASS
+# Levels of VIN about the tap in mV, or a rail, each held for a window with
+# OUT strobed at its end. A ramp starts on the far side of the tap and
+# crosses it slowly.
+proc luzar::function_plan {} {
+    return {
+        {step -10 0} {step 10 1} {step -10 0} {step 3 1} {step -3 0}
+        {step 10 1} {step 3 1} {step -3 0} {ramp 20 1} {ramp -20 0}
+        {ground 0 0} {supply 0 1} {step -10 0} {supply 0 1} {step 3 1}
+    }
+}
+
+proc luzar::function_windows {vdd tap_volts} {
+    set hold 5.0
+    set ramp 30.0
+    set time [expr {[luzar::done_read_us] + 1.0}]
+    set windows {}
+    foreach entry [luzar::function_plan] {
+        lassign $entry kind millivolts expected
+        set length $hold
+        switch -- $kind {
+            step {
+                set points [list $time [expr {$tap_volts + $millivolts * 1e-3}]]
+            }
+            ramp {
+                set points [list \
+                    $time [expr {$tap_volts - $millivolts * 1e-3}] \
+                    [expr {$time + $ramp}] [expr {$tap_volts + $millivolts * 1e-3}]]
+                set length [expr {$ramp + $hold}]
+            }
+            ground {
+                set points [list $time 0.0]
+            }
+            supply {
+                set points [list $time $vdd]
+            }
+        }
+        lappend windows [dict create kind $kind millivolts $millivolts \
+            from $time to [expr {$time + $length}] points $points expected $expected]
+        set time [expr {$time + $length}]
+    }
+    return $windows
+}
+
+# Each new level is reached by a 10 ns edge from the level before it.
+proc luzar::function_source {windows tap_volts} {
+    set level [expr {$tap_volts - 0.010}]
+    set pwl [list 0 [format %.6f $level]]
+    foreach window $windows {
+        set first 1
+        foreach {time volts} [dict get $window points] {
+            if {$first} {
+                lappend pwl [format %.4fu $time] [format %.6f $level]
+                set time [expr {$time + 0.01}]
+                set first 0
+            }
+            lappend pwl [format %.4fu $time] [format %.6f $volts]
+            set level $volts
+        }
+    }
+    return "vsig sig 0 pwl([join $pwl { }])"
+}
+
+proc luzar::function_deck {setup title windows} {
+    set tap [dict get $setup tap]
+    set tap_volts [luzar::tap_volts [dict get $setup vref] $tap]
+    set stop [format %.4fu [expr {[dict get [lindex $windows end] to] + 0.5}]]
+    return [join [list \
+        $title \
+        [luzar::includes $setup {netlist/luzar_analog.spice netlist/luzar_core.spice netlist/luzar.spice}] \
+        {} {* DEVICE UNDER TEST} [luzar::macro_instance] \
+        {} [luzar::bench_elements] \
+        [luzar::function_source $windows $tap_volts] \
+        {} [luzar::logic_pins $tap] \
+        {} .control \
+        "tran 10n $stop" \
+        [luzar::pass_measures] \
+        {wrdata out_wave.txt v(out)} \
+        {echo "deck_end = 1"} \
+        .endc \
+        .end {}] \n]
+}

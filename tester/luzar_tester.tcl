@@ -1,0 +1,254 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here luzar_log.tcl]
+source [file join $here luzar_decks.tcl]
+set luzar::root [file dirname $here]
+
+# SETUP
+proc luzar::setting {name} {
+    set key SIGNOFF_$name
+    if {![info exists ::env($key)] || $::env($key) eq ""} {
+        error "$key is not set"
+    }
+    return $::env($key)
+}
+
+proc luzar::setup {tap} {
+    set setup [dict create \
+        root $luzar::root \
+        dir [luzar::setting DIR] \
+        header [luzar::setting HEADER] \
+        netlist [luzar::setting NETLIST] \
+        vdd [luzar::setting VDD] \
+        vref [luzar::setting VREF]]
+    foreach name {vdd vref} {
+        if {![string is double -strict [dict get $setup $name]]} {
+            error "SIGNOFF_[string toupper $name] is not a number"
+        }
+    }
+    if {$tap eq "vcm"} {
+        set tap [luzar::tap_of_vcm [luzar::setting VCM]]
+    }
+    dict set setup tap $tap
+    return $setup
+}
+
+# The compiled logic is linked beside the decks and named relatively,
+# because ngspice lowers the case of a path in sim_args.
+proc luzar::link_logic {setup} {
+    set root [dict get $setup root]
+    set compiled [file join $root build rtl luzar_trim.vvp]
+    if {![file exists $compiled]} {
+        error "$compiled is missing (make rtl)"
+    }
+    foreach source {rtl/luzar_trim.sv rtl/luzar_cosim.sv} {
+        if {[file mtime [file join $root $source]] > [file mtime $compiled]} {
+            error "$compiled is older than $source (make rtl)"
+        }
+    }
+    set link [file join [dict get $setup dir] luzar_trim.vvp]
+    file delete $link
+    file link -symbolic $link $compiled
+}
+
+# RUNS
+proc luzar::simulate {setup name text} {
+    set dir [dict get $setup dir]
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+
+    set started [clock milliseconds]
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    puts [format "%s_seconds = %.1f" $name $seconds]
+
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {$status} {
+        error "ngspice failed on $name: $message"
+    }
+    if {[catch {luzar::check_log $text deck_end} result]} {
+        error "$name: $result"
+    }
+    return $result
+}
+
+# Code, sign decision and matching lines of a pass, from the pin voltages.
+proc luzar::pass_result {figures vdd} {
+    if {[luzar::level [luzar::figure $figures done_v] $vdd] != 1} {
+        error "DONE is not high after the pass"
+    }
+    set bits {}
+    foreach k {0 1 2 3 4 5} {
+        lappend bits [luzar::level [luzar::figure $figures trim${k}_v] $vdd]
+    }
+    return [dict create \
+        code [luzar::signed_code $bits] \
+        sign [luzar::level [luzar::figure $figures sign_v] $vdd] \
+        vbp [luzar::figure $figures vbp_v] \
+        tap [luzar::figure $figures tap_v]]
+}
+
+# Offset in mV at one code, referred to the tap line at the trip point.
+proc luzar::offset_mv {figures code} {
+    set name [luzar::node_name $code]
+    set trip [luzar::figure $figures trip_$name]
+    set tap [luzar::figure $figures tap_$name]
+    return [expr {1000.0 * ($trip - $tap)}]
+}
+
+# Both runs must see the same mismatch sample. The bias and tap lines with
+# VIN below the tap must agree, and the pass's sign decision must match the
+# sign of the offset at code 0. Below 1 mV the sign decision is left out,
+# because a comparator held at its trip point may decide either way.
+proc luzar::check_sample {pass figures} {
+    foreach line {vbp tap} {
+        set before [dict get $pass $line]
+        set after [luzar::figure $figures ${line}_ref]
+        if {abs($before - $after) > 10e-6} {
+            error [format "pass and offset runs disagree: %s at %.6f V and %.6f V" \
+                $line $before $after]
+        }
+    }
+    set offset [luzar::offset_mv $figures 0]
+    if {abs($offset) < 1.0} {
+        return
+    }
+    set expected [expr {$offset < 0 ? 1 : 0}]
+    if {[dict get $pass sign] != $expected} {
+        error [format "pass and offset runs disagree: sign decision %d with %.3f mV at code 0" \
+            [dict get $pass sign] $offset]
+    }
+}
+
+# BENCHES
+proc luzar::bench_trim {} {
+    set setup [luzar::setup vcm]
+    luzar::link_logic $setup
+    set vdd [dict get $setup vdd]
+
+    set pass [luzar::pass_result \
+        [luzar::simulate $setup trim_pass [luzar::pass_deck $setup "* luzar trim pass"]] $vdd]
+    set code [dict get $pass code]
+
+    set guesses [list $code wide]
+    if {$code != 0} {
+        lappend guesses 0 wide
+    }
+    set figures [luzar::simulate $setup trim_offset \
+        [luzar::offset_deck $setup "* luzar offset at the trimmed code" $guesses]]
+    set offset [luzar::offset_mv $figures $code]
+    set untrimmed [luzar::offset_mv $figures 0]
+    luzar::check_sample $pass $figures
+
+    puts "tap = [dict get $setup tap]"
+    puts "code = $code"
+    puts [format "vos_code0_mv = %.4f" $untrimmed]
+    puts [format "vos_mv = %.4f" $offset]
+}
+
+proc luzar::bench_search {} {
+    set setup [luzar::setup 0]
+    luzar::link_logic $setup
+    set vdd [dict get $setup vdd]
+
+    set pass [luzar::pass_result \
+        [luzar::simulate $setup search_pass [luzar::pass_deck $setup "* luzar trim pass at tap 0"]] $vdd]
+
+    # The ends first, then outwards from code 0, each code guessed from its
+    # neighbour and the mean step.
+    set guesses {0 wide 31 wide -31 wide}
+    set step {(($trip_p31 - $trip_m31) / 62)}
+    for {set code 1} {$code <= 30} {incr code} {
+        lappend guesses $code "\$trip_[luzar::node_name [expr {$code - 1}]] + $step"
+        lappend guesses [expr {-$code}] "\$trip_[luzar::node_name [expr {1 - $code}]] - $step"
+    }
+    set figures [luzar::simulate $setup search_offset \
+        [luzar::offset_deck $setup "* luzar offset at every code" $guesses]]
+
+    set offsets [dict create]
+    for {set code -31} {$code <= 31} {incr code} {
+        dict set offsets $code [luzar::offset_mv $figures $code]
+    }
+    luzar::check_sample $pass $figures
+    set best [luzar::best_code $offsets]
+    set found [dict get $pass code]
+
+    puts "pass_code = $found"
+    puts "best_code = $best"
+    puts [format "vos_code0_mv = %.4f" [dict get $offsets 0]]
+    puts [format "vos_pass_mv = %.4f" [dict get $offsets $found]]
+    puts [format "vos_best_mv = %.4f" [dict get $offsets $best]]
+    puts [format "step_mv = %.4f" [expr {([dict get $offsets 31] - [dict get $offsets -31]) / 62.0}]]
+    puts "code_error_lsb = [expr {$found - $best}]"
+}
+
+# Wrong levels at the strobes and extra OUT edges in each window.
+proc luzar::function_errors {wave windows vdd} {
+    set wrong 0
+    set extra 0
+    set previous 0
+    foreach window $windows {
+        set from [dict get $window from]
+        set to [dict get $window to]
+        set expected [dict get $window expected]
+        set strobe [luzar::value_at $wave [expr {($to - 0.2) * 1e-6}]]
+        set level [expr {$strobe > 0.5 * $vdd}]
+        if {$level != $expected} {
+            incr wrong
+            puts [format "wrong decision: %s %s mV strobed at %.3f V" \
+                [dict get $window kind] [dict get $window millivolts] $strobe]
+        }
+        set edges [luzar::edges $wave $vdd [expr {$from * 1e-6}] [expr {$to * 1e-6}]]
+        set allowed [expr {abs($expected - $previous)}]
+        if {$edges > $allowed} {
+            incr extra [expr {$edges - $allowed}]
+            puts [format "extra edges: %s %s mV, %d edges" \
+                [dict get $window kind] [dict get $window millivolts] $edges]
+        }
+        set previous $expected
+    }
+    return [list $wrong $extra]
+}
+
+proc luzar::bench_function {} {
+    set setup [luzar::setup 5]
+    luzar::link_logic $setup
+    set vdd [dict get $setup vdd]
+    set windows [luzar::function_windows $vdd [luzar::tap_volts [dict get $setup vref] 5]]
+
+    set wave_file [file join [dict get $setup dir] out_wave.txt]
+    file delete $wave_file
+    set pass [luzar::pass_result \
+        [luzar::simulate $setup function [luzar::function_deck $setup "* luzar function" $windows]] $vdd]
+    set wave [luzar::read_wave $wave_file]
+    lassign [luzar::function_errors $wave $windows $vdd] wrong extra
+
+    puts "tap = 5"
+    puts "code = [dict get $pass code]"
+    puts "wrong_decisions = $wrong"
+    puts "extra_edges = $extra"
+    puts "errors = [expr {$wrong + $extra}]"
+}
+
+# MAIN
+proc luzar::main {arguments} {
+    set benches {trim search function}
+    if {[llength $arguments] != 1 || [lindex $arguments 0] ni $benches} {
+        error "usage: tclsh tester/luzar_tester.tcl [join $benches |]"
+    }
+    luzar::bench_[lindex $arguments 0]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {luzar::main $argv} message]} {
+        puts stderr "luzar_tester: $message"
+        exit 1
+    }
+}

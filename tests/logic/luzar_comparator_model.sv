@@ -1,0 +1,26 @@
+// Behavioural comparator with its inputs shorted, for the trim logic benches.
+
+`timescale 1ns / 1ns
+
+module luzar_comparator_model (
+    input  logic [5:0] trim,
+    input  logic       half,
+    output logic       out
+);
+
+    real offset_lsb = 0.0;   // trip point less tap, in trim steps
+    real delay_ns = 1000.0;
+
+    real trip;
+
+    // Positive codes raise the trip point, and the half unit works against
+    // the magnitude units.
+    always @* begin
+        trip = offset_lsb + (trim[5] ? 1.0 : -1.0) * trim[4:0];
+        if (half) begin
+            trip = trip + (trim[5] ? -0.5 : 0.5);
+        end
+        out <= #(delay_ns) (trip < 0.0);
+    end
+
+endmodule

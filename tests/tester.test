@@ -1,0 +1,271 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tester luzar_tester.tcl]
+
+proc case {name} {
+    set channel [open [file join $::root tests cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc fails {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "no error"
+    }
+    if {![string match $pattern $message]} {
+        return "wrong error: $message"
+    }
+    return failed
+}
+
+# FIGURES
+test figures-values {numbers keep their exponent and sign} -body {
+    set figures [luzar::figures "a = 1.5e-03\n b_2 =  -2.5E+01 \nc = 7 at= 1e-6\nv(x) = 3"]
+    list [dict get $figures a] [dict get $figures b_2] [dict get $figures c] [dict exists $figures v(x)]
+} -result {0.0015 -25.0 7.0 0}
+
+test figures-missing {a figure that was not printed fails} -body {
+    fails {luzar::figure [luzar::figures "a = 1"] b} {*b is missing*}
+} -result failed
+
+test figures-twice {a figure printed twice is not taken} -body {
+    fails {luzar::figure [luzar::figures "a = 1\na = 2"] a} {*printed 2 times*}
+} -result failed
+
+# LOGS
+test log-pass {a complete pass log gives its code and decisions} -body {
+    set pass [luzar::pass_result [luzar::check_log [case pass_ok.log] deck_end] 1.2]
+    list [dict get $pass code] [dict get $pass sign] [dict get $pass vbp] [dict get $pass tap]
+} -result {11 1 0.7123461 0.2000012}
+
+test log-stuck-bit {a trim pin between the rails fails} -body {
+    fails {luzar::pass_result [luzar::check_log [case pass_stuck_bit.log] deck_end] 1.2} \
+        {*at neither rail*}
+} -result failed
+
+test log-truncated {a log without its end marker fails} -body {
+    fails {luzar::check_log [case pass_truncated.log] deck_end} {*deck_end missing*}
+} -result failed
+
+test log-timestep {a run that reported an error fails though it went on} -body {
+    fails {luzar::check_log [case pass_timestep.log] deck_end} {*timestep too small*}
+} -result failed
+
+test log-failed-meas {a failed measure fails the run} -body {
+    fails {luzar::check_log [case offset_failed_meas.log] deck_end} {*failed!*}
+} -result failed
+
+test log-offset {offset in mV against the tap, both signs} -body {
+    set figures [luzar::check_log [case offset_ok.log] deck_end]
+    list [format %.4f [luzar::offset_mv $figures 11]] [format %.4f [luzar::offset_mv $figures 0]]
+} -result {0.3125 -7.3875}
+
+test log-missing-code {an offset at a code that was not swept fails} -body {
+    fails {luzar::offset_mv [luzar::check_log [case offset_ok.log] deck_end] -3} {*trip_m3 is missing*}
+} -result failed
+
+# SAME SAMPLE IN BOTH RUNS
+test sample-agrees {pass sign 1 goes with a negative offset at code 0} -body {
+    set figures [luzar::check_log [case offset_ok.log] deck_end]
+    luzar::check_sample [dict create sign 1 vbp 0.712346 tap 0.2] $figures
+} -result {}
+
+test sample-sign {a sign decision against the offset fails} -body {
+    set figures [luzar::check_log [case offset_ok.log] deck_end]
+    fails {luzar::check_sample [dict create sign 0 vbp 0.712346 tap 0.2] $figures} {*sign decision 0*}
+} -result failed
+
+test sample-lines {a bias or tap line that moved between the runs fails} -body {
+    set figures [luzar::check_log [case offset_ok.log] deck_end]
+    list [fails {luzar::check_sample [dict create sign 1 vbp 0.7124 tap 0.2] $figures} {*vbp*}] \
+        [fails {luzar::check_sample [dict create sign 1 vbp 0.712346 tap 0.19993] $figures} {*tap*}]
+} -result {failed failed}
+
+test sample-small {an offset below 1 mV proves nothing} -body {
+    set figures [luzar::figures "trip_z0 = 0.2009\ntap_z0 = 0.2\nvbp_ref = 0.7\ntap_ref = 0.2"]
+    list [luzar::check_sample [dict create sign 1 vbp 0.7 tap 0.2] $figures] \
+        [fails {luzar::check_sample [dict create sign 1 vbp 0.7 tap 0.2] \
+            [luzar::figures "trip_z0 = 0.2012\ntap_z0 = 0.2\nvbp_ref = 0.7\ntap_ref = 0.2"]} {*sign decision 1*}]
+} -result {{} failed}
+
+# CODES AND LEVELS
+test code-signed {TRIM5 set is a positive code} -body {
+    list [luzar::signed_code {1 1 0 1 0 1}] [luzar::signed_code {1 1 0 1 0 0}] \
+        [luzar::signed_code {0 0 0 0 1 1}] [luzar::signed_code {1 1 1 1 1 0}]
+} -result {11 -11 16 -31}
+
+test code-round-trip {every code survives bits and back} -body {
+    set wrong {}
+    for {set code -31} {$code <= 31} {incr code} {
+        if {[luzar::signed_code [luzar::code_bits $code]] != $code} {
+            lappend wrong $code
+        }
+    }
+    set wrong
+} -result {}
+
+test code-range {codes past 31 and unknown bits fail} -body {
+    list [fails {luzar::code_bits 32} {*outside*}] [fails {luzar::signed_code {1 1 x 0 0 0}} {*bit 2*}] \
+        [fails {luzar::signed_code {1 1 0}} {*six bits*}]
+} -result {failed failed failed}
+
+test level-rails {levels within a tenth of the supply} -body {
+    list [luzar::level 1.19 1.2] [luzar::level 0.01 1.2] [fails {luzar::level 0.6 1.2} {*neither rail*}]
+} -result {1 0 failed}
+
+test tap-of-vcm {common mode to tap} -body {
+    list [luzar::tap_of_vcm 0.2] [luzar::tap_of_vcm 0.4] [luzar::tap_of_vcm 0.26] \
+        [luzar::tap_of_vcm 0.315] [fails {luzar::tap_of_vcm 0.1} {*no tap*}]
+} -result {0 7 2 4 failed}
+
+test tap-volts {tap voltages of the ladder} -body {
+    list [format %.5f [luzar::tap_volts 0.6 0]] [format %.5f [luzar::tap_volts 0.6 7]]
+} -result {0.20000 0.40000}
+
+# SEARCH
+test best-code-orders {the least absolute offset wins in either order} -body {
+    set offsets {-2 1.3 -1 0.62 0 -0.08 1 -0.75 2 -1.4}
+    set reversed {}
+    foreach {code offset} $offsets {
+        set reversed [linsert $reversed 0 $code $offset]
+    }
+    list [luzar::best_code $offsets] [luzar::best_code $reversed] \
+        [luzar::best_code {3 -0.3 4 0.35}] [luzar::best_code {4 0.35 3 -0.3}]
+} -result {0 0 3 3}
+
+test best-code-empty {no offsets fail} -body {
+    fails {luzar::best_code {}} {*no offsets*}
+} -result failed
+
+# WAVEFORMS
+test wave-read {a written waveform reads back} -body {
+    set wave [luzar::read_wave [file join $root tests cases out_wave_steps.txt]]
+    list [expr {[llength $wave] / 2}] [format %.3f [luzar::value_at $wave 1.05e-6]]
+} -result {12 0.600}
+
+test wave-garbled {a waveform with a foreign line fails} -body {
+    fails {luzar::read_wave [file join $root tests cases out_wave_garbled.txt]} {*unreadable line*}
+} -result failed
+
+test wave-missing {a missing waveform fails} -body {
+    fails {luzar::read_wave [file join $root tests cases no_such_wave.txt]} {*no such file*}
+} -result failed
+
+test wave-edges {edges count only past the band, glitches through it count} -body {
+    set wave [luzar::read_wave [file join $root tests cases out_wave_steps.txt]]
+    list [luzar::edges $wave 1.2 0 8e-6] [luzar::edges $wave 1.2 0 4e-6] [luzar::edges $wave 1.2 5.5e-6 8e-6]
+} -result {4 1 2}
+
+test function-errors {wrong strobes and extra edges are counted} -body {
+    set wave [luzar::read_wave [file join $root tests cases out_wave_steps.txt]]
+    set windows [list \
+        [dict create kind step millivolts 10 from 0.5 to 4.0 expected 1] \
+        [dict create kind step millivolts -10 from 4.0 to 5.8 expected 1] \
+        [dict create kind step millivolts -3 from 5.8 to 8.0 expected 0]]
+    luzar::function_errors $wave $windows 1.2
+} -result {1 2} -match glob -output {*wrong decision: step -10 mV*extra edges: step -3 mV, 2 edges*}
+
+# DECKS
+test decks-order {the device under test is the first instance of every deck} -body {
+    set setup [dict create root $root header /h.spice netlist /n.spice tap 7 vdd 1.2 vref 0.6]
+    set firsts {}
+    foreach text [list [luzar::pass_deck $setup "* p"] \
+            [luzar::offset_deck $setup "* o" {0 wide}] \
+            [luzar::function_deck $setup "* f" [luzar::function_windows 1.2 0.4]]] {
+        foreach line [split $text \n] {
+            if {[regexp {^[a-zA-Z]} $line]} {
+                lappend firsts [lindex $line 0]
+                break
+            }
+        }
+    }
+    set firsts
+} -result {xdut xdut xdut}
+
+test decks-macro {the macro keeps its pin order and its analog instance first} -body {
+    set channel [open [file join $root netlist luzar.spice] r]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text { } text
+    set pins {}
+    set first {}
+    foreach line [split $text \n] {
+        if {[string match -nocase ".subckt luzar *" $line]} {
+            set pins [lrange $line 2 end]
+        } elseif {$first eq "" && [regexp {^[xa]} $line]} {
+            set first [lindex $line 0]
+        }
+    }
+    list [join $pins { }] $first
+} -result [list [join {VDD VSS VIN VREF IBIAS CLK RST_N START LOAD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
+    TAP0 TAP1 TAP2 OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DONE} { }] xanalog]
+
+test decks-code-lines {a code is set on the six control sources} -body {
+    luzar::set_code_lines -5 1.2
+} -result [list {alter v.xcontrols.vtrim0 dc=1.2} {alter v.xcontrols.vtrim1 dc=0} \
+    {alter v.xcontrols.vtrim2 dc=1.2} {alter v.xcontrols.vtrim3 dc=0} \
+    {alter v.xcontrols.vtrim4 dc=0} {alter v.xcontrols.vtrim5 dc=0}]
+
+test decks-function-plan {every window of the function run is strobed in order} -body {
+    set windows [luzar::function_windows 1.2 0.342857]
+    set previous 0
+    set ordered 1
+    foreach window $windows {
+        if {[dict get $window from] < $previous} {
+            set ordered 0
+        }
+        set previous [dict get $window to]
+    }
+    list [llength $windows] $ordered [format %.1f [dict get [lindex $windows end] to]]
+} -result {15 1 190.5}
+
+# RUNS
+test run-missing-setting {the procedure fails without its environment} -body {
+    set saved [array get ::env SIGNOFF_*]
+    array unset ::env SIGNOFF_*
+    set result [fails {luzar::setup 0} {*SIGNOFF_DIR is not set*}]
+    array set ::env $saved
+    set result
+} -result failed
+
+test run-settings {the trim bench takes its tap from the common mode} -body {
+    set saved [array get ::env SIGNOFF_*]
+    array unset ::env SIGNOFF_*
+    array set ::env {SIGNOFF_DIR /d SIGNOFF_HEADER /h SIGNOFF_NETLIST /n SIGNOFF_VDD 1.08
+        SIGNOFF_VREF 0.6 SIGNOFF_VCM 0.4}
+    set result [list [dict get [luzar::setup vcm] tap] [dict get [luzar::setup 0] vdd]]
+    unset ::env(SIGNOFF_VCM)
+    lappend result [fails {luzar::setup vcm} {*SIGNOFF_VCM is not set*}]
+    set ::env(SIGNOFF_VDD) 1.2V
+    lappend result [fails {luzar::setup 0} {*not a number*}]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    set result
+} -result {7 1.08 failed failed}
+
+test run-usage {an unknown bench fails} -body {
+    fails {luzar::main {gain}} {*usage*}
+} -result failed
+
+test run-failed-deck {a deck whose measure fails makes the run fail} -setup {
+    set dir [makeDirectory luzar_run]
+} -body {
+    set deck "* broken\nv1 a 0 1\nr1 a 0 1k\n.control\ndc v1 0 1 0.1\nmeas dc x when v(a)=5 rise=1\necho \"deck_end = 1\"\n.endc\n.end\n"
+    fails {luzar::simulate [dict create dir $dir] broken $deck} {broken*}
+} -cleanup {
+    removeDirectory luzar_run
+} -result failed -match glob -output {broken_seconds = *}
+
+test run-good-deck {a deck that ends gives its figures} -setup {
+    set dir [makeDirectory luzar_run]
+} -body {
+    set deck "* good\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\necho \"vb = \$&v(b)\"\necho \"deck_end = 1\"\n.endc\n.end\n"
+    dict get [luzar::simulate [dict create dir $dir] good $deck] vb
+} -cleanup {
+    removeDirectory luzar_run
+} -result 0.75 -match glob -output {good_seconds = *}
+
+cleanupTests
