@@ -89,7 +89,7 @@ After the change, the search run that had ended 1 LSB off (fast corner, sample 6
 Budgets the first cut does not hold
 -----------------------------------
 
-These miss their budget while every row that depends on them is met (CI run of commit b7c3800, schematic):
+These miss their budget while every row that depends on them is met (CI run of commit c19bc69, schematic):
 
 - Cgd2 is 6.2 fF against 5 fF, because the kit's gate overlap is 0.44 fF/um rather than 0.36. A narrower M2 would
   widen the trim step, and the delay row has margin (151 ns at worst against 400 ns).

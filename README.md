@@ -55,7 +55,7 @@ CLK RST_N START LOAD CODE[5:0] TAP[2:0] --> trim logic --> SEL[7:0], CAL, TRIM[5
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit b7c3800, that is
+Every figure below comes from one run of `.ci/run` on a clean clone of commit c19bc69, that is
 `signoff run signoff/luzar.toml` at the corners of the locked limits (tt: 1.2 V, 27 C; slow: ss, 1.08 V, 0 C,
 resistors and capacitors wcs; fast: ff, 1.32 V, 85 C, bcs), with its fixed-seed mismatch samples. All of them are
 from the schematic: no block is drawn yet, so nothing here is from an extracted layout, and the specification's
@@ -111,16 +111,16 @@ from the run folders of the CI run above on 8 cores, stands for its CPU time.
 
 | Bench | Runs | Total (s) | Each (s) |
 |---|---|---|---|
-| offset | 33 | 280 | 8.5 |
-| gain | 6 | 36 | 6.0 |
-| delay | 9 | 138 | 15.3 |
-| supply | 1 | 17 | 17.4 |
-| settle | 3 | 118 | 39.3 |
-| trim | 60 | 1907 | 31.8 |
-| search | 24 | 2500 | 104.2 |
-| function | 3 | 259 | 86.5 |
+| offset | 33 | 293 | 8.9 |
+| gain | 6 | 48 | 8.0 |
+| delay | 9 | 127 | 14.1 |
+| supply | 1 | 20 | 19.7 |
+| settle | 3 | 128 | 42.8 |
+| trim | 60 | 1914 | 31.9 |
+| search | 24 | 2475 | 103.1 |
+| function | 3 | 264 | 88.0 |
 
-The sign-off run took 697 s of wall time, planted fault included, and the whole of `.ci/run` about 15 minutes.
+The sign-off run took 693 s of wall time, planted fault included, and the whole of `.ci/run` about 12 minutes.
 
 ## Documents
 
