@@ -6,27 +6,31 @@ S {}
 E {}
 T {TAIL M5, 16 UNITS (2 uA)} -20 -520 0 0 0.3 0.3 {}
 T {SECOND-STAGE SOURCE M7, 12 UNITS (1.5 uA) ON VBP2} 1780 -520 0 0 0.3 0.3 {}
-T {INPUT PAIR} 280 -300 0 0 0.3 0.3 {}
-T {W 14 um, L 2 um, two fingers. gm/Id is 21.5 at 1 uA, which puts
-the trim step Iu/gm1 near 0.76 mV. Cgd is 6.2 fF a side, above
-the 5 fF aimed for, because the kit's overlap is 0.44 fF/um.
+T {INPUT PAIR, ABBA WITH DUMMIES} 280 -300 0 0 0.3 0.3 {}
+T {W 14 um, L 2 um a side, as two fingers of 7 um each, placed
+ABBA so the pair's centroids coincide. Each finger is its own
+device, so it takes its own mismatch draw. gm/Id is 21.5 at 1 uA,
+which puts the trim step Iu/gm1 near 0.76 mV. Cgd is 6.2 fF a side,
+above the 5 fF aimed for, because the kit's overlap is 0.44 fF/um.
 The pair's n-well is tied to its common source. A well at VDD
-would add body effect and take M5 out of saturation when slow.} 280 -260 0 0 0.3 0.3 {}
-T {MIRROR LOAD} 280 70 0 0 0.3 0.3 {}
-T {W 4 um, L 12 um. This NMOS keeps gds near 0.25 uS at 1 uA
-whatever its length, so the first stage gives about 35 dB
-and the second stage supplies the rest. The long channel holds
-Vgs near 0.31 V (M2 keeps 0.23 V at fast, hot, tap 0.2 V)
-and makes the load's offset share about 0.5 mV.} 280 190 0 0 0.3 0.3 {}
-T {SECOND STAGE} 880 70 0 0 0.3 0.3 {}
+would add body effect and take M5 out of saturation when slow.
+MDP1 and MDP2 are the end dummies, held off on cs.} 280 -260 0 0 0.3 0.3 {}
+T {MIRROR LOAD, ABBA WITH DUMMIES} 280 70 0 0 0.3 0.3 {}
+T {W 4 um, L 12 um a side, as two fingers of 2 um. This NMOS keeps
+gds near 0.25 uS at 1 uA whatever its length, so the first stage
+gives about 35 dB and the second stage supplies the rest. The long
+channel holds Vgs near 0.31 V (M2 keeps 0.23 V at fast, hot,
+tap 0.2 V) and makes the load's offset share about 0.5 mV.
+MDN1 and MDN2 are the end dummies on VSS.} 280 240 0 0 0.3 0.3 {}
+T {SECOND STAGE} 1080 70 0 0 0.3 0.3 {}
 T {W 1.6 um, L 2 um. Its Vgs at 1.5 uA matches M3's at 1 uA
 within 30 mV at every corner, so n1 and n2 sit together at the trip
 point and the systematic offset stays under 0.5 mV. It adds 18 fF
-to n2, well inside the 70 fF budget.} 880 190 0 0 0.3 0.3 {}
-T {WIRE LOADS} 1180 40 0 0 0.3 0.3 {}
-T {CW1 on n1: 40 um of Metal1 and Metal2 from M1, M3, M4 and the DAC
-CW2 on n2: 30 um from M2, M4, M6 and the DAC
-CW3 on o2: 25 um to M7 and the output inverter} 1180 230 0 0 0.25 0.25 {}
+to n2, well inside the 70 fF budget.} 1080 240 0 0 0.3 0.3 {}
+T {TAIL ROW DUMMIES} -170 -360 0 0 0.3 0.3 {}
+T {MDT1 and MDT2 end the row of tail units and the DAC's reference
+copy, held off on VDD. No wire loads here: the drawn core's
+extraction gives n1, n2 and o2 their wiring.} -170 -230 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -500 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -470 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -440 0 0 {name=p3 lab=INP}
@@ -176,37 +180,78 @@ C {devices/lab_pin.sym} 3030 -450 0 1 {name=l109 lab=VDD}
 C {devices/lab_pin.sym} 2990 -420 0 0 {name=l110 lab=VBP2}
 C {devices/lab_pin.sym} 3030 -390 0 1 {name=l111 lab=O2}
 C {devices/lab_pin.sym} 3030 -420 0 1 {name=l112 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -80 0 0 {name=M1 l=2u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 -110 0 1 {name=l113 lab=cs}
-C {devices/lab_pin.sym} 280 -80 0 0 {name=l114 lab=INP}
-C {devices/lab_pin.sym} 320 -50 0 1 {name=l115 lab=N1}
-C {devices/lab_pin.sym} 320 -80 0 1 {name=l116 lab=cs}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -80 0 0 {name=M2 l=2u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 -110 0 1 {name=l117 lab=cs}
-C {devices/lab_pin.sym} 580 -80 0 0 {name=l118 lab=INM}
-C {devices/lab_pin.sym} 620 -50 0 1 {name=l119 lab=N2}
-C {devices/lab_pin.sym} 620 -80 0 1 {name=l120 lab=cs}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=M3 l=12u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 120 0 1 {name=l121 lab=N1}
-C {devices/lab_pin.sym} 280 150 0 0 {name=l122 lab=N1}
-C {devices/lab_pin.sym} 320 180 0 1 {name=l123 lab=VSS}
-C {devices/lab_pin.sym} 320 150 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=M4 l=12u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 120 0 1 {name=l125 lab=N2}
-C {devices/lab_pin.sym} 580 150 0 0 {name=l126 lab=N1}
-C {devices/lab_pin.sym} 620 180 0 1 {name=l127 lab=VSS}
-C {devices/lab_pin.sym} 620 150 0 1 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=M6 l=2u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 120 0 1 {name=l129 lab=O2}
-C {devices/lab_pin.sym} 880 150 0 0 {name=l130 lab=N2}
-C {devices/lab_pin.sym} 920 180 0 1 {name=l131 lab=VSS}
-C {devices/lab_pin.sym} 920 150 0 1 {name=l132 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 150 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 120 0 1 {name=l133 lab=N1}
-C {devices/lab_pin.sym} 1200 180 0 1 {name=l134 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1350 150 0 0 {name=CW2 model=cparasitic C=2.5f spiceprefix=X}
-C {devices/lab_pin.sym} 1350 120 0 1 {name=l135 lab=N2}
-C {devices/lab_pin.sym} 1350 180 0 1 {name=l136 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 150 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1500 120 0 1 {name=l137 lab=O2}
-C {devices/lab_pin.sym} 1500 180 0 1 {name=l138 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 -80 0 0 {name=MDP1 l=2u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 170 -50 0 1 {name=l139 lab=cs}
+C {devices/lab_pin.sym} 170 -110 0 1 {name=l140 lab=cs}
+C {devices/lab_pin.sym} 130 -80 0 0 {name=l141 lab=cs}
+C {devices/lab_pin.sym} 170 -80 0 1 {name=l142 lab=cs}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -80 0 0 {name=M1_1 l=2u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -50 0 1 {name=l143 lab=N1}
+C {devices/lab_pin.sym} 320 -110 0 1 {name=l144 lab=cs}
+C {devices/lab_pin.sym} 280 -80 0 0 {name=l145 lab=INP}
+C {devices/lab_pin.sym} 320 -80 0 1 {name=l146 lab=cs}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 -80 0 0 {name=M2_1 l=2u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 470 -50 0 1 {name=l147 lab=N2}
+C {devices/lab_pin.sym} 470 -110 0 1 {name=l148 lab=cs}
+C {devices/lab_pin.sym} 430 -80 0 0 {name=l149 lab=INM}
+C {devices/lab_pin.sym} 470 -80 0 1 {name=l150 lab=cs}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -80 0 0 {name=M2_2 l=2u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -50 0 1 {name=l151 lab=N2}
+C {devices/lab_pin.sym} 620 -110 0 1 {name=l152 lab=cs}
+C {devices/lab_pin.sym} 580 -80 0 0 {name=l153 lab=INM}
+C {devices/lab_pin.sym} 620 -80 0 1 {name=l154 lab=cs}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -80 0 0 {name=M1_2 l=2u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 770 -50 0 1 {name=l155 lab=N1}
+C {devices/lab_pin.sym} 770 -110 0 1 {name=l156 lab=cs}
+C {devices/lab_pin.sym} 730 -80 0 0 {name=l157 lab=INP}
+C {devices/lab_pin.sym} 770 -80 0 1 {name=l158 lab=cs}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -80 0 0 {name=MDP2 l=2u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -50 0 1 {name=l159 lab=cs}
+C {devices/lab_pin.sym} 920 -110 0 1 {name=l160 lab=cs}
+C {devices/lab_pin.sym} 880 -80 0 0 {name=l161 lab=cs}
+C {devices/lab_pin.sym} 920 -80 0 1 {name=l162 lab=cs}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 150 0 0 {name=MDN1 l=12u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 170 120 0 1 {name=l163 lab=VSS}
+C {devices/lab_pin.sym} 170 180 0 1 {name=l164 lab=VSS}
+C {devices/lab_pin.sym} 130 150 0 0 {name=l165 lab=VSS}
+C {devices/lab_pin.sym} 170 150 0 1 {name=l166 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=M3_1 l=12u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 120 0 1 {name=l167 lab=N1}
+C {devices/lab_pin.sym} 320 180 0 1 {name=l168 lab=VSS}
+C {devices/lab_pin.sym} 280 150 0 0 {name=l169 lab=N1}
+C {devices/lab_pin.sym} 320 150 0 1 {name=l170 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 150 0 0 {name=M4_1 l=12u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 470 120 0 1 {name=l171 lab=N2}
+C {devices/lab_pin.sym} 470 180 0 1 {name=l172 lab=VSS}
+C {devices/lab_pin.sym} 430 150 0 0 {name=l173 lab=N1}
+C {devices/lab_pin.sym} 470 150 0 1 {name=l174 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=M4_2 l=12u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 120 0 1 {name=l175 lab=N2}
+C {devices/lab_pin.sym} 620 180 0 1 {name=l176 lab=VSS}
+C {devices/lab_pin.sym} 580 150 0 0 {name=l177 lab=N1}
+C {devices/lab_pin.sym} 620 150 0 1 {name=l178 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 150 0 0 {name=M3_2 l=12u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 770 120 0 1 {name=l179 lab=N1}
+C {devices/lab_pin.sym} 770 180 0 1 {name=l180 lab=VSS}
+C {devices/lab_pin.sym} 730 150 0 0 {name=l181 lab=N1}
+C {devices/lab_pin.sym} 770 150 0 1 {name=l182 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=MDN2 l=12u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 120 0 1 {name=l183 lab=VSS}
+C {devices/lab_pin.sym} 920 180 0 1 {name=l184 lab=VSS}
+C {devices/lab_pin.sym} 880 150 0 0 {name=l185 lab=VSS}
+C {devices/lab_pin.sym} 920 150 0 1 {name=l186 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 150 0 0 {name=M6 l=2u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 120 0 1 {name=l187 lab=O2}
+C {devices/lab_pin.sym} 1120 180 0 1 {name=l188 lab=VSS}
+C {devices/lab_pin.sym} 1080 150 0 0 {name=l189 lab=N2}
+C {devices/lab_pin.sym} 1120 150 0 1 {name=l190 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -150 -300 0 0 {name=MDT1 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -130 -270 0 1 {name=l191 lab=VDD}
+C {devices/lab_pin.sym} -130 -330 0 1 {name=l192 lab=VDD}
+C {devices/lab_pin.sym} -170 -300 0 0 {name=l193 lab=VDD}
+C {devices/lab_pin.sym} -130 -300 0 1 {name=l194 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1725 -300 0 0 {name=MDT2 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1745 -270 0 1 {name=l195 lab=VDD}
+C {devices/lab_pin.sym} 1745 -330 0 1 {name=l196 lab=VDD}
+C {devices/lab_pin.sym} 1705 -300 0 0 {name=l197 lab=VDD}
+C {devices/lab_pin.sym} 1745 -300 0 1 {name=l198 lab=VDD}

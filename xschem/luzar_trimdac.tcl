@@ -60,10 +60,10 @@ for {set i 1} {$i <= 8} {incr i} {
 
 # UNIT ARRAY
 note -20 -200 0.3 "UNIT ARRAY, GROUPS OF 1, 2, 4, 8 AND 16, HALF UNIT, DUMMIES AT BOTH ENDS"
-note -20 -170 0.25 "Unit W 1 um, L 40 um (40 um2): current sigma about 1.3 % with the width term. A unit that is on\nadds about 1 fF of drain to its side. The half unit is two units in series (Itail/256)."
+note -20 -170 0.25 "Unit W 1 um, L 40 um (40 um2): current sigma about 1.3 % with the width term. A unit that is on\nadds about 1 fF of drain to its side. The half unit is two units in series (Itail/256).\nThe dummies sit on the array's shared reference gate, as drawn, with drain and source on VSS."
 set x 0
 foreach name {MX1 MX2} {
-    mos nmos $name $x -50 VSS VSS VSS VSS $unit_w $unit_l
+    mos nmos $name $x -50 VSS reference VSS VSS $unit_w $unit_l
     incr x 100
 }
 foreach bit {0 1 2 3 4} {
@@ -77,7 +77,7 @@ incr x 100
 mos nmos MH2 $x -50 half_drain reference half_tail VSS $unit_w $unit_l
 incr x 100
 foreach name {MX3 MX4} {
-    mos nmos $name $x -50 VSS VSS VSS VSS $unit_w $unit_l
+    mos nmos $name $x -50 VSS reference VSS VSS $unit_w $unit_l
     incr x 100
 }
 
