@@ -3,16 +3,16 @@ LEAVES := luzar_bias luzar_ladder luzar_comp luzar_trimdac luzar_outbuf
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/luzar.toml
 
-.PHONY: all netlists rtl test function signoff clean
+.PHONY: all netlists rtl layout layout-plot test function signoff crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $(CURDIR)/$<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $(CURDIR)/$<
 	@test -s $@
 
 # TRIM LOGIC
@@ -21,6 +21,22 @@ rtl: build/rtl/luzar_trim.vvp
 build/rtl/luzar_trim.vvp: rtl/luzar_trim.sv rtl/luzar_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s luzar_cosim -o $@ $^
+
+# CORE LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/luzar_core.gds
+
+# Magic reports a failing device generator on stderr only, so any output there fails the build.
+build/layout/luzar_core.gds: layout/luzar_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2> build/layout/magic.err
+	@if [ -s build/layout/magic.err ]; then cat build/layout/magic.err; rm -f $@; false; fi
+	@test -s $@
+
+layout-plot: build/layout/luzar_core.gds
+	tclsh layout/luzar_core_plot.tcl $< doc/luzar_core_layout.png
 
 # CHECKS
 test: all
@@ -31,6 +47,12 @@ function: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# CORNER CROSSINGS
+# Outside CI: the main benches once at each crossing of the ranges, on the extracted core.
+crossings: all
+	tclsh tools/crossings.tcl
+	signoff run build/crossings/luzar_crossings.toml --only spec
 
 clean:
 	rm -rf build

@@ -1,6 +1,5 @@
 LUZAR delay for steps of 10 mV either side of the tap
 .include ../netlist/luzar_analog.spice
-.include ../netlist/luzar_core.spice
 .include luzar_controls.spice
 
 .param vlow={vcm-0.01} vhigh={vcm+0.01}

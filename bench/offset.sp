@@ -1,6 +1,5 @@
 LUZAR input offset at trim codes 0, +31 and -31
 .include ../netlist/luzar_analog.spice
-.include ../netlist/luzar_core.spice
 .include luzar_controls.spice
 
 * Tap 0 (0.2 V) throughout, because the offset rows have no common-mode condition.

@@ -1,6 +1,5 @@
 LUZAR settling of o2 with VIN held just off the trip point
 .include ../netlist/luzar_analog.spice
-.include ../netlist/luzar_core.spice
 .include luzar_controls.spice
 
 * Tap 0 (0.2 V) at code 0. Each hold follows a step from 50 mV away, and o2 must settle to a

@@ -1,6 +1,5 @@
 LUZAR supply current in both output states and at the trip point
 .include ../netlist/luzar_analog.spice
-.include ../netlist/luzar_core.spice
 .include luzar_controls.spice
 
 * Tap 0 (0.2 V) throughout, because the supply row has no common-mode condition.

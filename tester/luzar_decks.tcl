@@ -124,7 +124,7 @@ proc luzar::pass_deck {setup title} {
     set stop [format %gu [expr {[luzar::done_read_us] + 0.5}]]
     return [join [list \
         $title \
-        [luzar::includes $setup {netlist/luzar_analog.spice netlist/luzar_core.spice netlist/luzar.spice}] \
+        [luzar::includes $setup {netlist/luzar_analog.spice netlist/luzar.spice}] \
         {} {* DEVICE UNDER TEST} [luzar::macro_instance] \
         {} [luzar::bench_elements] \
         "vsig sig 0 {vref*(7+$tap)/21-0.05}" \
@@ -191,7 +191,7 @@ proc luzar::offset_deck {setup title guesses} {
     set tap [dict get $setup tap]
     set lines [list \
         $title \
-        [luzar::includes $setup {netlist/luzar_analog.spice netlist/luzar_core.spice bench/luzar_controls.spice}] \
+        [luzar::includes $setup {netlist/luzar_analog.spice bench/luzar_controls.spice}] \
         {} {* DEVICE UNDER TEST} [luzar::analog_instance $tap] \
         {} [luzar::bench_elements] \
         "vsig sig 0 {vref*(7+$tap)/21-0.05}" \
@@ -275,7 +275,7 @@ proc luzar::function_deck {setup title windows} {
     set stop [format %.4fu [expr {[dict get [lindex $windows end] to] + 0.5}]]
     return [join [list \
         $title \
-        [luzar::includes $setup {netlist/luzar_analog.spice netlist/luzar_core.spice netlist/luzar.spice}] \
+        [luzar::includes $setup {netlist/luzar_analog.spice netlist/luzar.spice}] \
         {} {* DEVICE UNDER TEST} [luzar::macro_instance] \
         {} [luzar::bench_elements] \
         [luzar::function_source $windows $tap_volts] \

@@ -15,10 +15,12 @@ namespace eval deck {
 }
 
 # DECK COPY
-# The three include lines of a bench deck are swapped for the stand-ins, and the parameters
+# The include lines of a bench deck are swapped for the stand-ins, and the parameters
 # that sign-off would write go after the title line. Settings may add vcm, any stub_* value,
-# and model (the stand-in file for the macro, stub_analog.spice unless given).
+# and model (the stand-in file for the macro, stub_analog.spice unless given). The core's own
+# gain deck gets the stand-ins of stub_core.spice in place of the bias and inverter netlists.
 proc deck::write {folder source settings} {
+    variable root
     variable cases
     variable defaults
 
@@ -31,10 +33,20 @@ proc deck::write {folder source settings} {
         set model [dict get $settings model]
         dict unset settings model
     }
-    set replacements [list \
-        "../netlist/luzar_analog.spice" [list [file join $cases $model] [file join $cases stub_model.spice]] \
-        "../netlist/luzar_core.spice" [list [file join $cases stub_inv.spice]] \
-        "luzar_controls.spice" [list [file join $cases stub_controls.spice]]]
+    if {[file tail $source] eq "core_gain.sp"} {
+        set replacements [list \
+            "../build/xschem/luzar_bias.spice" [list [file join $cases stub_core.spice] \
+                [file join $cases stub_inv.spice]] \
+            "../build/xschem/luzar_outbuf.spice" {}]
+    } else {
+        set replacements [list \
+            "../netlist/luzar_analog.spice" [list [file join $cases $model] [file join $cases stub_model.spice] \
+                [file join $cases stub_inv.spice]] \
+            "luzar_controls.spice" [list [file join $cases stub_controls.spice]]]
+    }
+    if {[string match "*\n.include gain_sweep.spice\n*" [join $lines \n]]} {
+        lappend replacements "gain_sweep.spice" [list [file join $root bench gain_sweep.spice]]
+    }
 
     set output [list [lindex $lines 0]]
     dict for {name value} [dict merge $defaults $settings] {

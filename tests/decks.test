@@ -248,6 +248,29 @@ test supply-below-ground {an OUT low level just below ground still gives the cur
     deck::expect $result {idd_ua 7 idd_ua 9 idd_trip_ua 11 load_trip_ua 5} 0.01
 } -result ok
 
+# CORE GAIN
+# The core deck drives the core's inputs directly through its source resistors, so the same
+# tanh stand-in gives the same known answers as on the macro.
+test core-gain-known {gain of the core alone} -body {
+    set result [run core-gain-known core_gain {vcm 0.2 stub_gain 2000}]
+    deck::expect $result {gain_db 66.0206} 0.01
+} -result ok
+
+test core-gain-half {half the gain reads 6 dB lower, with an offset, at the upper tap} -body {
+    set result [run core-gain-half core_gain {vcm 0.4 stub_gain 1000 stub_vos -4m}]
+    deck::expect $result {gain_db 60} 0.01
+} -result ok
+
+test core-gain-inputs-swapped {a core whose o2 rises with the positive input gives no figure} -body {
+    set result [run core-gain-inputs-swapped core_gain {vcm 0.2 stub_polarity -1}]
+    deck::voided $result {error: coarse sweep measures failed} gain_db
+} -result void
+
+test core-gain-no-crossing {an offset beyond the coarse sweep gives no figure} -body {
+    set result [run core-gain-no-crossing core_gain {vcm 0.2 stub_vos 50m}]
+    deck::voided $result {error: coarse sweep measures failed} gain_db
+} -result void
+
 # HARNESS
 test harness-no-include {a deck without the expected include fails} -setup {
     set folder [file join $scratch harness-no-include]

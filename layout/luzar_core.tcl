@@ -1,0 +1,416 @@
+# HELPERS
+proc snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
+        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# Straight line 0.3 wide, reaching 0.15 past both end points
+proc strap {layer x1 y1 x2 y2} {
+    rect $layer [expr {min($x1, $x2) - 0.15}] [expr {min($y1, $y2) - 0.15}] \
+        [expr {max($x1, $x2) + 0.15}] [expr {max($y1, $y2) + 0.15}]
+}
+
+proc via {level x y} {
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m$level [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m[expr {$level + 1}] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc pin {net layer x y} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $net c $layer
+}
+
+# Substrate (p) or well (n) tie on the Activ rectangle given, contacted along its length
+proc tie {kind x1 y1 x2 y2} {
+    rect ${kind}sd $x1 $y1 $x2 $y2
+    rect ${kind}sc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect m1 [expr {$x1 + 0.02}] [expr {$y1 + 0.02}] [expr {$x2 - 0.02}] [expr {$y2 - 0.02}]
+}
+
+# One transistor from the kit's generator, gate contact on top, left contact centred at (x, y).
+# Devices narrower than 1 um get no vias from the generator, whose via pads break M2.b and M2.d there.
+proc device {name type w l x y} {
+    global cells device
+    set parameters [list w $w l $l nf 1 m 1 topc 1 botc 0]
+    if {$w < 1} {
+        lappend parameters viasrc 0 viadrn 0 viagate 0
+    }
+    if {![info exists cells($type,$parameters)]} {
+        set cells($type,$parameters) [magic::gencell_makecell sg13g2::sg13_lv_$type {*}$parameters]
+    }
+    getcell $cells($type,$parameters) child label D parent [snap $x]um [snap $y]um
+    identify $name
+    set device($name) [list $x [expr {$x + $l + 0.38}] $y $w]
+}
+
+proc left {name} { lindex $::device($name) 0 }
+proc right {name} { lindex $::device($name) 1 }
+proc row_y {name} { lindex $::device($name) 2 }
+proc width {name} { lindex $::device($name) 3 }
+proc gate_x {name} { expr {([left $name] + [right $name]) / 2.0} }
+proc gate_y {name} { expr {[row_y $name] + [width $name] / 2.0 + 0.22} }
+
+# Drain, gate and source of a dummy under one Metal1 plate
+proc dummy_plate {name} {
+    rect m1 [expr {[left $name] - 0.15}] [expr {[row_y $name] - [width $name] / 2.0 + 0.07}] \
+        [expr {[right $name] + 0.15}] [expr {[row_y $name] + [width $name] / 2.0 + 0.325}]
+}
+
+proc rail_stub {name x} {
+    rect m1 [right $name] [expr {[row_y $name] - 0.15}] $x [expr {[row_y $name] + 0.15}]
+}
+
+# Tracks are vertical Metal3 lines, drawn last from their lowest to their highest via
+proc track {net x} {
+    set ::track_x($net) $x
+}
+
+proc land {net y} {
+    via 2 $::track_x($net) $y
+    lappend ::track_y($net) $y
+}
+
+proc jumper {net x y} {
+    strap m2 $x $y $::track_x($net) $y
+    land $net $y
+}
+
+proc gate_to_track {name net} {
+    land $net [gate_y $name]
+}
+
+proc track_pin {net {text ""}} {
+    set y [expr {[lindex [lsort -real $::track_y($net)] end] + 0.6}]
+    lappend ::track_y($net) $y
+    lappend ::track_pins [expr {$text eq "" ? $net : $text}] $::track_x($net) $y
+}
+
+# Small devices: Metal1 ears beside a contact and over the gate contact carry the vias
+proc ear {name side} {
+    set y [row_y $name]
+    if {$side eq "west"} {
+        set x [expr {[left $name] - 0.4}]
+        rect m1 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {[left $name] - 0.13}] [expr {$y + 0.15}]
+    } else {
+        set x [expr {[right $name] + 0.4}]
+        rect m1 [expr {[right $name] + 0.13}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+    }
+    via 1 $x $y
+    return $x
+}
+
+proc small_gate {name net} {
+    set x [gate_x $name]
+    set y [expr {[row_y $name] + [width $name] / 2.0 + 0.40}]
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.26}] [expr {$x + 0.15}] [expr {$y + 0.20}]
+    via 1 $x $y
+    jumper $net $x $y
+}
+
+load luzar_core -silent
+
+# FLOORPLAN
+# Columns, west to east: DAC units, switches and inverters, pair over mirror, tail row over M7.
+# The unit pitch of 2.2 um keeps each tie stripe's pSD 0.3 um from the next gate (pSD.j).
+set array_x 2.35                              ;# left contacts of the DAC units, so the cell starts at x = 0
+set array_right [expr {$array_x + 40.38}]
+set array_y 2.2
+set array_pitch 2.2
+set array_top [expr {$array_y + 44 * $array_pitch}]
+set switch_x [expr {$array_right + 7.0}]
+set comparator_x [expr {$switch_x + 15.5}]    ;# keeps n1 and n2 over 3 um from inp and inm
+set tail_x [expr {$comparator_x + 6.8}]
+set load_x [expr {$comparator_x + 15.96}]
+set mirror_l 12                               ;# mirror finger length, as in luzar_comp
+set m6_y 2.6
+set mirror_y 5.6                              ;# lowest mirror row
+set pair_y 29.0                               ;# lowest pair finger
+set tail_top [expr {$array_top + 1.0}]
+set load_top 40.0
+set top_route_y [expr {$array_top + 2.8}]
+set top_rail_y [expr {$array_top + 3.6}]
+
+set x [expr {$array_right + 1.2}]
+foreach net {group0 group1 group2 group3 group4 half_drain sum_west half_sum_west} {
+    track $net $x
+    set x [expr {$x + 0.6}]
+}
+track half_tail [expr {$array_x - 2.2}]
+track reference_gate [expr {$array_x + 20.19}]
+
+# n2 sits innermost, so M6's gate reaches it on Metal3 without crossing n1
+set x [expr {$switch_x + 2.65}]
+foreach net {sum half_sum TRIM0 trim0_b TRIM1 trim1_b TRIM2 trim2_b TRIM3 trim3_b TRIM4 trim4_b
+        TRIM5 trim5_b HALF half_b n1 n2} {
+    track $net $x
+    set x [expr {$x + 0.6}]
+}
+set n_outer [expr {$track_x(n1) - 0.15}]
+set n_inner [expr {$track_x(n2) + 0.15}]
+
+# inp and inm keep to the source half of the gate, away from the drains' Metal2
+track INP [expr {$comparator_x + 1.24}]
+track INM [expr {$comparator_x + 1.94}]
+track mirror_gate [expr {$comparator_x + 0.19 + $mirror_l / 2.0}]
+track cs [expr {$comparator_x + 4.6}]
+track reference [expr {$comparator_x + 5.8}]
+track o2 [expr {$comparator_x + 14.5}]
+track VBP [expr {$tail_x + 4.19}]
+track VBP2 [expr {$load_x + 4.19}]
+
+# RAILS
+set vss_west [expr {$array_x - 1.6}]
+set mirror_rail [expr {$comparator_x + 12.93}]
+set vdd_switch [expr {$switch_x + 1.55}]
+set vdd_east [expr {$tail_x + 8.93}]
+set load_rail [expr {$load_x + 8.93}]
+
+rect m1 $vss_west 0 [expr {$mirror_rail + 0.8}] 1.0
+tie p [expr {$vss_west + 0.35}] 0.35 [expr {$mirror_rail + 0.55}] 0.65
+rect m1 $vss_west 0 [expr {$vss_west + 1.0}] [expr {$array_top + 1.6}]
+tie p [expr {$vss_west + 0.35}] 0.35 [expr {$vss_west + 0.65}] [expr {$array_top + 1.5}]
+rect m1 $mirror_rail 0 [expr {$mirror_rail + 0.8}] [expr {$mirror_y + 17.85}]
+tie p [expr {$mirror_rail + 0.25}] 0.35 [expr {$mirror_rail + 0.55}] [expr {$mirror_y + 17.83}]
+pin VSS m1 [expr {$vss_west + 0.15}] 50.0
+
+rect m1 [expr {$switch_x - 1.13}] $top_rail_y [expr {$vdd_east + 1.0}] [expr {$top_rail_y + 1.0}]
+rect m1 $vdd_switch 2.6 [expr {$vdd_switch + 0.5}] [expr {$top_rail_y + 1.0}]
+rect m1 $vdd_east [expr {$load_top + 3.3}] [expr {$vdd_east + 1.0}] [expr {$top_rail_y + 1.0}]
+rect m1 $load_rail [expr {$load_top - 34.0}] [expr {$load_rail + 1.0}] [expr {$load_top + 3.9}]
+rect m1 $vdd_east [expr {$load_top + 3.3}] [expr {$load_rail + 1.0}] [expr {$load_top + 3.9}]
+pin VDD m1 [expr {$vdd_east + 0.5}] [expr {$top_rail_y + 0.5}]
+
+# DAC UNIT ARRAY
+# Common-centroid sequence, bottom to top, symmetric about the single MU0 unit:
+#   X X H 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 D D D D 0 D D D D 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 H X X
+# (digit: unit of that MU group, D: reference diode MD, H: one half of the half unit, X: dummy MX)
+set sequence {X X H 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 D D D D 0 D D D D 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 H X X}
+array set count {X 0 D 0 H 0 0 0 1 0 2 0 3 0 4 0}
+set y $array_y
+foreach symbol $sequence {
+    set number [incr count($symbol)]
+    switch $symbol {
+        X { set name MX$number }
+        D { set name MD$number }
+        H { set name MH$number }
+        default { set name MU${symbol}_$number }
+    }
+    device $name nmos 1 40 $array_x $y
+    gate_to_track $name reference_gate
+
+    if {$symbol eq "H"} {
+        jumper half_tail $array_x $y
+    } else {
+        rect m1 $vss_west [expr {$y - 0.15}] $array_x [expr {$y + 0.15}]
+    }
+
+    switch $symbol {
+        X {
+            # Drain to source
+            rect m1 $array_x [expr {$y - 0.15}] $array_right [expr {$y + 0.15}]
+        }
+        D {
+            # Drain to its own gate strip
+            rect m2 [expr {$array_right - 0.5}] [expr {$y + 0.3}] [expr {$array_right + 0.1}] [expr {$y + 0.865}]
+        }
+        H {
+            if {$number == 1} {
+                # MH1's source returns to VSS through the tie stripe below it
+                rect m1 $array_right [expr {$y - 0.15}] [expr {$array_right + 0.75}] [expr {$y + 0.15}]
+                rect m1 [expr {$array_right + 0.45}] [expr {$y - 1.0}] [expr {$array_right + 0.75}] [expr {$y + 0.15}]
+            } else {
+                jumper half_drain $array_right $y
+            }
+        }
+        default { jumper group$symbol $array_right $y }
+    }
+
+    tie p [expr {$vss_west + 0.35}] [expr {$y + 1.03}] [expr {$array_right + 0.75}] [expr {$y + 1.33}]
+    rect m1 $vss_west [expr {$y + 1.05}] [expr {$array_right + 0.9}] [expr {$y + 1.31}]
+    set y [expr {$y + $array_pitch}]
+}
+lappend track_y(reference_gate) $top_route_y
+
+# BIT AND SIGN SWITCHES
+# These rows sit halfway between unit rows, so their jumpers into the array's channel
+# never meet a unit's jumper.
+set y [expr {$array_y + $array_pitch / 2.0}]
+foreach {name west east gate} {
+        MOFF0 group0 VDD trim0_b  MON0 group0 sum TRIM0
+        MOFF1 group1 VDD trim1_b  MON1 group1 sum TRIM1
+        MOFF2 group2 VDD trim2_b  MON2 group2 sum TRIM2
+        MOFF3 group3 VDD trim3_b  MON3 group3 sum TRIM3
+        MOFF4 group4 VDD trim4_b  MON4 group4 sum TRIM4
+        MHOFF half_drain VDD half_b  MHON half_drain half_sum HALF
+        - sum_west sum -
+        MSIGNP sum_west n2 TRIM5  MSIGNN sum_west n1 trim5_b
+        - half_sum_west half_sum -
+        MHSIGNN half_sum_west n2 trim5_b  MHSIGNP half_sum_west n1 TRIM5} {
+    if {$name eq "-"} {
+        strap m2 $track_x($west) $y $track_x($east) $y
+        land $west $y
+        land $east $y
+    } else {
+        device $name nmos 0.5 0.3 $switch_x $y
+        jumper $west [ear $name west] $y
+        small_gate $name $gate
+        if {$east eq "VDD"} {
+            rail_stub $name [expr {$vdd_switch + 0.05}]
+        } elseif {$east in {n1 n2}} {
+            # Both sign outputs run on to the far side of n2, so n1 and n2 get the same Metal2
+            rect m2 [expr {[ear $name east] - 0.15}] [expr {$y - 0.15}] $n_inner [expr {$y + 0.15}]
+            land $east $y
+        } else {
+            jumper $east [ear $name east] $y
+        }
+    }
+    set y [expr {$y + $array_pitch}]
+}
+
+# LOCAL INVERTERS
+# NMOS halves beside a substrate tie stripe, PMOS halves in a well of their own above them
+set stripe_x [expr {$switch_x - 1.15}]
+set y [expr {$y + 0.4}]
+tie p $stripe_x 0.35 [expr {$stripe_x + 0.3}] [expr {$y + 10.0}]
+foreach type {nmos pmos} w {0.3 0.5} prefix {MIN MIP} {
+    if {$type eq "pmos"} {
+        set y [expr {$y + 2.2}]
+        tie n $stripe_x [expr {$y - 1.0}] [expr {$stripe_x + 0.3}] [expr {$y + 9.8}]
+        rect m1 [expr {$stripe_x + 0.02}] [expr {$y + 9.5}] [expr {$stripe_x + 0.28}] $top_rail_y
+        rect nwell [expr {$stripe_x - 0.3}] [expr {$y - 1.7}] [expr {$switch_x + 1.27}] [expr {$y + 10.2}]
+    }
+    foreach input {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF} {
+        set name ${prefix}_[string tolower $input]
+        device $name $type $w 0.13 $switch_x $y
+        rect m1 [expr {$stripe_x + 0.02}] [expr {$y - 0.15}] [expr {[left $name] - 0.13}] [expr {$y + 0.15}]
+        small_gate $name $input
+        jumper [string tolower $input]_b [ear $name east] $y
+        set y [expr {$y + 1.5}]
+    }
+}
+foreach net {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF} {
+    track_pin $net
+}
+
+# INPUT PAIR
+# Bottom to top: MDP2 M1_2 M2_2 M2_1 M1_1 MDP1 (dummy A B B A dummy), in a well tied to cs
+set pair_rail [expr {$comparator_x + 2.93}]
+rect nwell [expr {$comparator_x - 0.75}] [expr {$pair_y - 4.0}] [expr {$comparator_x + 4.0}] [expr {$pair_y + 44.3}]
+tie n [expr {$comparator_x + 3.18}] [expr {$pair_y - 3.5}] [expr {$comparator_x + 3.48}] [expr {$pair_y + 43.5}]
+rect m1 $pair_rail [expr {$pair_y - 3.5}] [expr {$pair_rail + 0.8}] [expr {$pair_y + 43.5}]
+set y $pair_y
+foreach {name drain gate} {MDP2 - - M1_2 n1 INP M2_2 n2 INM M2_1 n2 INM M1_1 n1 INP MDP1 - -} {
+    device $name pmos 7 2 $comparator_x $y
+    rail_stub $name $pair_rail
+    if {$drain eq "-"} {
+        dummy_plate $name
+    } else {
+        rect m2 $n_outer [expr {$y - 0.15}] [expr {[left $name] + 0.1}] [expr {$y + 0.15}]
+        land $drain $y
+        gate_to_track $name $gate
+    }
+    set y [expr {$y + 8.0}]
+}
+# Pair sources to the tail's cs line
+foreach y [list [expr {$pair_y - 2.0}] [expr {$pair_y + 2.0}]] {
+    via 1 [expr {$pair_rail + 0.4}] $y
+    jumper cs [expr {$pair_rail + 0.4}] $y
+}
+# inp and inm run the full height of the pair, mirror images of each other
+foreach net {INP INM} {
+    lappend track_y($net) [gate_y M1_2] [gate_y M1_1]
+    track_pin $net
+}
+
+# MIRROR AND SECOND STAGE
+# Bottom to top: M6, MDN2 M3_2 M4_2 M4_1 M3_1 MDN1 (dummy A B B A dummy), a tie stripe above each row.
+# The mirror pitch of 3.2 um is set by pSD.j, as in the array.
+device M6 nmos 1.6 2 $comparator_x $m6_y
+rect m1 [expr {$comparator_x - 0.15}] 1.0 [expr {$comparator_x + 0.15}] $m6_y
+jumper o2 [right M6] $m6_y
+via 2 [gate_x M6] [gate_y M6]
+strap m3 [gate_x M6] [gate_y M6] $track_x(n2) [gate_y M6]
+lappend track_y(n2) [gate_y M6]
+tie p [expr {$comparator_x - 0.3}] [expr {$m6_y + 1.33}] [expr {$mirror_rail + 0.55}] [expr {$m6_y + 1.63}]
+
+set y $mirror_y
+foreach {name drain} {MDN2 - M3_2 n1 M4_2 n2 M4_1 n2 M3_1 n1 MDN1 -} {
+    device $name nmos 2 $mirror_l $comparator_x $y
+    rail_stub $name $mirror_rail
+    if {$drain eq "-"} {
+        dummy_plate $name
+    } else {
+        rect m2 $n_outer [expr {$y - 0.15}] [expr {[left $name] + 0.1}] [expr {$y + 0.15}]
+        land $drain $y
+        gate_to_track $name mirror_gate
+        if {$drain eq "n1"} {
+            # Diode: drain to its own gate strip
+            rect m2 [expr {[left $name] - 0.1}] [expr {$y + 0.7}] [expr {[left $name] + 0.5}] [expr {$y + 1.365}]
+        }
+    }
+    tie p [expr {$comparator_x - 0.3}] [expr {$y + 1.53}] [expr {$mirror_rail + 0.55}] [expr {$y + 1.83}]
+    set y [expr {$y + 3.2}]
+}
+
+# n1 and n2 tracks share one span, from M6's gate to the top pair finger
+set n_span [concat $track_y(n1) $track_y(n2)]
+set track_y(n1) $n_span
+set track_y(n2) $n_span
+
+# TAIL ROW
+# Top to bottom: MDT1, M5_1 to M5_8, MREF, M5_9 to M5_16, MDT2
+rect nwell [expr {$tail_x - 0.76}] [expr {$tail_top - 55.5}] [expr {$vdd_east + 1.5}] [expr {$tail_top + 1.6}]
+tie n [expr {$vdd_east + 0.35}] [expr {$tail_top - 55.0}] [expr {$vdd_east + 0.65}] [expr {$tail_top + 1.0}]
+set y $tail_top
+foreach name {MDT1 M5_1 M5_2 M5_3 M5_4 M5_5 M5_6 M5_7 M5_8 MREF
+        M5_9 M5_10 M5_11 M5_12 M5_13 M5_14 M5_15 M5_16 MDT2} {
+    device $name pmos 2 8 $tail_x $y
+    rail_stub $name $vdd_east
+    switch -glob $name {
+        MDT* { dummy_plate $name }
+        MREF { jumper reference [left $name] $y; gate_to_track $name VBP }
+        default { jumper cs [left $name] $y; gate_to_track $name VBP }
+    }
+    set y [expr {$y - 3.0}]
+}
+lappend track_y(reference) $top_route_y
+strap m2 $track_x(reference_gate) $top_route_y $track_x(reference) $top_route_y
+via 2 $track_x(reference_gate) $top_route_y
+via 2 $track_x(reference) $top_route_y
+track_pin VBP
+
+# SECOND-STAGE LOAD
+# Below the tail row, so o2 never runs beside vbp
+rect nwell [expr {$load_x - 0.76}] [expr {$load_top - 34.5}] [expr {$load_rail + 1.5}] [expr {$load_top + 1.8}]
+tie n [expr {$load_rail + 0.35}] [expr {$load_top - 34.0}] [expr {$load_rail + 0.65}] [expr {$load_top + 1.0}]
+set y $load_top
+for {set i 1} {$i <= 12} {incr i} {
+    device M7_$i pmos 2 8 $load_x $y
+    rail_stub M7_$i $load_rail
+    jumper o2 [left M7_$i] $y
+    gate_to_track M7_$i VBP2
+    set y [expr {$y - 3.0}]
+}
+track_pin VBP2
+track_pin o2 O2
+
+# TRACKS AND PORTS
+foreach net [array names track_y] {
+    set ys [lsort -real $track_y($net)]
+    strap m3 $track_x($net) [lindex $ys 0] $track_x($net) [lindex $ys end]
+}
+foreach {net x y} $track_pins {
+    pin $net m3 $x $y
+}
+
+# OUTPUT
+select top cell
+file mkdir build/layout
+gds write build/layout/luzar_core.gds
+quit -noprompt
