@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a design failure met on the way, with its cause and its fix. Figures name the run that made them;
-all of them so far come from the schematic.
+Each entry is a design failure met on the way, with its cause and its fix. Figures name the run that made them,
+and say whether the core in that run was the schematic or the extracted layout.
 
 Output inverter crowbar current
 -------------------------------
@@ -99,3 +99,150 @@ These miss their budget while every row that depends on them is met (CI run of c
   (about 0.5 uA at code 0) and vbp2 adds 1 uA. The limit is 12 uA.
 - At the resistor corner wcs the middle taps (3 and 4) see about 82 kOhm against 75 kOhm. The delay row runs at
   taps 0.2 and 0.4 V only, so the project row ``delay_mid_tap`` runs the delay bench at tap 4 as well.
+
+Kit generator broken by the layout script's own names
+-----------------------------------------------------
+
+The first layout script named its helpers ``port``, ``wire`` and ``drop``, which replace Magic's commands of the
+same names. The kit's device generator calls ``port make``, Magic printed the generator's errors and went on, and
+the devices came out without contacts or wells. The helpers were renamed, and ``make layout`` now fails on any
+output that Magic writes to stderr.
+
+Generator vias on narrow devices
+--------------------------------
+
+The kit generator's own via pads on devices narrower than 1 um broke M1.b, M2.b, M2.d and V1.b in the kit's DRC
+deck. The switches and inverters of the DAC get no vias from the generator; Metal1 ears beside their contacts
+carry drawn vias instead.
+
+Tie stripes against the next gate
+---------------------------------
+
+With a unit pitch of 2.1 um in the DAC array, the pSD of each tie stripe came 0.27 um from the next gate and broke
+pSD.j. The array's pitch is now 2.2 um, and the mirror's 3.2 um, for the same reason.
+
+Port labels moved onto contacts
+-------------------------------
+
+Magic moves a label that sits on a via onto the via's layer, and the port is then not on metal. Each port label
+now sits 0.6 um past the last via of its Metal3 line.
+
+Uneven coupling from the inputs
+-------------------------------
+
+The first extraction showed 0.83 fF from INP to n2 against 0.02 fF from INM to n1, because the n1 and n2 lines ran
+close to the input lines and the inp line sat nearer the drains. The n lines moved 3.6 um away and both input
+lines keep to the source half of the gates, which leaves 0.39 fF against 0.02 fF (extraction of the final layout).
+The rest is built into a one-row ABBA pair with both gate lines over it; a cross-coupled quad would remove it. It
+moves no DC figure, and the delay and settling rows are met with it.
+
+Leaf netlists that were not subcircuits
+---------------------------------------
+
+xschem writes a top-level schematic with its ``.subckt`` line commented out. Sign-off converts the leaves that it
+lists, but the core's own gain deck includes the bias and inverter netlists itself, and ngspice stopped with
+"unknown subckt". The leaves are now netlisted with ``top_is_subckt``, so each file is a plain subcircuit.
+
+Rule script refused as a command bench
+--------------------------------------
+
+Sign-off takes a command bench's figures only where the command reads ``$SIGNOFF_NETLIST``, and the first rule
+script read the GDS alone. The script now also reads the extracted netlist and fails unless the GDS's top cell is
+the extracted cell with a label on every one of its ports, so its figures belong to the layout that the other
+rows simulate.
+
+Layout plot in batch mode
+-------------------------
+
+Magic's ``plot pnm`` under ``-dnull`` drew only cell outlines. The layout plot is drawn by
+``layout/luzar_core_plot.tcl`` from the GDS, through the rule script's reader.
+
+Wire loads estimated ten times low
+----------------------------------
+
+The schematic carried 3 fF on n1, 2.5 fF on n2 and 2 fF on o2 as wire loads. The extraction of the drawn core
+gives 51 fF on n1 (30 fF of it to VSS, from the long Metal3 lines of n1 and of the mirror's gate), 21 fF on n2 and
+8.8 fF on o2, with 9.6 fF between n1 and n2, whose equal-length lines run side by side. The delay at slow, tap
+0.4 V went from 151 ns on the schematic to 204 ns on the extracted core (CI run of 9fb66c5), and the gain and the
+offset rows did not move. Every row is still met, and the delay stays inside the 260 ns target, so the layout was
+kept; a shorter n1 line would be the first change if the delay margin is needed.
+
+Corner crossings
+----------------
+
+The crossings were run once with ``make crossings`` on commit 9fb66c5, outside CI: the offset, gain, delay, supply
+and function benches at six corners that the specification's ranges allow, without mismatch, with the drawn core
+extracted (Magic, capacitance only) and the bias, ladder and inverter as schematics. The bench current goes with
+the process (0.9 uA with ss devices, 1.1 uA with ff). Every block kept working and every row was met, so no case
+was added as a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Function errors
+     - Offset at code 0 (mV)
+     - Trim range at 27 C (mV)
+     - Step at 27 C (mV)
+     - Gain, worst tap (dB)
+     - Delay, worst (ns)
+     - Delay at tap 4 (ns)
+     - Supply (uA)
+   * - ff, 1.08 V, 85 C, bcs
+     - 0
+     - -0.32
+     - 23.61
+     - 0.774
+     - 65.8
+     - 194
+     - 161
+     - 10.30
+   * - ss, 1.32 V, 0 C, wcs
+     - 0
+     - 0.24
+     - 22.96
+     - 0.753
+     - 70.0
+     - 201
+     - 181
+     - 8.51
+   * - ss, 1.08 V, 85 C, wcs
+     - 0
+     - 0.14
+     - 22.86
+     - 0.750
+     - 66.7
+     - 231
+     - 213
+     - 8.35
+   * - ff, 1.32 V, 0 C, bcs
+     - 0
+     - -0.15
+     - 23.68
+     - 0.777
+     - 69.4
+     - 170
+     - 142
+     - 10.49
+   * - ff, 1.32 V, 85 C, wcs
+     - 0
+     - -0.39
+     - 23.68
+     - 0.777
+     - 67.0
+     - 198
+     - 162
+     - 10.03
+   * - ss, 1.08 V, 0 C, bcs
+     - 0
+     - 0.28
+     - 22.86
+     - 0.750
+     - 68.7
+     - 200
+     - 183
+     - 8.76
+
+The supply current is the typical corner's row held here at every crossing; its 12 uA limit applies at typical
+only. The lowest gain (65.8 dB) is fast and hot at low supply, the case that the pair's headroom budget was set
+for, and the longest delay (231 ns) is slow and hot at low supply.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work, by working concrete cases through it (headroom, range, decision timing,
 CPU time) rather than by simulation. The table keeps each fault that held, in the project's terms, with its fix and
 the row or test that now covers it. Cases A1 and A2 came from a second reading of the plan, and A3 from the first
-transistor runs, which changed the bias architecture and was reviewed the same way. Severity is fatal (the macro misses its main figure), serious (a binding row
+transistor runs, which changed the bias architecture and was reviewed the same way. Cases L3 and L4 came from the
+review of the layout plan, and D1 to D5 are the layout decisions of the drawn core that a reviewer would question. Severity is fatal (the macro misses its main figure), serious (a binding row
 fails or has no margin at some corner) or minor. Rows of the sign-off configuration are named as in
 ``signoff/luzar.limits.toml`` and ``signoff/luzar.toml``; a row that still stands in ``signoff/pending`` is marked
 open.
@@ -98,3 +99,71 @@ open.
        current at tt rises by 1 uA.
      - Project row ``settling`` (settle bench at every corner: o2 ripple at the end of holds 0.3 to 1 mV either
        side of the trip point), and row ``trim_code``.
+   * - L3
+     - The planted fault ``mirror_length`` edits the mirror's length in ``xschem/luzar_comp.sch``. Once
+       ``luzar.toml`` simulates the extracted core, M3 and M4 keep their drawn length, the gain stays near 66 dB
+       and the fault is missed, or LVS fails on the mismatch, which is no catch.
+     - serious
+     - The fault makes the slip alike in the schematic and in the layout script (``mirror_l``, built with
+       ``make netlists layout``), so the extracted core carries it. The drawn core has its own layout fault,
+       ``pair_well_vdd``.
+     - The faults check of ``luzar.toml`` (``mirror_length`` fails ``spec:gain``, 58.6 dB at fast, tap 0.2 V, in a
+       scratch run of the patched copy) and of ``luzar_core.toml`` (``pair_well_vdd`` fails ``lvs``).
+   * - L4
+     - The DAC's 40 um channels with tie rows only at the array's edges leave the middle of a channel about
+       20.6 um from a tie, and the kit's deck passes a shape that merely touches the sized tie area. An own script
+       tested only on short shapes at 19 and 21 um can share that blind spot.
+     - serious
+     - A p+ tie stripe beside every unit row of the array. The own rule script measures every point of every N+
+       shape outside NWell, channels included, by branch and bound to 0.5 nm, and its tests hold a 41 um strip
+       tied at one end.
+     - Project row ``tie_distance`` of ``luzar_core.toml`` (1.68 um at worst) and ``tests/rules.test``.
+   * - D1
+     - Centroids. A gradient across the DAC array or the tail row moves the trim step and the DNL at the major
+       carry; one across the pair or the mirror adds offset.
+     - serious
+     - DAC units bottom to top ``X X H 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 D D D D 0 D D D D 4 3 4 2 4 3 4 1 4 3 4 2 4 3
+       4 H X X`` (group digit, D reference diode, H half unit, X dummy), symmetric about the one MU0 unit. Pair
+       and mirror ABBA with a dummy at each end, MREF in the middle of the 16 tail units with a dummy at each end.
+     - Rows ``offset_trimmed``, ``trim_code`` and ``trim_range_mismatch`` with mismatch samples on the extracted
+       core, and project row ``own_devices`` of ``luzar_core.toml``, which holds every unit, finger and dummy as a
+       device of its own.
+   * - D2
+     - The pair's well. Tied to VDD it would add about 85 mV of body effect and starve M5 at the slow corner, and
+       a well that touches the tail's VDD well shorts cs to VDD.
+     - serious
+     - The pair has a well of its own, tied to cs by an n-tap stripe under the cs rail, 2.06 um from the tail's
+       well (NW spacing 1.8 um).
+     - Row ``gain`` at every corner on the extracted core, and the layout fault ``pair_well_vdd``, which LVS
+       catches.
+   * - D3
+     - DAC routing. Unequal wiring from the groups to n1 and n2 would load one side of the first stage more, and
+       a shared poly strip would put the dummies' gates on the reference.
+     - minor
+     - Each unit has its own gate, joined to the reference on one Metal3 line down the array's centre, and the
+       dummies' gates are on that line as in the schematic. Each group's drain runs on its own Metal3 line to its
+       switches, and both sign outputs run on Metal2 to the far side of n2, so n1 and n2 see the same length.
+     - LVS and the rows ``trim_step``, ``trim_range`` and ``offset_trimmed`` on the extracted core.
+   * - D4
+     - M7 and o2 next to the tail. o2 coupling into vbp closes the loop through the tail current that made the
+       first cut oscillate (A3).
+     - serious
+     - The 12 M7 units sit in a well of their own below the tail row, and the o2 line ends about 9 um below the
+       lowest point of the vbp line and 3.4 um to its side. The extraction has no capacitor between o2 and vbp.
+     - Project row ``settling`` at every corner on the extracted core.
+   * - D5
+     - Input coupling. The inp line passes nearer n2 than the inm line passes n1, 0.39 fF against 0.02 fF in the
+       extraction, beside Cgd2 of 6.2 fF.
+     - minor
+     - Both input lines keep to the source half of the gates, and n1 and n2 run 3.6 um from them. The rest would
+       need a cross-coupled quad; it moves no DC figure.
+     - Rows ``delay`` and ``settling`` at every corner, and ``offset_trimmed``, on the extracted core.
+   * - D6
+     - Control lines beside n1 and n2. The switches' column brings TRIM5, trim5_b and half_b next to the n1 and
+       n2 lines, 8.4 fF onto n1 and 2.8 fF onto n2 in the extraction, so each HALF or TRIM5 edge kicks the first
+       stage.
+     - minor
+     - No change. The kick is capacitive, moves no DC figure, and n1, a diode node, settles within a few hundred
+       nanoseconds, against 6 us between a code change and the decision that reads it.
+     - Rows ``trim_code`` and ``offset_trimmed`` on the extracted core, in which every decision follows such an
+       edge.

@@ -30,11 +30,11 @@ CLK RST_N START LOAD CODE[5:0] TAP[2:0] --> trim logic --> SEL[7:0], CAL, TRIM[5
 |---|---|---|
 | luzar_bias | xschem/luzar_bias.sch | IBIAS into an NMOS diode, two NMOS copies into the PMOS diodes of vbp and vbp2 |
 | luzar_ladder | xschem/luzar_ladder.sch | 21 rppd units, tap transmission gates, CAL and run switches |
-| luzar_comp | xschem/luzar_comp.sch | PMOS pair in its own well, mirror load, tail from vbp, second stage with its source from vbp2 |
-| luzar_trimdac | xschem/luzar_trimdac.sch | 31 NMOS units with dummies, a half unit, bit switches and a sign pair (typed by xschem/luzar_trimdac.tcl) |
+| luzar_comp | xschem/luzar_comp.sch | PMOS pair (ABBA fingers) in its own well, mirror load (ABBA fingers), tail from vbp, second stage with its source from vbp2, dummies as drawn |
+| luzar_trimdac | xschem/luzar_trimdac.sch | 31 NMOS units with dummies on the reference gate, a half unit, bit switches and a sign pair (typed by xschem/luzar_trimdac.tcl) |
 | luzar_outbuf | xschem/luzar_outbuf.sch | one long-channel CMOS inverter |
-| luzar_core | netlist/luzar_core.spice | comparator and trim DAC, the unit that will be drawn |
-| luzar_analog | netlist/luzar_analog.spice | bias, ladder, core and inverter |
+| luzar_core | netlist/luzar_core.spice, layout/luzar_core.tcl | comparator and trim DAC, drawn in Magic from the kit's device generators |
+| luzar_analog | netlist/luzar_analog.spice | bias, ladder, core and inverter, with the estimated load of the o2 route |
 | luzar_trim | rtl/luzar_trim.sv | sign then five magnitude decisions, eight clocks each, synchroniser, trim register, tap decoder |
 | luzar | netlist/luzar.spice | luzar_analog with the logic in ngspice's d_cosim, kit buffers on every logic line |
 
@@ -53,56 +53,103 @@ CLK RST_N START LOAD CODE[5:0] TAP[2:0] --> trim logic --> SEL[7:0], CAL, TRIM[5
 | TRIM[5:0], DONE | out | code in use (TRIM5 sign, TRIM4..0 magnitude), end of pass |
 | OUT | out | high while VIN is above the selected threshold |
 
+## Layout of luzar_core
+
+![luzar_core](doc/luzar_core_layout.png)
+
+The comparator and the trim DAC are drawn together as luzar_core by `layout/luzar_core.tcl`, a Magic script that
+places the kit's own devices (`make layout`, written to build/layout/luzar_core.gds). The cell is 91.6 by 103.6 um.
+From west to east it holds the DAC's 45 units of W 1 um, L 40 um in one column with a p+ tie stripe beside every
+unit, the bit and sign switches with the local inverters, the input pair above the mirror and M6, and the tail row
+above the M7 units. The pair and the mirror are ABBA with a dummy at each end, the DAC reference copy sits in the
+middle of the 16 tail units, and the DAC units follow the common-centroid sequence named in the script. The pair
+has a well of its own tied to its common source. The plot shows Activ, GatPoly, pSD, NWell and Metal1 to Metal3
+(`make layout-plot`, drawn by `layout/luzar_core_plot.tcl` from the GDS).
+
+`signoff run signoff/luzar_core.toml` signs the drawn core off on its own: the kit's KLayout DRC deck, LVS
+(Magic extraction against the schematic, netgen), extraction with capacitance only, and three rows on the core
+alone.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| core_gain | at least 60 dB | 66.98 dB | fast, 0.2 V (extracted core, with the bias and inverter netlists and an 80 kOhm rppd on each input) |
+| tie_distance (project) | at most 20 um | 1.68 um | worst point of N+ outside NWell, channels included (LU.b) |
+| wide_spacing (project) | 0 | 0 | Metal1 to Metal5 and TopMetal2 |
+| own_devices (project) | 0 | 0 | 119 extracted devices against 119 in the schematic, none folded by m or fingers |
+
+The last three come from the project's own scripts. `tools/luzar_rules.tcl` reads the GDS, measures every point of
+every N+ shape outside NWell against the substrate ties, and counts wide-line spacing violations on Metal1 to
+Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f and TM2.bR of the kit's layout rules). It also fails unless the GDS's
+top cell carries a label for every port of the extracted netlist. Its tests found that the kit's KLayout deck
+misses a wide-spacing violation between two lines that are both wide (two 0.5 um Metal2 lines 0.22 um apart get no
+M2.e marker); the own script counts such a place. `tools/device_count.tcl` counts the extracted devices against the
+schematic, because units that the extraction folded into one instance would share one mismatch draw.
+
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit c19bc69, that is
-`signoff run signoff/luzar.toml` at the corners of the locked limits (tt: 1.2 V, 27 C; slow: ss, 1.08 V, 0 C,
-resistors and capacitors wcs; fast: ff, 1.32 V, 85 C, bcs), with its fixed-seed mismatch samples. All of them are
-from the schematic: no block is drawn yet, so nothing here is from an extracted layout, and the specification's
-rows that name an extracted figure are not closed by them.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 9fb66c5, with the locked limits
+beside it as CI has them. For the macro that is `signoff run signoff/luzar.toml` at the corners of the locked limits
+(tt: 1.2 V, 27 C; slow: ss, 1.08 V, 0 C, resistors and capacitors wcs; fast: ff, 1.32 V, 85 C, bcs), with its
+fixed-seed mismatch samples. In every run the core is the extracted layout of luzar_core (Magic, capacitance only,
+each unit, finger and dummy its own device with its own mismatch draw), and the bias, the ladder and the output
+inverter are their schematics with estimated wire loads, since they are not drawn yet. Sign-off prints each row as
+"met on the schematic" for that reason: its label says that some block of the bench has no layout.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | function_typical, function | 0 errors | 0 errors (trim at tap 5, steps of 10 and 3 mV, slow ramps, 0 V and VDD) | tt, slow, fast |
-| offset_untrimmed | within ±16 mV, 3 sigma | -1.44 to +1.89 mV (mean ± 3 sigma) | tt, 30 samples |
-| trim_range | at least 20 mV | 22.80 mV | slow at 27 C |
-| trim_range_mismatch (project) | at least 20 mV, mean less 3 sigma | 22.53 mV | tt, 30 samples |
-| trim_step (project) | at least 0.68 mV | 0.749 mV (0.764 at tt) | slow at 27 C |
-| offset_trimmed | within ±2 mV | -0.41 to +0.37 mV | every corner at 27 C, taps 0.2 and 0.4 V, 10 samples each |
-| offset_trimmed_stretch | within ±0.5 mV (stretch) | -0.41 to +0.37 mV | as above |
-| trim_code | within ±1 LSB | 0 LSB in all 24 runs | every corner, 8 samples each |
-| gain | at least 60 dB | 66.9 dB | fast, tap 0.2 V |
-| delay | at most 400 ns | 151 ns | slow, tap 0.4 V |
-| delay_mid_tap (project) | at most 400 ns | 143 ns | slow, tap 4 (0.314 V) |
+| offset_untrimmed | within ±16 mV, 3 sigma | -1.98 to +1.79 mV (mean ± 3 sigma) | tt, 30 samples |
+| trim_range | at least 20 mV | 22.86 mV | slow at 27 C |
+| trim_range_mismatch (project) | at least 20 mV, mean less 3 sigma | 22.54 mV | tt, 30 samples |
+| trim_step (project) | at least 0.68 mV | 0.750 mV (0.777 at fast) | slow at 27 C |
+| offset_trimmed | within ±2 mV | -0.40 to +0.37 mV | every corner at 27 C, taps 0.2 and 0.4 V, 10 samples each |
+| offset_trimmed_stretch | within ±0.5 mV (stretch) | -0.40 to +0.37 mV | as above |
+| trim_code | within ±1 LSB | 0 LSB in 23 runs, -1 LSB in one | every corner, 8 samples each |
+| gain | at least 60 dB | 66.98 dB | fast, tap 0.2 V |
+| delay | at most 400 ns | 204 ns | slow, tap 0.4 V |
+| delay_mid_tap (project) | at most 400 ns | 186 ns | slow, tap 4 (0.314 V) |
 | supply_current | at most 12 uA | 7.84 uA (OUT low), 9.39 uA (OUT high) | tt |
-| settling (project) | at most 10 mV of o2 ripple | 0.0014 mV | fast |
+| settling (project) | at most 10 mV of o2 ripple | 0.0035 mV | fast |
 | model_delay, logic_bench, logic_reset, flow_* | | not built yet, listed in signoff/pending | |
 
-At the trip point itself the supply bench gives 9.78 uA for the macro and 6.78 uA more in the kit inverter that
+The one search run that ended 1 LSB off (fast, sample 5) decided on a residual 0.03 of a step from the half step:
+code 0 leaves -0.468 mV and code 1 +0.422 mV. Against the schematic, the extracted core is slower (delay 204 ns
+against 151 ns at slow, tap 0.4 V), because n1 and n2 carry 51 and 21 fF of wiring where 3 and 2.5 fF were
+estimated; doc/design_notes.rst has the details.
+
+At the trip point itself the supply bench gives 9.78 uA for the macro and 10.29 uA more in the kit inverter that
 OUT drives (tt). This state lasts only while VIN is within some tens of microvolts of the threshold, and it is
 printed for information.
 
+The corner crossings (fast and hot at low supply, slow and cold at high supply, slow and hot at low supply, fast
+and cold at high supply, and each process with the other extreme of the passives) were run once outside CI with
+`make crossings`, on the extracted core. Every row was met there; doc/design_notes.rst has the table.
+
 ## Use
 
-On a fresh machine of this kind (the kit under PDK_ROOT, ngspice, xschem, Icarus and `signoff` on the PATH), the
-main job runs the whole macro with its logic at the typical corner: a trim pass, then steps and slow ramps across
-the threshold.
+On a fresh machine of this kind (the kit under PDK_ROOT, ngspice, xschem, Magic, netgen, KLayout, Icarus and
+`signoff` on the PATH), the main job runs the whole macro with its logic at the typical corner: a trim pass, then
+steps and slow ramps across the threshold.
 
 ```
 make function
 ```
 
 The project's own tests (the tester's parsers, the decks' measurements against behavioural stand-ins, the RTL in
-Icarus) run with
+Icarus, the rule script and the device count on layouts and netlists that the tests write) run with
 
 ```
 make test
 ```
 
 `signoff` is a tool the project needs. `signoff run signoff/luzar.toml` judges every row of the specification,
-and its last line alone says what is signed off: only `SIGNOFF PASS` is. `SIGNOFF OPEN` means that everything that
-failed stands in `signoff/pending`, which CI prints. `.ci/run` installs what it uses, builds everything from
-source, runs `make test` and then `signoff run` on each configuration in `signoff/`.
+and `signoff run signoff/luzar_core.toml` the drawn core. The last line alone says what is signed off: only
+`SIGNOFF PASS` is. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
+`.ci/run` installs what it uses, builds everything from source (leaf netlists, the trim logic and the core's
+layout), runs `make test` and then `signoff run` on each configuration in `signoff/`.
+
+Outside CI, `make crossings` writes a configuration of the corner crossings into build/crossings from
+`signoff/luzar.toml` and its limits and runs its benches there, and `make layout-plot` draws the layout plot again.
 
 ## CPU time of the benches
 
@@ -111,18 +158,25 @@ from the run folders of the CI run above on 8 cores, stands for its CPU time.
 
 | Bench | Runs | Total (s) | Each (s) |
 |---|---|---|---|
-| offset | 33 | 293 | 8.9 |
-| gain | 6 | 48 | 8.0 |
-| delay | 9 | 127 | 14.1 |
-| supply | 1 | 20 | 19.7 |
-| settle | 3 | 128 | 42.8 |
-| trim | 60 | 1914 | 31.9 |
-| search | 24 | 2475 | 103.1 |
-| function | 3 | 264 | 88.0 |
+| offset | 33 | 314 | 9.5 |
+| gain | 6 | 55 | 9.2 |
+| delay | 9 | 160 | 17.8 |
+| supply | 1 | 23 | 22.6 |
+| settle | 3 | 162 | 53.9 |
+| trim | 60 | 2472 | 41.2 |
+| search | 24 | 3216 | 134.0 |
+| function | 3 | 310 | 103.4 |
+| core: gain | 6 | 36 | 6.0 |
+| core: rules | 1 | 10 | 9.9 |
+| core: devices | 1 | 0 | 0.0 |
 
-The sign-off run took 693 s of wall time, planted fault included, and the whole of `.ci/run` about 12 minutes.
+The extracted core makes the macro's benches about 30 % slower than on the schematic. In `luzar_core.toml` the
+kit's DRC took 9 s, LVS 2 s and extraction 2 s (wall time, as signoff prints them). The sign-off of `luzar.toml`
+took 890 s of wall time, planted fault included, that of `luzar_core.toml` 17 s, and the whole of `.ci/run` about
+15 minutes.
 
 ## Documents
 
-- doc/design_review.rst: the review of the plan, each case with its fix and the row or test that covers it.
-- doc/design_notes.rst: the design failures met so far, with cause and fix.
+- doc/design_review.rst: the review of the plan and of the layout, each case with its fix and the row or test that
+  covers it.
+- doc/design_notes.rst: the design failures met so far, with cause and fix, and the corner crossings.
