@@ -163,18 +163,18 @@ Wire loads estimated ten times low
 The schematic carried 3 fF on n1, 2.5 fF on n2 and 2 fF on o2 as wire loads. The extraction of the drawn core
 gives 51 fF on n1 (30 fF of it to VSS, from the long Metal3 lines of n1 and of the mirror's gate), 21 fF on n2 and
 8.8 fF on o2, with 9.6 fF between n1 and n2, whose equal-length lines run side by side. The delay at slow, tap
-0.4 V went from 151 ns on the schematic to 204 ns on the extracted core (CI run of 9fb66c5), and the gain and the
+0.4 V went from 151 ns on the schematic to 204 ns on the extracted core (CI run of 93d15df), and the gain and the
 offset rows did not move. Every row is still met, and the delay stays inside the 260 ns target, so the layout was
 kept; a shorter n1 line would be the first change if the delay margin is needed.
 
 Corner crossings
 ----------------
 
-The crossings were run once with ``make crossings`` on commit 9fb66c5, outside CI: the offset, gain, delay, supply
-and function benches at six corners that the specification's ranges allow, without mismatch, with the drawn core
-extracted (Magic, capacitance only) and the bias, ladder and inverter as schematics. The bench current goes with
-the process (0.9 uA with ss devices, 1.1 uA with ff). Every block kept working and every row was met, so no case
-was added as a row.
+The crossings were run with ``make crossings`` on a clean clone of commit 93d15df, outside CI: the offset, gain,
+delay, supply and function benches at six corners that the specification's ranges allow, without mismatch, with the
+drawn core extracted (Magic, capacitance only) and the bias, ladder and inverter as schematics. The bench current
+goes with the process (0.9 uA with ss devices, 1.1 uA with ff). Every block kept working and every row was met, so
+no case was added as a row.
 
 .. list-table::
    :header-rows: 1

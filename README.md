@@ -87,7 +87,7 @@ schematic, because units that the extraction folded into one instance would shar
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 9fb66c5, with the locked limits
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 93d15df, with the locked limits
 beside it as CI has them. For the macro that is `signoff run signoff/luzar.toml` at the corners of the locked limits
 (tt: 1.2 V, 27 C; slow: ss, 1.08 V, 0 C, resistors and capacitors wcs; fast: ff, 1.32 V, 85 C, bcs), with its
 fixed-seed mismatch samples. In every run the core is the extracted layout of luzar_core (Magic, capacitance only,
@@ -158,22 +158,22 @@ from the run folders of the CI run above on 8 cores, stands for its CPU time.
 
 | Bench | Runs | Total (s) | Each (s) |
 |---|---|---|---|
-| offset | 33 | 314 | 9.5 |
-| gain | 6 | 55 | 9.2 |
-| delay | 9 | 160 | 17.8 |
-| supply | 1 | 23 | 22.6 |
-| settle | 3 | 162 | 53.9 |
-| trim | 60 | 2472 | 41.2 |
-| search | 24 | 3216 | 134.0 |
-| function | 3 | 310 | 103.4 |
-| core: gain | 6 | 36 | 6.0 |
-| core: rules | 1 | 10 | 9.9 |
+| offset | 33 | 247 | 7.5 |
+| gain | 6 | 31 | 5.2 |
+| delay | 9 | 93 | 10.3 |
+| supply | 1 | 14 | 14.3 |
+| settle | 3 | 89 | 29.5 |
+| trim | 60 | 1693 | 28.2 |
+| search | 24 | 1988 | 82.8 |
+| function | 3 | 219 | 72.8 |
+| core: gain | 6 | 22 | 3.7 |
+| core: rules | 1 | 6 | 6.4 |
 | core: devices | 1 | 0 | 0.0 |
 
-The extracted core makes the macro's benches about 30 % slower than on the schematic. In `luzar_core.toml` the
-kit's DRC took 9 s, LVS 2 s and extraction 2 s (wall time, as signoff prints them). The sign-off of `luzar.toml`
-took 890 s of wall time, planted fault included, that of `luzar_core.toml` 17 s, and the whole of `.ci/run` about
-15 minutes.
+In `luzar_core.toml` the kit's DRC took 6 s, LVS 1 s and extraction 1 s (wall time, as signoff prints them). The
+sign-off of `luzar.toml` took 573 s of wall time, planted fault included, that of `luzar_core.toml` 10 s, and the
+whole of `.ci/run` 9 min 51 s (73 min of CPU time). An earlier CI run of the same sources took between about 25
+and 85 % longer bench by bench, so times of different CI runs are not compared here.
 
 ## Documents
 
