@@ -1,0 +1,99 @@
+// Real-number model of the LUZAR comparator with its trim DAC and output inverter.
+
+`timescale 1ns / 1ps
+
+module luzar_comp (
+    input  real        vin,    // VIN at the pair, V
+    input  real        vtap,   // selected tap, V
+    input  logic [5:0] trim,
+    input  logic       half,
+    output logic       out
+);
+
+    // PARAMETERS
+    // Defaults are the typical corner at tap 0.2 V. The model bench sets them
+    // from the transistor runs of its corner with plusargs of the same names.
+    real vdd        = 1.2;        // V
+    real itail      = 1.0e-6;     // A, pair tail
+    real gm1        = 20.0e-6;    // S, one pair device
+    real gout1      = 0.35e-6;    // S, n2 to ground, mirror and pair together
+    real c1         = 80.0e-15;   // F, on n2
+    real tau_mirror = 40.0e-9;    // s, n1 pole of the mirror
+    real n2_trip    = 0.33;       // V, n2 where o2 sits at the inverter's trip
+    real n2_low     = 0.15;       // V
+    real n2_high    = 0.50;       // V, follows the common source
+    real gm6        = 30.0e-6;    // S
+    real i7         = 1.5e-6;     // A, second-stage source
+    real i6_max     = 10.0e-6;    // A, M6 with n2 at its high limit
+    real c2         = 15.0e-15;   // F, on o2 with the inverter's gate
+    real inv_trip   = 0.6;        // V
+    real offset     = 0.0;        // V, trip point less tap at code 0
+    real step       = 0.75e-3;    // V, one trim unit
+    real dt_ns      = 1.0;        // integration step
+
+    initial begin
+        void'($value$plusargs("vdd=%f", vdd));
+        void'($value$plusargs("itail=%f", itail));
+        void'($value$plusargs("gm1=%f", gm1));
+        void'($value$plusargs("gout1=%f", gout1));
+        void'($value$plusargs("c1=%f", c1));
+        void'($value$plusargs("tau_mirror=%f", tau_mirror));
+        void'($value$plusargs("n2_trip=%f", n2_trip));
+        void'($value$plusargs("n2_low=%f", n2_low));
+        void'($value$plusargs("n2_high=%f", n2_high));
+        void'($value$plusargs("gm6=%f", gm6));
+        void'($value$plusargs("i7=%f", i7));
+        void'($value$plusargs("i6_max=%f", i6_max));
+        void'($value$plusargs("c2=%f", c2));
+        void'($value$plusargs("inv_trip=%f", inv_trip));
+        void'($value$plusargs("offset=%f", offset));
+        void'($value$plusargs("step=%f", step));
+        void'($value$plusargs("dt_ns=%f", dt_ns));
+    end
+
+    // STATE
+    real vtrim;   // trim correction of the trip point
+    real idiff;   // current that M2 carries above M1
+    real i1, i2;  // pair drains
+    real i4;      // mirror output
+    real n2;
+    real io2;     // net current into o2
+    real o2;
+
+    function automatic real clamp(input real x, input real low, input real high);
+        return x < low ? low : (x > high ? high : x);
+    endfunction
+
+    // Starts from the balanced state, with OUT low.
+    initial begin
+        i4 = 0.5 * itail;
+        n2 = n2_trip;
+        o2 = vdd;
+        out = 1'b0;
+    end
+
+    // TIME STEP
+    always begin
+        #(dt_ns);
+
+        // Trim DAC: positive codes raise the trip point, and the half unit
+        // works against the magnitude units.
+        vtrim = (trim[5] ? 1.0 : -1.0) * (real'(trim[4:0]) - (half ? 0.5 : 0.0)) * step;
+
+        // First stage: slew-limited pair into the mirror, n2 between its limits.
+        idiff = clamp(gm1 * (vin - vtap - offset - vtrim), -itail, itail);
+        i1 = 0.5 * (itail - idiff);
+        i2 = 0.5 * (itail + idiff);
+        i4 = i4 + (i1 - i4) * (1.0 - $exp(-dt_ns * 1.0e-9 / tau_mirror));
+        n2 = n2 + (i2 - i4 - gout1 * (n2 - n2_trip)) * dt_ns * 1.0e-9 / c1;
+        n2 = clamp(n2, n2_low, n2_high);
+
+        // Second stage: M6 against M7's current, o2 between the rails.
+        io2 = clamp(-gm6 * (n2 - n2_trip), i7 - i6_max, i7);
+        o2 = clamp(o2 + io2 * dt_ns * 1.0e-9 / c2, 0.0, vdd);
+
+        // Output inverter
+        out = (o2 < inv_trip);
+    end
+
+endmodule
