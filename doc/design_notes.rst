@@ -246,3 +246,20 @@ no case was added as a row.
 The supply current is the typical corner's row held here at every crossing; its 12 uA limit applies at typical
 only. The lowest gain (65.8 dB) is fast and hot at low supply, the case that the pair's headroom budget was set
 for, and the longest delay (231 ns) is slow and hot at low supply.
+
+Density rules on the routed logic
+---------------------------------
+
+The first flow run of luzar_trim left 15 markers in the DRC deck that the flow runs (``make drc``), all of them
+global density and coverage rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2). With the flow's
+metal fill (``USE_FILL = 1``) the TopMetal markers went, and 13 remain, because the fill has no Activ or GatPoly
+shapes and a 130 um block cannot reach a chip's density. These rules hold over the chip after its own fill, so
+``flow/run.tcl`` prints them as ``density_markers`` apart from ``violations``. Every other marker of the deck
+counts (flow bench, 13 density markers and 0 violations).
+
+Limit counts that crashed OpenROAD
+----------------------------------
+
+``sta::max_fanout_violation_count`` and its slew and capacitance siblings stopped OpenROAD with a segmentation
+fault in its fanout check on the final database. The timing script reads the tables of
+``report_check_types -violators`` instead, which the flow's own final report also runs.

@@ -2,23 +2,58 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here luzar_log.tcl]
 set luzar::root [file dirname $here]
 
-# Compiles one bench of tests/logic with the trim logic in the given folder,
-# runs it and returns its printed figures.
-proc luzar::logic_bench {dir name} {
-    set sources [list \
-        [file join $luzar::root rtl luzar_trim.sv] \
-        [file join $luzar::root tests logic luzar_comparator_model.sv] \
-        [file join $luzar::root tests logic $name.sv]]
-    set compiled [file join $dir $name.vvp]
-    exec iverilog -g2012 -Wall -s $name -o $compiled {*}$sources 2>@1
-    set text [exec vvp -n $compiled]
-    file delete $compiled
+# BENCH SOURCES
+# Benches run the RTL against the behavioural comparator of tests/logic,
+# except the sign-off bench, which runs it against the real-number model.
+proc luzar::logic_sources {name} {
+    set sources [list [file join $luzar::root rtl luzar_trim.sv]]
+    if {$name eq "luzar_trim_model_tb"} {
+        lappend sources [file join $luzar::root model luzar_comp.sv]
+    } else {
+        lappend sources [file join $luzar::root tests logic luzar_comparator_model.sv]
+    }
+    lappend sources [file join $luzar::root tests logic $name.sv]
+    return $sources
+}
+
+# A bench's output must end at its own $finish and print failures.
+proc luzar::logic_output {name text} {
     if {![string match "*\$finish called*" $text]} {
         error "$name did not finish"
     }
-    return [luzar::figures $text]
+    set figures [luzar::figures $text]
+    luzar::figure $figures failures
+    return $figures
 }
 
+# Lines of the checks that failed, each starting with FAIL and the check's name.
+proc luzar::logic_misses {text} {
+    set misses {}
+    foreach line [split $text \n] {
+        if {[string match "FAIL *" $line]} {
+            lappend misses $line
+        }
+    }
+    return $misses
+}
+
+# Compiles one bench in the given folder and runs it. Returns its figures
+# and the lines of its failed checks.
+proc luzar::logic_run {dir name} {
+    set compiled [file join $dir $name.vvp]
+    exec iverilog -g2012 -Wall -s $name -o $compiled {*}[luzar::logic_sources $name] 2>@1
+    set text [exec vvp -n $compiled]
+    file delete $compiled
+    return [list [luzar::logic_output $name $text] [luzar::logic_misses $text]]
+}
+
+proc luzar::logic_bench {dir name} {
+    return [lindex [luzar::logic_run $dir $name] 0]
+}
+
+# SIGN-OFF
+# The reset test and the bench around the model, with their unknowns and
+# failures added up.
 proc luzar::logic_main {} {
     if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
         set dir $::env(SIGNOFF_DIR)
@@ -28,12 +63,14 @@ proc luzar::logic_main {} {
     file mkdir $dir
 
     set failures 0
-    foreach name {luzar_trim_reset_tb luzar_trim_pass_tb luzar_trim_load_tb} {
-        set figures [luzar::logic_bench $dir $name]
-        set failures [expr {$failures + int([luzar::figure $figures failures])}]
-        if {$name eq "luzar_trim_reset_tb"} {
-            set unknowns [expr {int([luzar::figure $figures reset_unknowns])}]
+    set unknowns 0
+    foreach name {luzar_trim_reset_tb luzar_trim_model_tb} {
+        lassign [luzar::logic_run $dir $name] figures misses
+        foreach line $misses {
+            puts "$name: $line"
         }
+        set failures [expr {$failures + int([luzar::figure $figures failures])}]
+        set unknowns [expr {$unknowns + int([luzar::figure $figures reset_unknowns])}]
     }
     puts "reset_unknowns = $unknowns"
     puts "failures = $failures"

@@ -36,6 +36,32 @@ test logic-missing-bench {a bench that is not there fails} -body {
     catch {logic_bench luzar_trim_missing_tb}
 } -result 1
 
+test logic-output {a bench output ending at its own finish gives its figures} -body {
+    set text "FAIL rounding_0: code -10, expected -11\nfailures = 1\nreset_unknowns = 0\nbench.sv:9: \$finish called at 5 (1ps)\n"
+    list [luzar::figure [luzar::logic_output bench $text] failures] [luzar::logic_misses $text]
+} -result {1.0 {{FAIL rounding_0: code -10, expected -11}}}
+
+test logic-output-unfinished {a bench output without its finish fails} -body {
+    luzar::logic_output bench "failures = 0\n"
+} -returnCodes error -result {bench did not finish}
+
+test logic-output-no-figure {a bench output without failures fails} -body {
+    luzar::logic_output bench "passes = 3\nbench.sv:9: \$finish called at 5 (1ps)\n"
+} -returnCodes error -result {figure failures is missing}
+
+test logic-output-twice {a bench output with failures printed twice fails} -body {
+    luzar::logic_output bench "failures = 0\nfailures = 0\n\$finish called\n"
+} -returnCodes error -result {figure failures was printed 2 times}
+
+test logic-model-compiles {the sign-off bench compiles with the model} -body {
+    set compiled [file join [temporaryDirectory] luzar_trim_model_tb.vvp]
+    exec iverilog -g2012 -Wall -s luzar_trim_model_tb -o $compiled \
+        {*}[luzar::logic_sources luzar_trim_model_tb] 2>@1
+    set made [file exists $compiled]
+    file delete $compiled
+    set made
+} -result 1
+
 test logic-command {the command prints both figures of the logic rows} -body {
     set text [exec tclsh [file join $root tester luzar_logic.tcl]]
     set figures [luzar::figures $text]
