@@ -12,21 +12,25 @@ module luzar_comp (
 
     // PARAMETERS
     // Defaults are the typical corner at tap 0.2 V. The model bench sets them
-    // from the transistor runs of its corner with plusargs of the same names.
+    // from the transistor runs of its corner and tap with plusargs of the same names.
     real vdd        = 1.2;        // V
-    real itail      = 1.0e-6;     // A, pair tail
-    real gm1        = 20.0e-6;    // S, one pair device
-    real gout1      = 0.35e-6;    // S, n2 to ground, mirror and pair together
-    real c1         = 80.0e-15;   // F, on n2
+    real itail      = 2.0e-6;     // A, pair tail
+    real gm1        = 20.0e-6;    // S, pair into n2 at the trip point
+    real gout1      = 0.37e-6;    // S, n2 to ground, mirror and pair together
+    real c1         = 150.0e-15;  // F, on n2 with the coupling into the tap
     real tau_mirror = 40.0e-9;    // s, n1 pole of the mirror
-    real n2_trip    = 0.33;       // V, n2 where o2 sits at the inverter's trip
-    real n2_low     = 0.15;       // V
-    real n2_high    = 0.50;       // V, follows the common source
-    real gm6        = 30.0e-6;    // S
+    real n2_trip    = 0.30;       // V, n2 where o2 sits at the inverter's trip
+    real n2_low     = 0.10;       // V
+    real n2_top     = 0.31;       // V, n2's high limit less the tap, as it follows the common source
+    real gm6        = 40.0e-6;    // S
     real i7         = 1.5e-6;     // A, second-stage source
     real i6_max     = 10.0e-6;    // A, M6 with n2 at its high limit
-    real c2         = 15.0e-15;   // F, on o2 with the inverter's gate
+    real c2         = 30.0e-15;   // F, on o2 with the inverter's gate
     real inv_trip   = 0.6;        // V
+    real rise_delay = 10.0;       // ns, OUT rising after o2 crosses the trip on a step
+    real rise_slope = 0.2;        // OUT rising delay per ns of o2 transition, rail to rail
+    real fall_delay = 3.0;        // ns
+    real fall_slope = 0.05;
     real offset     = 0.0;        // V, trip point less tap at code 0
     real step       = 0.75e-3;    // V, one trim unit
     real dt_ns      = 1.0;        // integration step
@@ -40,25 +44,35 @@ module luzar_comp (
         void'($value$plusargs("tau_mirror=%f", tau_mirror));
         void'($value$plusargs("n2_trip=%f", n2_trip));
         void'($value$plusargs("n2_low=%f", n2_low));
-        void'($value$plusargs("n2_high=%f", n2_high));
+        void'($value$plusargs("n2_top=%f", n2_top));
         void'($value$plusargs("gm6=%f", gm6));
         void'($value$plusargs("i7=%f", i7));
         void'($value$plusargs("i6_max=%f", i6_max));
         void'($value$plusargs("c2=%f", c2));
         void'($value$plusargs("inv_trip=%f", inv_trip));
+        void'($value$plusargs("rise_delay=%f", rise_delay));
+        void'($value$plusargs("rise_slope=%f", rise_slope));
+        void'($value$plusargs("fall_delay=%f", fall_delay));
+        void'($value$plusargs("fall_slope=%f", fall_slope));
         void'($value$plusargs("offset=%f", offset));
         void'($value$plusargs("step=%f", step));
         void'($value$plusargs("dt_ns=%f", dt_ns));
     end
 
     // STATE
-    real vtrim;   // trim correction of the trip point
-    real idiff;   // current that M2 carries above M1
-    real i1, i2;  // pair drains
-    real i4;      // mirror output
+    real vtrim;          // trim correction of the trip point
+    real idiff;          // current that M2 carries above M1
+    real i1, i2;         // pair drains
+    real i4;             // mirror output
     real n2;
-    real io2;     // net current into o2
+    real n2_high;
+    real io2;            // net current into o2
     real o2;
+    real o2_before;
+    real transition;     // o2 rail to rail at its slope at the crossing, ns
+    real crossing;       // time o2 crossed the trip, ns
+    real due;            // time OUT follows, ns
+    logic below;         // o2 under the inverter's trip
 
     function automatic real clamp(input real x, input real low, input real high);
         return x < low ? low : (x > high ? high : x);
@@ -69,6 +83,8 @@ module luzar_comp (
         i4 = 0.5 * itail;
         n2 = n2_trip;
         o2 = vdd;
+        below = 1'b0;
+        due = 0.0;
         out = 1'b0;
     end
 
@@ -81,19 +97,32 @@ module luzar_comp (
         vtrim = (trim[5] ? 1.0 : -1.0) * (real'(trim[4:0]) - (half ? 0.5 : 0.0)) * step;
 
         // First stage: slew-limited pair into the mirror, n2 between its limits.
-        idiff = clamp(gm1 * (vin - vtap - offset - vtrim), -itail, itail);
+        idiff = itail * $tanh(gm1 * (vin - vtap - offset - vtrim) / itail);
         i1 = 0.5 * (itail - idiff);
         i2 = 0.5 * (itail + idiff);
         i4 = i4 + (i1 - i4) * (1.0 - $exp(-dt_ns * 1.0e-9 / tau_mirror));
+        n2_high = vtap + n2_top;
         n2 = n2 + (i2 - i4 - gout1 * (n2 - n2_trip)) * dt_ns * 1.0e-9 / c1;
         n2 = clamp(n2, n2_low, n2_high);
 
         // Second stage: M6 against M7's current, o2 between the rails.
         io2 = clamp(-gm6 * (n2 - n2_trip), i7 - i6_max, i7);
+        o2_before = o2;
         o2 = clamp(o2 + io2 * dt_ns * 1.0e-9 / c2, 0.0, vdd);
 
         // Output inverter
-        out = (o2 < inv_trip);
+        // Its delay grows with the transition of o2, so it is taken from o2's
+        // slope where it crosses the trip, and a crossing back cancels it.
+        if ((o2 < inv_trip) != below) begin
+            below = (o2 < inv_trip);
+            crossing = $realtime - dt_ns * (o2 - inv_trip) / (o2 - o2_before);
+            transition = vdd * dt_ns / (o2 > o2_before ? o2 - o2_before : o2_before - o2);
+            due = crossing + (below ? rise_delay + rise_slope * transition
+                                    : fall_delay + fall_slope * transition);
+        end
+        if (out != below && $realtime >= due) begin
+            out = below;
+        end
     end
 
 endmodule

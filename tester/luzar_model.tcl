@@ -1,0 +1,430 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here luzar_tester.tcl]
+
+namespace eval luzar {
+    variable model_taps {0 7}
+    variable bench_overdrive_mv 10
+    variable record_overdrives_mv {1 2 5 10 20 50 100}
+    variable frequencies {1e4 1e5 1e6 3e6 1e7}
+    variable c1_frequency 1e6       ;# where n2's admittance gives C1
+    variable c2_frequency 1e7
+}
+
+# DECK PARTS
+proc luzar::model_elements {} {
+    return [join {
+        {* SUPPLIES, SOURCE AND LOAD}
+        {vvdd vdd 0 {vdd}}
+        {vvref vref 0 {vref}}
+        {vbias bias_supply 0 {vdd}}
+        {iibias bias_supply ibias {ibias}}
+        {rsource sig vin 10k}
+        {xload load_out out vdd 0 sg13g2_inv_1}
+        {cload out 0 10f}
+    } \n]
+}
+
+proc luzar::model_head {setup title} {
+    return [join [list \
+        $title \
+        [luzar::includes $setup {netlist/luzar_analog.spice bench/luzar_controls.spice}] \
+        {} {* DEVICE UNDER TEST} [luzar::analog_instance [dict get $setup tap]] \
+        {} [luzar::model_elements]] \n]
+}
+
+# Real and imaginary parts of a complex vector at each frequency.
+proc luzar::ac_lines {vector name} {
+    variable frequencies
+    set lines [list "let ${name}_re = real($vector)" "let ${name}_im = imag($vector)"]
+    foreach frequency $frequencies {
+        set label [luzar::frequency_label $frequency]
+        lappend lines \
+            "meas ac ${name}_re_$label find ${name}_re at=$frequency" \
+            "meas ac ${name}_im_$label find ${name}_im at=$frequency"
+    }
+    return $lines
+}
+
+proc luzar::frequency_label {frequency} {
+    return [string map {. p + {}} [format %g $frequency]]
+}
+
+# FREE N2
+# Trip points at codes 0 and +-31, n2 at the trip point, n2 held at each
+# overdrive either side of the tap, and n2's response at the trip point.
+proc luzar::free_deck {setup} {
+    variable record_overdrives_mv
+    set vdd [dict get $setup vdd]
+    set level [format %g [expr {$vdd / 2.0}]]
+    set tap [luzar::tap_volts [dict get $setup vref] [dict get $setup tap]]
+    set lines [list \
+        [luzar::model_head $setup "* luzar model parameters with n2 free, tap [dict get $setup tap]"] \
+        "vsig sig 0 dc [format %g [expr {$tap - 0.05}]] ac 1" \
+        {} .control \
+        op \
+        {let tap = v(xdut.tap)} \
+        {echo "tap_ref = $&tap"} \
+        {set tap_value = "$&tap"}]
+    lappend lines {*}[luzar::trip_lines 0 wide $setup] \
+        "meas dc n2_trip find v(xdut.xcore.n2) when v(out)=$level rise=1"
+    foreach code {31 -31} {
+        lappend lines {*}[luzar::trip_lines $code wide $setup]
+    }
+    lappend lines {*}[luzar::set_code_lines 0 $vdd]
+
+    foreach millivolts $record_overdrives_mv {
+        foreach {side sign} {low - high +} {
+            lappend lines \
+                "let level = \$tap_value $sign ${millivolts}m" \
+                {set level = "$&level"} \
+                {alter vsig dc = $level} \
+                op \
+                "let n2_$side = v(xdut.xcore.n2)" \
+                "echo \"n2_${side}_${millivolts}mv = \$&n2_$side\""
+        }
+    }
+
+    lappend lines {alter vsig dc = $trip_z0} {ac dec 20 1k 100meg}
+    lappend lines {*}[luzar::ac_lines v(xdut.xcore.n2) voc]
+    lappend lines {echo "deck_end = 1"} .endc .end {}
+    return [join $lines \n]
+}
+
+# FORCED N2 AND O2
+# With n2 held at its trip level, the pair's output current gives the tail,
+# gm1 and the mirror pole. With o2 held at the inverter's trip, the current
+# into o2 as n2 is swept gives M7, gm6 and M6 at n2's high limit.
+proc luzar::forced_deck {setup values} {
+    set trip [dict get $values trip]
+    set n2_trip [dict get $values n2_trip]
+    set n2_high [dict get $values n2_high]
+    set lines [list \
+        [luzar::model_head $setup "* luzar model parameters with n2 and o2 forced, tap [dict get $setup tap]"] \
+        [format "vsig sig 0 dc %.7f ac 1" $trip] \
+        [format "vforce xdut.xcore.n2 0 dc %.6f ac 0" $n2_trip] \
+        [format "vo2 xdut.o2 0 dc %.6f ac 0" [dict get $values inv_trip]] \
+        {} .control \
+        [format "dc vsig %.7f %.7f 0.5m" [expr {$trip - 0.2}] [expr {$trip + 0.2}]] \
+        {meas dc pair_max max i(vforce)} \
+        {meas dc pair_min min i(vforce)} \
+        [format "meas dc pair_below find i(vforce) at=%.7f" [expr {$trip - 0.001}]] \
+        [format "meas dc pair_above find i(vforce) at=%.7f" [expr {$trip + 0.001}]] \
+        {ac dec 20 1k 100meg}]
+    lappend lines {*}[luzar::ac_lines i(vforce) isc]
+    lappend lines \
+        {let isc_magnitude = mag(i(vforce))} \
+        {meas ac isc_dc find isc_magnitude at=1e3} \
+        {let mirror_level = isc_dc * sqrt(0.625)} \
+        {meas ac mirror_hz when isc_magnitude=mirror_level fall=1} \
+        [format "dc vforce 0 %.6f 1m" [expr {$n2_high + 0.002}]] \
+        {meas dc io2_off find i(vo2) at=0} \
+        [format "meas dc io2_high find i(vo2) at=%.6f" $n2_high] \
+        [format "meas dc io2_below find i(vo2) at=%.6f" [expr {$n2_trip - 0.001}]] \
+        [format "meas dc io2_above find i(vo2) at=%.6f" [expr {$n2_trip + 0.001}]] \
+        {alter vsig acmag = 0} \
+        {alter vo2 acmag = 1} \
+        {ac dec 20 1k 100meg}
+    lappend lines {*}[luzar::ac_lines i(vo2) yo2]
+    lappend lines {echo "deck_end = 1"} .endc .end {}
+    return [join $lines \n]
+}
+
+# OUTPUT INVERTER
+# Its trip level, and its delay after o2 crosses it on a fast and on a slow
+# transition, with the load of the delay deck.
+proc luzar::inverter_ramps {} {
+    return {2 100}
+}
+
+proc luzar::inverter_deck {setup} {
+    set vdd [dict get $setup vdd]
+    set half [format %g [expr {$vdd / 2.0}]]
+    lassign [luzar::inverter_ramps] fast slow
+    set points [list 0 $vdd 1e-6 $vdd [expr {1e-6 + $fast * 1e-9}] 0 \
+        2e-6 0 [expr {2e-6 + $fast * 1e-9}] $vdd \
+        3e-6 $vdd [expr {3e-6 + $slow * 1e-9}] 0 \
+        4e-6 0 [expr {4e-6 + $slow * 1e-9}] $vdd 5e-6 $vdd]
+    set pwl {}
+    foreach value $points {
+        lappend pwl [format %g $value]
+    }
+    set lines [list \
+        "* luzar output inverter" \
+        [luzar::includes $setup {}] \
+        {} {* DEVICE UNDER TEST} \
+        {xout vdd 0 o2 out luzar_outbuf} \
+        {xload load_out out vdd 0 sg13g2_inv_1} \
+        {cload out 0 10f} \
+        {vvdd vdd 0 {vdd}} \
+        "vo2 o2 0 dc $half pwl([join $pwl { }])" \
+        {} .control \
+        "dc vo2 0 $vdd 0.5m" \
+        "meas dc inv_trip when v(out)=$half fall=1" \
+        {set inv_trip = "$&inv_trip"} \
+        {tran 0.1n 5u} \
+        "meas tran rise_fast trig v(o2) val=\$inv_trip fall=1 targ v(out) val=$half rise=1" \
+        "meas tran fall_fast trig v(o2) val=\$inv_trip rise=1 targ v(out) val=$half fall=1" \
+        "meas tran rise_slow trig v(o2) val=\$inv_trip fall=2 targ v(out) val=$half rise=2" \
+        "meas tran fall_slow trig v(o2) val=\$inv_trip rise=2 targ v(out) val=$half fall=2"]
+    foreach name {rise_fast fall_fast rise_slow fall_slow} {
+        lappend lines "echo \"inverter_$name = \$&$name\""
+    }
+    lappend lines {echo "deck_end = 1"} .endc .end {}
+    return [join $lines \n]
+}
+
+# TRANSISTOR DELAY
+# bench/delay.sp itself, with this run's includes, at the tap's common mode.
+proc luzar::delay_deck {setup} {
+    set path [file join [dict get $setup root] bench delay.sp]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [split $text \n]
+    set vcm [format %g [luzar::tap_volts [dict get $setup vref] [dict get $setup tap]]]
+    set kept [list [lindex $lines 0] \
+        [luzar::includes $setup {netlist/luzar_analog.spice bench/luzar_controls.spice}] \
+        ".param vcm=$vcm"]
+    set includes 0
+    set ends 0
+    foreach line [lrange $lines 1 end] {
+        if {[string match .include* $line]} {
+            incr includes
+            continue
+        }
+        if {$line eq ".endc"} {
+            incr ends
+            lappend kept {echo "deck_end = 1"}
+        }
+        lappend kept $line
+    }
+    if {$includes != 2 || $ends != 1} {
+        error "bench/delay.sp no longer has the two includes and one control block expected"
+    }
+    return [join $kept \n]
+}
+
+# PARAMETERS
+proc luzar::complex_ratio {a_re a_im b_re b_im} {
+    set size [expr {$b_re * $b_re + $b_im * $b_im}]
+    if {$size == 0.0} {
+        error "division by a zero phasor"
+    }
+    return [list [expr {($a_re * $b_re + $a_im * $b_im) / $size}] \
+        [expr {($a_im * $b_re - $a_re * $b_im) / $size}]]
+}
+
+# Admittance on n2 at one frequency, from the short-circuit current and the
+# open-circuit voltage of the first stage.
+proc luzar::n2_admittance {free forced frequency} {
+    set label [luzar::frequency_label $frequency]
+    return [luzar::complex_ratio \
+        [luzar::figure $forced isc_re_$label] [luzar::figure $forced isc_im_$label] \
+        [luzar::figure $free voc_re_$label] [luzar::figure $free voc_im_$label]]
+}
+
+# Intrinsic delay and slope factor of one inverter edge, from the fast and
+# slow ramps (delays in s, ramp times in ns).
+proc luzar::inverter_edge {fast slow} {
+    lassign [luzar::inverter_ramps] fast_ramp slow_ramp
+    if {$fast <= 0 || $slow <= 0} {
+        error "inverter delay measures failed"
+    }
+    set slope [expr {($slow - $fast) * 1e9 / ($slow_ramp - $fast_ramp)}]
+    set intrinsic [expr {$fast * 1e9 - $slope * $fast_ramp}]
+    return [list $intrinsic $slope]
+}
+
+proc luzar::inverter_parameters {figures} {
+    lassign [luzar::inverter_edge [luzar::figure $figures inverter_rise_fast] \
+        [luzar::figure $figures inverter_rise_slow]] rise_delay rise_slope
+    lassign [luzar::inverter_edge [luzar::figure $figures inverter_fall_fast] \
+        [luzar::figure $figures inverter_fall_slow]] fall_delay fall_slope
+    return [dict create inv_trip [luzar::figure $figures inv_trip] \
+        rise_delay $rise_delay rise_slope $rise_slope fall_delay $fall_delay fall_slope $fall_slope]
+}
+
+proc luzar::positive {name value} {
+    if {![string is double -strict $value] || $value <= 0} {
+        error "parameter $name is $value, not a positive number"
+    }
+    return $value
+}
+
+# Model parameters of one tap from the free and forced runs. The n2 limits
+# are n2 held at the given overdrive either side of the tap.
+proc luzar::tap_parameters {setup free forced inverter millivolts} {
+    variable c1_frequency
+    variable c2_frequency
+    set tap [luzar::figure $free tap_z0]
+    set parameters [dict create vdd [dict get $setup vdd]]
+
+    set below [luzar::figure $forced pair_below]
+    set above [luzar::figure $forced pair_above]
+    dict set parameters gm1 [luzar::positive gm1 [expr {($above - $below) / 0.002}]]
+    dict set parameters itail [luzar::positive itail \
+        [expr {([luzar::figure $forced pair_max] - [luzar::figure $forced pair_min]) / 2.0}]]
+    dict set parameters tau_mirror [luzar::positive tau_mirror \
+        [expr {1.0 / (2.0 * acos(-1) * [luzar::figure $forced mirror_hz])}]]
+
+    lassign [luzar::n2_admittance $free $forced 1e4] conductance
+    lassign [luzar::n2_admittance $free $forced $c1_frequency] - susceptance
+    dict set parameters gout1 [luzar::positive gout1 $conductance]
+    dict set parameters c1 [luzar::positive c1 [expr {$susceptance / (2.0 * acos(-1) * $c1_frequency)}]]
+
+    set n2_trip [luzar::figure $free n2_trip]
+    set n2_low [luzar::figure $free n2_low_${millivolts}mv]
+    set n2_high [luzar::figure $free n2_high_${millivolts}mv]
+    if {!($n2_low < $n2_trip && $n2_trip < $n2_high)} {
+        error [format "n2 limits %.4f and %.4f V do not hold the trip level %.4f V" $n2_low $n2_high $n2_trip]
+    }
+    dict set parameters n2_trip $n2_trip
+    dict set parameters n2_low $n2_low
+    dict set parameters n2_top [expr {$n2_high - $tap}]
+
+    set i7 [luzar::positive i7 [luzar::figure $forced io2_off]]
+    dict set parameters i7 $i7
+    dict set parameters i6_max [luzar::positive i6_max [expr {$i7 - [luzar::figure $forced io2_high]}]]
+    dict set parameters gm6 [luzar::positive gm6 \
+        [expr {([luzar::figure $forced io2_below] - [luzar::figure $forced io2_above]) / 0.002}]]
+    set label [luzar::frequency_label $c2_frequency]
+    dict set parameters c2 [luzar::positive c2 \
+        [expr {-[luzar::figure $forced yo2_im_$label] / (2.0 * acos(-1) * $c2_frequency)}]]
+
+    dict for {name value} $inverter {
+        dict set parameters $name $value
+    }
+    dict set parameters offset [expr {[luzar::figure $free trip_z0] - $tap}]
+    dict set parameters step [luzar::positive step \
+        [expr {([luzar::figure $free trip_p31] - [luzar::figure $free trip_m31]) / 62.0}]]
+    return $parameters
+}
+
+# MODEL RUN
+proc luzar::compile_model {dir} {
+    set compiled [file join $dir luzar_comp_delay.vvp]
+    exec iverilog -g2012 -Wall -s luzar_comp_delay_tb -o $compiled \
+        [file join $luzar::root model luzar_comp.sv] \
+        [file join $luzar::root model luzar_comp_delay_tb.sv] 2>@1
+    return $compiled
+}
+
+proc luzar::plusargs {parameters} {
+    set arguments {}
+    dict for {name value} $parameters {
+        lappend arguments +$name=[format %.8g $value]
+    }
+    return $arguments
+}
+
+# Rising and falling delay of the model in ns.
+proc luzar::model_delays {compiled parameters vtap overdrive} {
+    set text [exec vvp -n $compiled {*}[luzar::plusargs $parameters] \
+        +vtap=[format %.7f $vtap] +overdrive=[format %g $overdrive] +dt_ns=0.1]
+    return [luzar::model_result $text]
+}
+
+proc luzar::model_result {text} {
+    foreach line [split $text \n] {
+        if {[string match error* $line]} {
+            error "model: $line"
+        }
+    }
+    if {![string match "*\$finish called*" $text]} {
+        error "model run did not finish"
+    }
+    set figures [luzar::figures $text]
+    return [list [luzar::figure $figures tpd_rise_ns] [luzar::figure $figures tpd_fall_ns]]
+}
+
+# Rising and falling delay of the transistors in ns, in the order the deck
+# prints them.
+proc luzar::transistor_delays {figures} {
+    if {![dict exists $figures tpd_ns]} {
+        error "figure tpd_ns is missing"
+    }
+    set values [dict get $figures tpd_ns]
+    if {[llength $values] != 2} {
+        error "the delay deck printed [llength $values] delays, not 2"
+    }
+    return $values
+}
+
+proc luzar::delay_error_pct {model transistor} {
+    foreach value [list $model $transistor] {
+        if {![string is double -strict $value]} {
+            error "delay '$value' is not a number"
+        }
+    }
+    if {$transistor <= 0} {
+        error "transistor delay $transistor ns is not positive"
+    }
+    return [expr {100.0 * ($model - $transistor) / $transistor}]
+}
+
+# BENCH
+proc luzar::bench_model {} {
+    variable model_taps
+    variable bench_overdrive_mv
+    variable record_overdrives_mv
+    set setup [luzar::setup 0]
+    set dir [dict get $setup dir]
+    set compiled [luzar::compile_model $dir]
+    set inverter [luzar::inverter_parameters \
+        [luzar::simulate $setup model_inverter [luzar::inverter_deck $setup]]]
+
+    set lines {}
+    foreach tap $model_taps {
+        dict set setup tap $tap
+        set free [luzar::simulate $setup model_free_tap$tap [luzar::free_deck $setup]]
+        set values [dict create \
+            trip [luzar::figure $free trip_z0] \
+            n2_trip [luzar::figure $free n2_trip] \
+            n2_high [luzar::figure $free n2_high_${bench_overdrive_mv}mv] \
+            inv_trip [dict get $inverter inv_trip]]
+        set forced [luzar::simulate $setup model_forced_tap$tap [luzar::forced_deck $setup $values]]
+        set parameters [luzar::tap_parameters $setup $free $forced $inverter $bench_overdrive_mv]
+        set vtap [luzar::figure $free tap_z0]
+
+        dict for {name value} $parameters {
+            puts [format "tap%d_%s = %.6g" $tap $name $value]
+        }
+        puts [format "tap%d_vtap = %.7f" $tap $vtap]
+        foreach millivolts $record_overdrives_mv {
+            foreach side {low high} {
+                puts [format "tap%d_n2_%s_%dmv = %.6f" $tap $side $millivolts \
+                    [luzar::figure $free n2_${side}_${millivolts}mv]]
+            }
+        }
+
+        set transistor [luzar::transistor_delays \
+            [luzar::simulate $setup model_delay_tap$tap [luzar::delay_deck $setup]]]
+        set model [luzar::model_delays $compiled $parameters $vtap [expr {$bench_overdrive_mv * 1e-3}]]
+        foreach edge {rise fall} modelled $model measured $transistor {
+            lappend lines [list $tap $edge $modelled $measured [luzar::delay_error_pct $modelled $measured]]
+        }
+    }
+
+    foreach line $lines {
+        lassign $line tap edge modelled measured error
+        puts [format "tap%d_%s_model_ns = %.2f" $tap $edge $modelled]
+        puts [format "tap%d_%s_transistor_ns = %.2f" $tap $edge $measured]
+        puts [format "tap%d_%s_error_pct = %.2f" $tap $edge $error]
+    }
+    foreach line $lines {
+        puts [format "model_tpd_ns = %.2f" [lindex $line 2]]
+    }
+    foreach line $lines {
+        puts [format "transistor_tpd_ns = %.2f" [lindex $line 3]]
+    }
+    foreach line $lines {
+        puts [format "delay_error_pct = %.2f" [lindex $line 4]]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {luzar::bench_model} message]} {
+        puts stderr "luzar_model: $message"
+        exit 1
+    }
+}
