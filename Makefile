@@ -3,7 +3,7 @@ LEAVES := luzar_bias luzar_ladder luzar_comp luzar_trimdac luzar_outbuf
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/luzar.toml
 
-.PHONY: all netlists rtl layout layout-plot test function signoff crossings clean
+.PHONY: all netlists rtl layout layout-plot test function signoff crossings record-trim record-delay clean
 
 all: netlists rtl layout
 
@@ -53,6 +53,14 @@ signoff: all
 crossings: all
 	tclsh tools/crossings.tcl
 	signoff run build/crossings/luzar_crossings.toml --only spec
+
+# MODEL RECORDS
+# Outside CI: the trim pass over 10,000 model dies and the delay against overdrive, at each corner.
+record-trim: all
+	tclsh tools/model_records.tcl trim
+
+record-delay: all
+	tclsh tools/model_records.tcl delay
 
 clean:
 	rm -rf build

@@ -20,8 +20,13 @@ module luzar_comp (
     real c1         = 150.0e-15;  // F, on n2 with the coupling into the tap
     real tau_mirror = 40.0e-9;    // s, n1 pole of the mirror
     real n2_trip    = 0.30;       // V, n2 where o2 sits at the inverter's trip
-    real n2_low     = 0.10;       // V
-    real n2_top     = 0.31;       // V, n2's high limit less the tap, as it follows the common source
+    real n2_low     = 0.01;       // V
+    real n2_top     = 0.45;       // V, n2's high limit less the tap, as it follows the common source
+    real knee_current = 0.1e-6;   // A, drawn at the knee levels below
+    real knee_low   = 0.105;      // V, n2 where M4 leaving saturation draws knee_current
+    real knee_low_v = 0.025;      // V, e-fold of that current
+    real knee_top   = 0.29;       // V, the same for M2, less the tap
+    real knee_top_v = 0.026;      // V
     real gm6        = 40.0e-6;    // S
     real i7         = 1.5e-6;     // A, second-stage source
     real i6_max     = 10.0e-6;    // A, M6 with n2 at its high limit
@@ -45,6 +50,11 @@ module luzar_comp (
         void'($value$plusargs("n2_trip=%f", n2_trip));
         void'($value$plusargs("n2_low=%f", n2_low));
         void'($value$plusargs("n2_top=%f", n2_top));
+        void'($value$plusargs("knee_current=%f", knee_current));
+        void'($value$plusargs("knee_low=%f", knee_low));
+        void'($value$plusargs("knee_low_v=%f", knee_low_v));
+        void'($value$plusargs("knee_top=%f", knee_top));
+        void'($value$plusargs("knee_top_v=%f", knee_top_v));
         void'($value$plusargs("gm6=%f", gm6));
         void'($value$plusargs("i7=%f", i7));
         void'($value$plusargs("i6_max=%f", i6_max));
@@ -66,6 +76,8 @@ module luzar_comp (
     real i4;             // mirror output
     real n2;
     real n2_high;
+    real i_low, i_high;  // M4 and M2 leaving saturation
+    real ig, dig;        // n2's conductance current and its slope
     real io2;            // net current into o2
     real o2;
     real o2_before;
@@ -101,8 +113,17 @@ module luzar_comp (
         i1 = 0.5 * (itail - idiff);
         i2 = 0.5 * (itail + idiff);
         i4 = i4 + (i1 - i4) * (1.0 - $exp(-dt_ns * 1.0e-9 / tau_mirror));
+
+        // n2's load: the output conductance, and knees where M4 or M2 leaves
+        // saturation, each at most the tail current. The knees are stiff, so
+        // n2 takes an implicit step.
         n2_high = vtap + n2_top;
-        n2 = n2 + (i2 - i4 - gout1 * (n2 - n2_trip)) * dt_ns * 1.0e-9 / c1;
+        i_low = clamp(knee_current * $exp((knee_low - n2) / knee_low_v), 0.0, itail);
+        i_high = clamp(knee_current * $exp((n2 - vtap - knee_top) / knee_top_v), 0.0, itail);
+        ig = gout1 * (n2 - n2_trip) + i_high - i_low;
+        dig = gout1 + (i_high < itail ? i_high / knee_top_v : 0.0)
+                    + (i_low < itail ? i_low / knee_low_v : 0.0);
+        n2 = n2 + (i2 - i4 - ig) * dt_ns * 1.0e-9 / (c1 + dig * dt_ns * 1.0e-9);
         n2 = clamp(n2, n2_low, n2_high);
 
         // Second stage: M6 against M7's current, o2 between the rails.

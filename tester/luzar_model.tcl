@@ -4,7 +4,9 @@ source [file join $here luzar_tester.tcl]
 namespace eval luzar {
     variable model_taps {0 7}
     variable bench_overdrive_mv 10
-    variable record_overdrives_mv {1 2 5 10 20 50 100}
+    variable record_overdrives_mv {0.5 1 2 5 10 20 50 100}
+    variable limit_mv 100
+    variable knee_current 0.1e-6
     variable frequencies {1e4 1e5 1e6 3e6 1e7}
     variable c1_frequency 1e6       ;# where n2's admittance gives C1
     variable c2_frequency 1e7
@@ -80,7 +82,7 @@ proc luzar::free_deck {setup} {
                 {alter vsig dc = $level} \
                 op \
                 "let n2_$side = v(xdut.xcore.n2)" \
-                "echo \"n2_${side}_${millivolts}mv = \$&n2_$side\""
+                "echo \"n2_${side}_[luzar::millivolt_label $millivolts]mv = \$&n2_$side\""
         }
     }
 
@@ -206,7 +208,7 @@ proc luzar::delay_deck {setup} {
 
 # PARAMETERS
 proc luzar::complex_ratio {a_re a_im b_re b_im} {
-    set size [expr {$b_re * $b_re + $b_im * $b_im}]
+    set size [expr {double($b_re) * $b_re + double($b_im) * $b_im}]
     if {$size == 0.0} {
         error "division by a zero phasor"
     }
@@ -221,6 +223,52 @@ proc luzar::n2_admittance {free forced frequency} {
     return [luzar::complex_ratio \
         [luzar::figure $forced isc_re_$label] [luzar::figure $forced isc_im_$label] \
         [luzar::figure $free voc_re_$label] [luzar::figure $free voc_im_$label]]
+}
+
+proc luzar::millivolt_label {millivolts} {
+    return [string map {. p} [format %g $millivolts]]
+}
+
+# Level at which the knee current is knee_current, and its e-fold, from n2
+# held at two input voltages about the tap (V). The knee current is what the
+# pair drives into n2 less what the output conductance takes.
+proc luzar::knee {gm1 itail gout1 offset n2_trip held} {
+    variable knee_current
+    set currents {}
+    set levels {}
+    foreach {volts n2} $held {
+        set drive [expr {$itail * tanh($gm1 * ($volts - $offset) / $itail)}]
+        set knee [expr {($volts > 0 ? 1.0 : -1.0) * ($drive - $gout1 * ($n2 - $n2_trip))}]
+        lappend currents $knee
+        lappend levels $n2
+    }
+    lassign $currents inner outer
+    lassign $levels inner_n2 outer_n2
+    if {$inner <= 0 || $outer <= $inner || $inner_n2 == $outer_n2} {
+        error [format "no knee on n2 between %.4f V and %.4f V (%.3g A and %.3g A)" \
+            $inner_n2 $outer_n2 $inner $outer]
+    }
+    set slope [expr {abs($outer_n2 - $inner_n2) / log($outer / $inner)}]
+    set direction [expr {$outer_n2 > $inner_n2 ? 1.0 : -1.0}]
+    set level [expr {$outer_n2 + $direction * $slope * log($knee_current / $outer)}]
+    return [list $level $slope]
+}
+
+# Knee from two neighbouring held levels, from the pair at index first
+# onwards. Where the output conductance alone holds n2 at the smaller
+# overdrive, the next pair outwards is taken.
+proc luzar::knee_fit {gm1 itail gout1 offset n2_trip held first} {
+    if {$first < 0} {
+        error "no held level below the overdrive"
+    }
+    set count [expr {[llength $held] / 2}]
+    for {set k $first} {$k + 1 < $count} {incr k} {
+        set pair [lrange $held [expr {2 * $k}] [expr {2 * $k + 3}]]
+        if {![catch {luzar::knee $gm1 $itail $gout1 $offset $n2_trip $pair} result]} {
+            return $result
+        }
+    }
+    error "no knee on n2: $result"
 }
 
 # Intrinsic delay and slope factor of one inverter edge, from the fast and
@@ -252,8 +300,9 @@ proc luzar::positive {name value} {
 }
 
 # Model parameters of one tap from the free and forced runs. The n2 limits
-# are n2 held at the given overdrive either side of the tap.
+# are n2 held at the largest overdrive, the knees are fitted at the given one.
 proc luzar::tap_parameters {setup free forced inverter millivolts} {
+    variable limit_mv
     variable c1_frequency
     variable c2_frequency
     set tap [luzar::figure $free tap_z0]
@@ -271,16 +320,37 @@ proc luzar::tap_parameters {setup free forced inverter millivolts} {
     lassign [luzar::n2_admittance $free $forced $c1_frequency] - susceptance
     dict set parameters gout1 [luzar::positive gout1 $conductance]
     dict set parameters c1 [luzar::positive c1 [expr {$susceptance / (2.0 * acos(-1) * $c1_frequency)}]]
+    dict set parameters knee_current $luzar::knee_current
 
+    set offset [expr {[luzar::figure $free trip_z0] - $tap}]
     set n2_trip [luzar::figure $free n2_trip]
-    set n2_low [luzar::figure $free n2_low_${millivolts}mv]
-    set n2_high [luzar::figure $free n2_high_${millivolts}mv]
+    set n2_low [luzar::figure $free n2_low_${limit_mv}mv]
+    set n2_high [luzar::figure $free n2_high_${limit_mv}mv]
     if {!($n2_low < $n2_trip && $n2_trip < $n2_high)} {
         error [format "n2 limits %.4f and %.4f V do not hold the trip level %.4f V" $n2_low $n2_high $n2_trip]
     }
     dict set parameters n2_trip $n2_trip
     dict set parameters n2_low $n2_low
     dict set parameters n2_top [expr {$n2_high - $tap}]
+
+    # Knees from n2 held at the overdrive and at the one below it.
+    foreach side {low high} sign {-1 1} {
+        set held {}
+        foreach record $luzar::record_overdrives_mv {
+            lappend held [expr {$sign * $record * 1e-3}] \
+                [luzar::figure $free n2_${side}_[luzar::millivolt_label $record]mv]
+        }
+        lassign [luzar::knee_fit [dict get $parameters gm1] [dict get $parameters itail] \
+            [dict get $parameters gout1] $offset $n2_trip $held \
+            [expr {[lsearch -real $luzar::record_overdrives_mv $millivolts] - 1}]] level slope
+        if {$side eq "low"} {
+            dict set parameters knee_low $level
+            dict set parameters knee_low_v $slope
+        } else {
+            dict set parameters knee_top [expr {$level - $tap}]
+            dict set parameters knee_top_v $slope
+        }
+    }
 
     set i7 [luzar::positive i7 [luzar::figure $forced io2_off]]
     dict set parameters i7 $i7
@@ -294,7 +364,7 @@ proc luzar::tap_parameters {setup free forced inverter millivolts} {
     dict for {name value} $inverter {
         dict set parameters $name $value
     }
-    dict set parameters offset [expr {[luzar::figure $free trip_z0] - $tap}]
+    dict set parameters offset $offset
     dict set parameters step [luzar::positive step \
         [expr {([luzar::figure $free trip_p31] - [luzar::figure $free trip_m31]) / 62.0}]]
     return $parameters
@@ -364,6 +434,7 @@ proc luzar::delay_error_pct {model transistor} {
 
 # BENCH
 proc luzar::bench_model {} {
+    variable limit_mv
     variable model_taps
     variable bench_overdrive_mv
     variable record_overdrives_mv
@@ -380,7 +451,7 @@ proc luzar::bench_model {} {
         set values [dict create \
             trip [luzar::figure $free trip_z0] \
             n2_trip [luzar::figure $free n2_trip] \
-            n2_high [luzar::figure $free n2_high_${bench_overdrive_mv}mv] \
+            n2_high [luzar::figure $free n2_high_${limit_mv}mv] \
             inv_trip [dict get $inverter inv_trip]]
         set forced [luzar::simulate $setup model_forced_tap$tap [luzar::forced_deck $setup $values]]
         set parameters [luzar::tap_parameters $setup $free $forced $inverter $bench_overdrive_mv]
@@ -392,8 +463,9 @@ proc luzar::bench_model {} {
         puts [format "tap%d_vtap = %.7f" $tap $vtap]
         foreach millivolts $record_overdrives_mv {
             foreach side {low high} {
-                puts [format "tap%d_n2_%s_%dmv = %.6f" $tap $side $millivolts \
-                    [luzar::figure $free n2_${side}_${millivolts}mv]]
+                set label [luzar::millivolt_label $millivolts]
+                puts [format "tap%d_n2_%s_%smv = %.6f" $tap $side $label \
+                    [luzar::figure $free n2_${side}_${label}mv]]
             }
         }
 
