@@ -246,3 +246,24 @@ no case was added as a row.
 The supply current is the typical corner's row held here at every crossing; its 12 uA limit applies at typical
 only. The lowest gain (65.8 dB) is fast and hot at low supply, the case that the pair's headroom budget was set
 for, and the longest delay (231 ns) is slow and hot at low supply.
+
+Model delay with a linear load on n2
+------------------------------------
+
+The first model bench held n2 between hard limits taken where n2 settles at 10 mV of overdrive, with a linear
+output conductance (gout1) between them. It met model_delay at tt (worst +11.1 %, tap 0.2 V, falling edge) and
+at slow (+9.4 %) but missed it at fast, tap 0.2 V, falling edge, with +16.2 % (model 144.7 ns against 124.6 ns),
+and the rising edges there ran 6 to 7 % fast. At the held levels M2 or M4 is leaving saturation, and the current
+that this knee carries (about 145 nA of the 217 nA at tt) pushes n2 back as soon as the input reverses. A hard
+clamp with a linear conductance loses that current, so the edge that starts next to the steep knee came out
+slow. The model now gives n2 an exponential knee on each side, fitted from n2 held at 10 and 5 mV, keeps the hard
+limits at the levels held at 100 mV, and takes an implicit step on n2 because the knees are stiff. The bench
+then gave a worst of -13.8 % at fast (tap 0.4 V, rising edge), +5.2 % at tt and +4.5 % at slow (model bench,
+extracted core, one run at each corner).
+
+Planted bias fault and the knee fit
+-----------------------------------
+
+With the bias fault of tests/faults/bias_copy_length.patch the tail falls to 0.55 uA at slow, and at 0.4 V the
+output conductance alone holds n2 at 5 mV of overdrive, so the knee fit stopped the bench. The fit now moves to
+the next pair of held levels outwards when the inner one shows no knee current.

@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-source [file join [file dirname $here] tester luzar_log.tcl]
+source [file join [file dirname $here] tester luzar_model.tcl]
 
 namespace eval luzar {
     variable records_root [file dirname $here]
@@ -97,7 +97,7 @@ proc luzar::run_signoff {arguments} {
     variable records_root
     set here [pwd]
     cd $records_root
-    set status [catch {exec signoff sim signoff/luzar.toml {*}$arguments 2>@1} output]
+    set status [catch {exec signoff sim -j 1 signoff/luzar.toml {*}$arguments 2>@1} output]
     cd $here
     if {$status} {
         error "signoff sim $arguments failed: $output"
@@ -122,8 +122,7 @@ proc luzar::offset_sigma {} {
     variable offset_samples
     luzar::run_signoff [list offset --corner tt --samples $offset_samples]
     set values {}
-    set logs [glob -nocomplain [file join $records_root build signoff luzar.sim.offset spec offset * run.log] \
-        [file join $records_root build signoff luzar.sim.offset spec offset * * run.log]]
+    set logs [glob -nocomplain [file join $records_root build signoff luzar.sim.offset spec offset tt_sample_* run.log]]
     foreach log $logs {
         lappend values [luzar::figure [luzar::figures [luzar::read_text $log]] vos_mv]
     }
@@ -267,7 +266,6 @@ proc luzar::record_delay {} {
     variable record_corners
     variable record_taps
     variable delay_overdrives_mv
-    source [file join $records_root tester luzar_model.tcl]
     set dir [file join $records_root build records]
     file mkdir $dir
     set compiled [luzar::compile_model $dir]
