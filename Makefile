@@ -3,7 +3,7 @@ LEAVES := luzar_bias luzar_ladder luzar_comp luzar_trimdac luzar_outbuf
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/luzar.toml
 
-.PHONY: all netlists rtl layout layout-plot test function signoff crossings clean
+.PHONY: all netlists rtl layout layout-plot test function signoff crossings datasheet datasheet-runs datasheet-plots clean
 
 all: netlists rtl layout
 
@@ -53,6 +53,21 @@ signoff: all
 crossings: all
 	tclsh tools/crossings.tcl
 	signoff run build/crossings/luzar_crossings.toml --only spec
+
+# DATASHEET
+# Outside CI: the runs behind the datasheet's curves, on the extracted core, then the plots.
+DATASHEET_RUNS := build/signoff/luzar_datasheet/spec
+
+datasheet: datasheet-runs datasheet-plots
+
+datasheet-runs: all
+	tclsh tools/datasheet.tcl
+	signoff run -j 2 build/datasheet/luzar_datasheet.toml --only spec
+	git rev-parse HEAD > build/datasheet/commit.txt
+
+datasheet-plots:
+	tclsh tools/datasheet_data.tcl $(DATASHEET_RUNS) build/datasheet
+	gnuplot -e "data='build/datasheet'; out='doc'" tools/datasheet.gp
 
 clean:
 	rm -rf build

@@ -189,6 +189,49 @@ proc luzar::bench_search {} {
     puts "code_error_lsb = [expr {$found - $best}]"
 }
 
+# The pass runs at the corner's own temperature (27 C in the datasheet run), and the offset
+# at the code it found is then measured at each temperature below on the same sample.
+# A later .temp line overrides the header's, so it is placed at the end of the deck.
+proc luzar::at_temperature {text temperature} {
+    set end [string last "\n.control\n" $text]
+    if {$end < 0} {
+        error "deck has no control block"
+    }
+    return [string replace $text $end $end "\n.temp $temperature\n"]
+}
+
+proc luzar::bench_drift {} {
+    set setup [luzar::setup vcm]
+    luzar::link_logic $setup
+    set vdd [dict get $setup vdd]
+
+    set pass [luzar::pass_result \
+        [luzar::simulate $setup drift_pass [luzar::pass_deck $setup "* luzar trim pass"]] $vdd]
+    set code [dict get $pass code]
+
+    set guesses [list $code wide]
+    if {$code != 0} {
+        lappend guesses 0 wide
+    }
+    set figures [luzar::simulate $setup drift_offset \
+        [luzar::offset_deck $setup "* luzar offset at the trimmed code" $guesses]]
+    luzar::check_sample $pass $figures
+    set trim_temperature [luzar::setting TEMP]
+    puts "tap = [dict get $setup tap]"
+    puts "code = $code"
+    puts [format "vos_code0_mv = %.4f" [luzar::offset_mv $figures 0]]
+    puts [format "vos_trim_mv = %.4f" [luzar::offset_mv $figures $code]]
+
+    foreach temperature {0 85} {
+        set deck [luzar::offset_deck $setup "* luzar offset at the trimmed code, $temperature C" \
+            [list $code wide]]
+        set figures [luzar::simulate $setup drift_offset_$temperature \
+            [luzar::at_temperature $deck $temperature]]
+        puts [format "vos_%dc_mv = %.4f" $temperature [luzar::offset_mv $figures $code]]
+    }
+    puts "trim_temp = $trim_temperature"
+}
+
 # Wrong levels at the strobes and extra OUT edges in each window.
 proc luzar::function_errors {wave windows vdd} {
     set wrong 0
@@ -239,7 +282,7 @@ proc luzar::bench_function {} {
 
 # MAIN
 proc luzar::main {arguments} {
-    set benches {trim search function}
+    set benches {trim search function drift}
     if {[llength $arguments] != 1 || [lindex $arguments 0] ni $benches} {
         error "usage: tclsh tester/luzar_tester.tcl [join $benches |]"
     }

@@ -1,0 +1,134 @@
+# Writes the configuration of the datasheet runs from signoff/luzar.toml and its limits.
+# The runs are made outside CI by `make datasheet`, and their rows only collect figures.
+set root [file dirname [file dirname [file normalize [info script]]]]
+set output [file join $root build datasheet luzar_datasheet.toml]
+set reused {offset trim search}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# TOML BLOCKS
+# A block runs from one table header to the next; the text before the first header is its own.
+proc blocks {text} {
+    set result {}
+    set current {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\[} $line] && $current ne ""} {
+            lappend result [string trimright $current \n]
+            set current {}
+        }
+        append current $line \n
+    }
+    if {[string trim $current] ne ""} {
+        lappend result [string trimright $current \n]
+    }
+    return $result
+}
+
+proc header {block} {
+    foreach line [split $block \n] {
+        if {[regexp {^\s*(\[\[?[a-z_.]+\]\]?)} $line -> name]} {
+            return $name
+        }
+    }
+    return ""
+}
+
+proc value {block key} {
+    if {[regexp -line "^\\s*$key\\s*=\\s*(.*)\$" $block -> found]} {
+        return [string trim $found]
+    }
+    return ""
+}
+
+# NEW BENCHES
+set benches {
+    {[[bench]]}
+    {name = "delay_overdrive"}
+    {deck = "bench/delay_overdrive.sp"}
+    {}
+    {[[bench]]}
+    {name = "supply_sweep"}
+    {deck = "bench/supply_sweep.sp"}
+    {}
+    {[[bench]]}
+    {name = "drift"}
+    {command = "tclsh tester/luzar_tester.tcl drift"}
+    {cell = ["luzar_bias", "luzar_ladder", "luzar_core", "luzar_outbuf", "sg13g2_buf_1", "sg13g2_inv_1"]}
+    {}
+}
+
+# ROWS
+# Each row names a figure for the plots. The bounds are the specification's where it has one
+# and wide otherwise, because a datasheet run judges nothing.
+set overdrives {0.25, 0.375, 0.5, 1, 2, 5, 10, 20, 50, 100}
+set rows [list \
+    offset_code0 offset.vos_mv -16 16 mV "samples = 30" \
+    trim_code0 trim.vos_code0_mv -16 16 mV "samples = 10\nat = {temp = 27, vcm = \[0.2, 0.4\]}" \
+    trim_offset trim.vos_mv -2 2 mV "samples = 10\nat = {temp = 27, vcm = \[0.2, 0.4\]}" \
+    search_step search.step_mv 0.68 1 mV "at = {temp = 27}" \
+    delay_rise delay_overdrive.tpd_rise_ns 0 100000 ns "at = {vcm = \[0.2, 0.4\], overdrive_mv = \[$overdrives\]}" \
+    delay_fall delay_overdrive.tpd_fall_ns 0 100000 ns "at = {vcm = \[0.2, 0.4\], overdrive_mv = \[$overdrives\]}" \
+    delay_trip_offset delay_overdrive.trip_offset_mv -16 16 mV "at = {vcm = \[0.2, 0.4\], overdrive_mv = \[$overdrives\]}" \
+    sweep_low supply_sweep.sweep_low_ua 0 12 uA "corners = \[\"tt\"\]\nreason = \"the sweep shows the typical part\"" \
+    sweep_high supply_sweep.sweep_high_ua 0 12 uA "corners = \[\"tt\"\]\nreason = \"the sweep shows the typical part\"" \
+    sweep_peak supply_sweep.sweep_peak_ua 0 100 uA "corners = \[\"tt\"\]\nreason = \"the sweep shows the typical part\"" \
+    drift_trim drift.vos_trim_mv -2 2 mV "samples = 10\nat = {temp = 27, vcm = 0.2}" \
+    drift_cold drift.vos_0c_mv -16 16 mV "samples = 10\nat = {temp = 27, vcm = 0.2}" \
+    drift_hot drift.vos_85c_mv -16 16 mV "samples = 10\nat = {temp = 27, vcm = 0.2}" \
+]
+
+# CONFIGURATION
+set limits [read_text [file join $root signoff luzar.limits.toml]]
+set config [read_text [file join $root signoff luzar.toml]]
+set lines [list "name = \"luzar_datasheet\"" \
+    "kind = [value $limits kind]" "kit = [value $limits kit]" ""]
+
+set corners 0
+set found {}
+foreach block [concat [blocks $limits] [blocks $config]] {
+    switch -- [header $block] {
+        {[models]} - {[library]} - {[[cell]]} - {[spice]} {
+            lappend lines $block ""
+        }
+        {[[corner]]} {
+            lappend lines $block ""
+            incr corners
+        }
+        {[[bench]]} {
+            set name [string trim [value $block name] \"]
+            if {$name in $reused} {
+                lappend lines $block ""
+                lappend found $name
+            }
+        }
+    }
+}
+if {$corners != 3} {
+    error "expected the three corners of the limits, found $corners"
+}
+foreach name $reused {
+    if {$name ni $found} {
+        error "bench $name is not in signoff/luzar.toml"
+    }
+}
+lappend lines {*}$benches
+
+foreach {name figure low high unit extra} $rows {
+    lappend lines {[[spec]]} "name = \"$name\"" "figure = \"$figure\"" \
+        "min = $low" "max = $high" "unit = \"$unit\""
+    if {$extra ne ""} {
+        lappend lines {*}[split $extra \n]
+    }
+    lappend lines ""
+}
+
+file mkdir [file dirname $output]
+set channel [open $output w]
+puts $channel [join $lines \n]
+close $channel
+puts "datasheet: [expr {[llength $rows] / 6}] rows at $corners corners in $output"
