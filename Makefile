@@ -62,8 +62,8 @@ datasheet: datasheet-runs datasheet-plots
 
 datasheet-runs: all
 	tclsh tools/datasheet.tcl
+	git describe --always --dirty --abbrev=7 > build/datasheet/commit.txt
 	signoff run -j 2 build/datasheet/luzar_datasheet.toml --only spec
-	git rev-parse HEAD > build/datasheet/commit.txt
 
 datasheet-plots:
 	tclsh tools/datasheet_data.tcl $(DATASHEET_RUNS) build/datasheet
