@@ -64,12 +64,14 @@ set benches {
 
 # ROWS
 # Each row names a figure for the plots. The bounds are the specification's where it has one
-# and wide otherwise, because a datasheet run judges nothing.
+# and wide otherwise, because a datasheet run judges nothing. Sampled rows name their corners,
+# since samples are otherwise drawn at the typical corner alone.
+set sampled {corners = ["tt", "slow", "fast"]}
 set overdrives {0.25, 0.375, 0.5, 1, 2, 5, 10, 20, 50, 100}
 set rows [list \
-    offset_code0 offset.vos_mv -16 16 mV "samples = 30" \
-    trim_code0 trim.vos_code0_mv -16 16 mV "samples = 10\nat = {temp = 27, vcm = \[0.2, 0.4\]}" \
-    trim_offset trim.vos_mv -2 2 mV "samples = 10\nat = {temp = 27, vcm = \[0.2, 0.4\]}" \
+    offset_code0 offset.vos_mv -16 16 mV "samples = 30\n$sampled" \
+    trim_code0 trim.vos_code0_mv -16 16 mV "samples = 10\n$sampled\nat = {temp = 27, vcm = \[0.2, 0.4\]}" \
+    trim_offset trim.vos_mv -2 2 mV "samples = 10\n$sampled\nat = {temp = 27, vcm = \[0.2, 0.4\]}" \
     search_step search.step_mv 0.68 1 mV "at = {temp = 27}" \
     delay_rise delay_overdrive.tpd_rise_ns 0 100000 ns "at = {vcm = \[0.2, 0.4\], overdrive_mv = \[$overdrives\]}" \
     delay_fall delay_overdrive.tpd_fall_ns 0 100000 ns "at = {vcm = \[0.2, 0.4\], overdrive_mv = \[$overdrives\]}" \
@@ -77,9 +79,9 @@ set rows [list \
     sweep_low supply_sweep.sweep_low_ua 0 12 uA "corners = \[\"tt\"\]\nreason = \"the sweep shows the typical part\"" \
     sweep_high supply_sweep.sweep_high_ua 0 12 uA "corners = \[\"tt\"\]\nreason = \"the sweep shows the typical part\"" \
     sweep_peak supply_sweep.sweep_peak_ua 0 100 uA "corners = \[\"tt\"\]\nreason = \"the sweep shows the typical part\"" \
-    drift_trim drift.vos_trim_mv -2 2 mV "samples = 10\nat = {temp = 27, vcm = 0.2}" \
-    drift_cold drift.vos_0c_mv -16 16 mV "samples = 10\nat = {temp = 27, vcm = 0.2}" \
-    drift_hot drift.vos_85c_mv -16 16 mV "samples = 10\nat = {temp = 27, vcm = 0.2}" \
+    drift_trim drift.vos_trim_mv -2 2 mV "samples = 10\n$sampled\nat = {temp = 27, vcm = 0.2}" \
+    drift_cold drift.vos_0c_mv -16 16 mV "samples = 10\n$sampled\nat = {temp = 27, vcm = 0.2}" \
+    drift_hot drift.vos_85c_mv -16 16 mV "samples = 10\n$sampled\nat = {temp = 27, vcm = 0.2}" \
 ]
 
 # CONFIGURATION
