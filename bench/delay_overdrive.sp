@@ -74,7 +74,7 @@ else
   meas dc trip find v(VIN) when v(OUT)=$&half rise=1
   meas dc tap_at_trip find v(xdut.tap) when v(OUT)=$&half rise=1
   if trip < 0 | tap_at_trip < 0
-    echo error: no OUT crossing in the fine sweep
+    echo error: fine sweep measures failed
     set failed = 1
   else
     let trip_offset_mv = (trip - tap_at_trip)*1e3

@@ -232,6 +232,21 @@ proc luzar::bench_drift {} {
     puts "trim_temp = $trim_temperature"
 }
 
+# The search bench with the trim clock at SIGNOFF_CLOCK_MHZ. START is moved to the first
+# clock edge after 3.5 us, because the reset is released at 2 us whatever the clock.
+proc luzar::bench_clock {} {
+    set clock [luzar::setting CLOCK_MHZ]
+    if {![string is double -strict $clock] || $clock <= 0} {
+        error "SIGNOFF_CLOCK_MHZ is not a positive number"
+    }
+    set period [expr {1.0 / $clock}]
+    set half [expr {$period / 2.0}]
+    set luzar::period_us $period
+    set luzar::start_us [expr {$half + ceil((3.5 - $half) / $period - 1e-9) * $period}]
+    puts "clock_mhz = $clock"
+    luzar::bench_search
+}
+
 # Wrong levels at the strobes and extra OUT edges in each window.
 proc luzar::function_errors {wave windows vdd} {
     set wrong 0
@@ -282,7 +297,7 @@ proc luzar::bench_function {} {
 
 # MAIN
 proc luzar::main {arguments} {
-    set benches {trim search function drift}
+    set benches {trim search function drift clock}
     if {[llength $arguments] != 1 || [lindex $arguments 0] ni $benches} {
         error "usage: tclsh tester/luzar_tester.tcl [join $benches |]"
     }
