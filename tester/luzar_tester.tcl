@@ -107,7 +107,7 @@ proc luzar::offset_mv {figures code} {
 # VIN below the tap must agree, and the pass's sign decision must match the
 # sign of the offset at code 0. Below 1 mV the sign decision is left out,
 # because a comparator held at its trip point may decide either way.
-proc luzar::check_sample {pass figures} {
+proc luzar::check_sample {pass figures {with_sign 1}} {
     foreach line {vbp tap} {
         set before [dict get $pass $line]
         set after [luzar::figure $figures ${line}_ref]
@@ -117,7 +117,7 @@ proc luzar::check_sample {pass figures} {
         }
     }
     set offset [luzar::offset_mv $figures 0]
-    if {abs($offset) < 1.0} {
+    if {!$with_sign || abs($offset) < 1.0} {
         return
     }
     set expected [expr {$offset < 0 ? 1 : 0}]
@@ -153,6 +153,18 @@ proc luzar::bench_trim {} {
     puts [format "vos_mv = %.4f" $offset]
 }
 
+# The ends first, then outwards from code 0, each code guessed from its
+# neighbour and the mean step.
+proc luzar::search_guesses {} {
+    set guesses {0 wide 31 wide -31 wide}
+    set step {(($trip_p31 - $trip_m31) / 62)}
+    for {set code 1} {$code <= 30} {incr code} {
+        lappend guesses $code "\$trip_[luzar::node_name [expr {$code - 1}]] + $step"
+        lappend guesses [expr {-$code}] "\$trip_[luzar::node_name [expr {1 - $code}]] - $step"
+    }
+    return $guesses
+}
+
 proc luzar::bench_search {} {
     set setup [luzar::setup 0]
     luzar::link_logic $setup
@@ -161,16 +173,8 @@ proc luzar::bench_search {} {
     set pass [luzar::pass_result \
         [luzar::simulate $setup search_pass [luzar::pass_deck $setup "* luzar trim pass at tap 0"]] $vdd]
 
-    # The ends first, then outwards from code 0, each code guessed from its
-    # neighbour and the mean step.
-    set guesses {0 wide 31 wide -31 wide}
-    set step {(($trip_p31 - $trip_m31) / 62)}
-    for {set code 1} {$code <= 30} {incr code} {
-        lappend guesses $code "\$trip_[luzar::node_name [expr {$code - 1}]] + $step"
-        lappend guesses [expr {-$code}] "\$trip_[luzar::node_name [expr {1 - $code}]] - $step"
-    }
     set figures [luzar::simulate $setup search_offset \
-        [luzar::offset_deck $setup "* luzar offset at every code" $guesses]]
+        [luzar::offset_deck $setup "* luzar offset at every code" [luzar::search_guesses]]]
 
     set offsets [dict create]
     for {set code -31} {$code <= 31} {incr code} {
@@ -233,7 +237,8 @@ proc luzar::bench_drift {} {
 }
 
 # The search bench with the trim clock at SIGNOFF_CLOCK_MHZ. START is moved to the first
-# clock edge after 3.5 us, because the reset is released at 2 us whatever the clock.
+# clock edge after 3.5 us, because the reset is released at 2 us whatever the clock. The
+# sign decision is not held to the offset here, since a stale sign is what a fast clock gives.
 proc luzar::bench_clock {} {
     set clock [luzar::setting CLOCK_MHZ]
     if {![string is double -strict $clock] || $clock <= 0} {
@@ -243,8 +248,28 @@ proc luzar::bench_clock {} {
     set half [expr {$period / 2.0}]
     set luzar::period_us $period
     set luzar::start_us [expr {$half + ceil((3.5 - $half) / $period - 1e-9) * $period}]
+
+    set setup [luzar::setup 0]
+    luzar::link_logic $setup
+    set pass [luzar::pass_result [luzar::simulate $setup clock_pass \
+        [luzar::pass_deck $setup "* luzar trim pass at tap 0, $clock MHz"]] [dict get $setup vdd]]
+    set figures [luzar::simulate $setup clock_offset \
+        [luzar::offset_deck $setup "* luzar offset at every code" [luzar::search_guesses]]]
+    luzar::check_sample $pass $figures 0
+
+    set offsets [dict create]
+    for {set code -31} {$code <= 31} {incr code} {
+        dict set offsets $code [luzar::offset_mv $figures $code]
+    }
+    set best [luzar::best_code $offsets]
+    set found [dict get $pass code]
     puts "clock_mhz = $clock"
-    luzar::bench_search
+    puts "sign = [dict get $pass sign]"
+    puts "pass_code = $found"
+    puts "best_code = $best"
+    puts [format "vos_code0_mv = %.4f" [dict get $offsets 0]]
+    puts [format "vos_pass_mv = %.4f" [dict get $offsets $found]]
+    puts "code_error_lsb = [expr {$found - $best}]"
 }
 
 # Wrong levels at the strobes and extra OUT edges in each window.

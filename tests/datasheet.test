@@ -204,6 +204,26 @@ test codes-truncated {a log without its end marker fails} -body {
         {*deck_end missing*}
 } -result failed
 
+test inl-known {a code a fifth of a step high and one a tenth low, with negative steps} -body {
+    set lines {}
+    for {set code -31} {$code <= 31} {incr code} {
+        set offset [expr {2.0 - 0.75 * $code}]
+        if {$code == 5} {
+            set offset [expr {$offset - 0.15}]
+        }
+        if {$code == -20} {
+            set offset [expr {$offset + 0.075}]
+        }
+        lappend lines [list $code $offset]
+    }
+    set table [datasheet::end_point_inl $lines]
+    list [format %.3f [lindex $table 36 2]] [format %.3f [lindex $table 11 2]] [expr {abs([lindex $table 0 2]) < 1e-9}]
+} -result {0.200 -0.100 1}
+
+test inl-short {a table without every code fails} -body {
+    fails {datasheet::end_point_inl {{-31 1.0} {31 2.0}}} {*every code*}
+} -result failed
+
 # SUPPLY SWEEP
 set sweep " v-sweep              offset_mv            idd_ua               load_ua\n\
  1.950e-01  -5.000e+00  7.863e+00  1.0e-03\n 2.050e-01  5.000e+00  9.391e+00  2.0e-03\n"

@@ -78,6 +78,16 @@ test sample-sign {a sign decision against the offset fails} -body {
     fails {luzar::check_sample [dict create sign 0 vbp 0.712346 tap 0.2] $figures} {*sign decision 0*}
 } -result failed
 
+test sample-sign-left-out {a sign decision against the offset passes when the sign is left out} -body {
+    set figures [luzar::check_log [case offset_ok.log] deck_end]
+    luzar::check_sample [dict create sign 0 vbp 0.712346 tap 0.2] $figures 0
+} -result {}
+
+test sample-lines-without-sign {another bias line fails when the sign is left out} -body {
+    set figures [luzar::check_log [case offset_ok.log] deck_end]
+    fails {luzar::check_sample [dict create sign 1 vbp 0.7125 tap 0.2] $figures 0} {*vbp*}
+} -result failed
+
 test sample-lines {a bias or tap line that moved between the runs fails} -body {
     set figures [luzar::check_log [case offset_ok.log] deck_end]
     list [fails {luzar::check_sample [dict create sign 1 vbp 0.7124 tap 0.2] $figures} {*vbp*}] \

@@ -53,14 +53,23 @@ set autoscale
 
 # OFFSET AGAINST TRIM CODE
 set output sprintf("%s/luzar_offset_code.png", out)
-set title "offset against trim code at 27 C, tap 0.2 V, no mismatch"
+set multiplot layout 1,2 title "offset against trim code at 27 C, tap 0.2 V, no mismatch"
 set xlabel "trim code"
-set ylabel "offset (mV)"
 set xrange [-32:32]
+set xtics 16
 set key top left
+set title "offset"
+set ylabel "offset (mV)"
 plot for [i=1:3] file(sprintf("offset_code_%s.dat", word(corners, i))) using 1:2 \
-    with linespoints pt 7 ps 0.4 lc rgb colour(i) title word(corners, i)
+    with linespoints pt 7 ps 0.3 lc rgb colour(i) title word(corners, i)
+set title "deviation from the end-point line"
+set key bottom left
+set ylabel "deviation (steps)"
+plot for [i=1:3] file(sprintf("offset_code_%s.dat", word(corners, i))) using 1:3 \
+    with linespoints pt 7 ps 0.3 lc rgb colour(i) title word(corners, i)
+unset multiplot
 set autoscale
+set xtics autofreq
 set key top right
 
 # SUPPLY CURRENT AGAINST VIN
@@ -68,7 +77,8 @@ set output sprintf("%s/luzar_supply_vin.png", out)
 set title "current against VIN through the threshold, tt, tap 0.2 V"
 set xlabel "VIN less the trip point (mV)"
 set ylabel "current (uA)"
-set xrange [-1:1]
+set xrange [-5:5]
+set yrange [0:12]
 set key center right
 plot file("supply_sweep.dat") using 1:2 with lines lw 2 lc rgb colour(1) title "macro (VDD, VREF, IBIAS)", \
      file("supply_sweep.dat") using 1:3 with lines lw 2 dt 2 lc rgb "#555555" title "load cell on OUT"

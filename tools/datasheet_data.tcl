@@ -226,6 +226,24 @@ proc datasheet::code_offsets {log} {
     return $lines
 }
 
+# Deviation of each code from the straight line through codes -31 and +31, in mean steps.
+proc datasheet::end_point_inl {lines} {
+    if {[llength $lines] != 63 || [lindex $lines 0 0] != -31 || [lindex $lines end 0] != 31} {
+        error "a line through the ends needs every code from -31 to +31"
+    }
+    set first [lindex $lines 0 1]
+    set step [expr {([lindex $lines end 1] - $first) / 62.0}]
+    if {$step == 0} {
+        error "offset does not move with the code"
+    }
+    set result {}
+    foreach line $lines {
+        lassign $line code offset
+        lappend result [list $code $offset [expr {($offset - $first) / $step - ($code + 31)}]]
+    }
+    return $result
+}
+
 # SUPPLY SWEEP
 # wrdata with one scale and vector names: a header line, then numbers only.
 proc datasheet::sweep_columns {path names} {
@@ -389,12 +407,16 @@ proc datasheet::collect {runs output {clock_runs ""}} {
         }
     }
     datasheet::histogram_file [file join $output offset_before.dat] $before 0.25
-    datasheet::histogram_file [file join $output offset_after.dat] $after 0.05
+    datasheet::histogram_file [file join $output offset_after.dat] $after 0.1
 
     # OFFSET AGAINST CODE
     foreach corner $corners {
         set lines [datasheet::code_offsets [file join $runs search ${corner}_temp_27 search_offset.log]]
-        datasheet::write_lines [file join $output offset_code_$corner.dat] "code offset_mv" $lines
+        set table [datasheet::end_point_inl $lines]
+        datasheet::write_lines [file join $output offset_code_$corner.dat] "code offset_mv inl_steps" $table
+        set deviations [lmap line $table {lindex $line 2}]
+        lappend summary [format "code_inl %s min %.3f max %.3f" $corner \
+            [tcl::mathfunc::min {*}$deviations] [tcl::mathfunc::max {*}$deviations]]
         set zero [lindex $lines 31 1]
         lappend summary [format "code_range %s minus %.3f plus %.3f step %.4f" $corner \
             [expr {[lindex $lines 0 1] - $zero}] [expr {[lindex $lines end 1] - $zero}] \
