@@ -57,6 +57,7 @@ crossings: all
 # DATASHEET
 # Outside CI: the runs behind the datasheet's curves, on the extracted core, then the plots.
 DATASHEET_RUNS := build/signoff/luzar_datasheet/spec
+DATASHEET_CLOCK_RUNS ?= $(DATASHEET_RUNS)
 
 datasheet: datasheet-runs datasheet-plots
 
@@ -66,7 +67,7 @@ datasheet-runs: all
 	signoff run -j 2 build/datasheet/luzar_datasheet.toml --only spec
 
 datasheet-plots:
-	tclsh tools/datasheet_data.tcl $(DATASHEET_RUNS) build/datasheet
+	tclsh tools/datasheet_data.tcl $(DATASHEET_RUNS) build/datasheet $(DATASHEET_CLOCK_RUNS)
 	gnuplot -e "data='build/datasheet'; out='doc'" tools/datasheet.gp
 
 clean:

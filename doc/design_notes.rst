@@ -246,3 +246,16 @@ no case was added as a row.
 The supply current is the typical corner's row held here at every crossing; its 12 uA limit applies at typical
 only. The lowest gain (65.8 dB) is fast and hot at low supply, the case that the pair's headroom budget was set
 for, and the longest delay (231 ns) is slow and hot at low supply.
+
+Trim clock taken from the review's estimate
+-------------------------------------------
+
+The review of the logic flow (L5) put the delay at half a trim step of overdrive near 5 us at the slow corner, from
+Iu/2 charging C1 over the swing of n2, which bounds CLK during a pass near 1.2 MHz. The delay runs of the extracted
+core do not bear this out. With VIN stepped from 10 mV on the far side of the trip point to 0.375 mV past it, OUT
+follows in 762 to 1079 ns at slow (both edges, taps 0.2 and 0.4 V, ``make datasheet-runs`` on commit 913742c), and in
+961 ns from 30 mV on the far side (a scratch run at tap 0.2 V). Six clocks against the longest delay put the
+bound at 5.6 MHz, and doc/datasheet.rst holds a pass to 4 MHz. The clock bench of ``tester/luzar_tester.tcl``
+(slow, 8 samples, commit a8d557c) found the best code in every pass at 4 MHz. At 10 MHz every sign decision was
+read before OUT had followed CAL, and one sample kept its whole offset of -1.03 mV. The review's failing case
+itself (a pass at 10 MHz) is thus confirmed, while its 1.2 MHz bound is not.

@@ -22,11 +22,12 @@ test overdrive-known {slow rising edge, fast falling edge, positive offset, tap 
     deck::expect $result {trip_offset_mv 0.5 overdrive_mv 1 tpd_rise_ns 150 tpd_fall_ns 40} 0.1
 } -result ok
 
+# Below about 1 mV the stand-in itself adds a few nanoseconds, so the known answers use 1 and 2 mV.
 test overdrive-other-order {fast rising edge, slow falling edge, negative offset, tap 7} -body {
     set result [run overdrive-other-order delay_overdrive {
-        vcm 0.4 overdrive_mv 0.375 stub_vos -1m stub_delay_long 900n stub_delay_short 60n stub_rise_long 0
+        vcm 0.4 overdrive_mv 2 stub_vos -1m stub_delay_long 900n stub_delay_short 60n stub_rise_long 0
     }]
-    deck::expect $result {trip_offset_mv -1 overdrive_mv 0.375 tpd_rise_ns 60 tpd_fall_ns 900} 0.1
+    deck::expect $result {trip_offset_mv -1 overdrive_mv 2 tpd_rise_ns 60 tpd_fall_ns 900} 0.1
 } -result ok
 
 test overdrive-inverted {an inverted OUT gives no figure} -body {
@@ -46,7 +47,7 @@ test overdrive-no-tap {a tap line that cannot be probed gives no figure} -body {
     set result [run overdrive-no-tap delay_overdrive {
         vcm 0.2 overdrive_mv 1 model stub_analog_unprobed.spice
     }]
-    deck::voided $result {error: fine sweep measures failed} $delay_figures
+    deck::voided $result {error: no OUT crossing in the coarse sweep} $delay_figures
 } -result void
 
 # SUPPLY AGAINST VIN
@@ -62,12 +63,13 @@ test sweep-deck-known {both ends, macro peak and load peak, high end larger} -bo
     deck::expect $result {trip_v 0.2003 sweep_low_ua 7 sweep_high_ua 9 sweep_peak_ua 11 sweep_load_peak_ua 5} 0.05
 } -result ok
 
-test sweep-deck-other-order {fast corner bias, low end larger} -body {
+# The peak is the largest current of the sweep, here the low end.
+test sweep-deck-other-order {fast corner bias, low end larger than the trip point} -body {
     set result [run sweep-other-order supply_sweep {
         vdd 1.32 ibias 1.1e-06 stub_idd_low 7u stub_idd_high 2.5u stub_idd_trip 0.5u
         stub_rladder 200k stub_crowbar 2u
     }]
-    deck::expect $result {trip_v 0.2 sweep_low_ua 11.1 sweep_high_ua 6.6 sweep_peak_ua 9.35 sweep_load_peak_ua 2} 0.05
+    deck::expect $result {trip_v 0.2 sweep_low_ua 11.1 sweep_high_ua 6.6 sweep_peak_ua 11.1 sweep_load_peak_ua 2} 0.05
 } -result ok
 
 test sweep-deck-file {the written sweep reads back centred on the trip point} -body {

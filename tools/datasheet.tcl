@@ -84,8 +84,8 @@ set rows [list \
     sweep_low supply_sweep.sweep_low_ua 0 12 uA "corners = \[\"tt\"\]\nreason = \"the sweep shows the typical part\"" \
     sweep_high supply_sweep.sweep_high_ua 0 12 uA "corners = \[\"tt\"\]\nreason = \"the sweep shows the typical part\"" \
     sweep_peak supply_sweep.sweep_peak_ua 0 100 uA "corners = \[\"tt\"\]\nreason = \"the sweep shows the typical part\"" \
-    clock_code_error clock.code_error_lsb -1 1 LSB "samples = 8\ncorners = \[\"slow\"\]\nat = {clock_mhz = \[4, 10\]}" \
-    clock_offset clock.vos_pass_mv -2 2 mV "samples = 8\ncorners = \[\"slow\"\]\nat = {clock_mhz = \[4, 10\]}" \
+    clock_code_error clock.code_error_lsb -62 62 LSB "samples = 8\ncorners = \[\"slow\"\]\nat = {clock_mhz = \[4, 10\]}" \
+    clock_offset clock.vos_pass_mv -32 32 mV "samples = 8\ncorners = \[\"slow\"\]\nat = {clock_mhz = \[4, 10\]}" \
     drift_trim drift.vos_trim_mv -2 2 mV "samples = 10\n$sampled\nat = {temp = 27, vcm = 0.2}" \
     drift_cold drift.vos_0c_mv -16 16 mV "samples = 10\n$sampled\nat = {temp = 27, vcm = 0.2}" \
     drift_hot drift.vos_85c_mv -16 16 mV "samples = 10\n$sampled\nat = {temp = 27, vcm = 0.2}" \

@@ -1,0 +1,462 @@
+LUZAR threshold comparator
+==========================
+
+LUZAR is an offset-trimmed threshold comparator hard macro on IHP SG13G2, built from sg13_lv devices for a
+single 1.08 to 1.32 V supply and 0 to 85 C. It watches one analog signal (VIN) against one of eight thresholds
+from 0.2 to 0.4 V and drives OUT high while VIN is above the selected threshold. It is meant for the
+wake-on-event path of a wearable ECG patch, where it runs continuously from about 9 uA.
+
+The comparator is a continuous-time, two-stage open-loop design with a CMOS output inverter. Its input offset is
+trimmed once in production at 27 C by an on-chip successive-approximation pass with both inputs on the selected
+tap. The 6-bit signed code is kept in the trim register and can be read out and loaded again after a reset.
+The main figures of the sign-off run (CI run of commit 93d15df, extracted core) are:
+
+- Offset after trim at 27 C: -0.40 to +0.37 mV over the three corners (extracted core, mismatch samples).
+- Delay at 10 mV of overdrive: 204 ns at worst.
+- Supply current, ladder included: 7.84 uA with OUT low, 9.39 uA with OUT high (typical corner).
+- Trim pass of 50 clocks, about 50 us at the 1 MHz trim clock.
+
+Block diagram
+-------------
+
+::
+
+    VREF --> ladder (8 taps) --> tap switches --> tap ----------+------------> inm --+
+                                   ^ SEL[7:0]                  |                    |
+                                                          CAL switch                +-- comparator --> inverter --> OUT
+    VIN ----------------------------------------> run switch --+------------> inp --+        ^                       |
+                                                                                             |                       |
+    IBIAS --> bias mirror --> tail and DAC reference, second stage bias --> trim DAC -------+                       |
+                                                                              ^ TRIM[5:0], HALF                     |
+    CLK RST_N START LOAD CODE[5:0] TAP[2:0] --> trim logic --> SEL, CAL, TRIM, HALF <-------------------------------+
+
+The macro contains five analog blocks and the trim logic:
+
+- A bias mirror that sinks IBIAS and biases the tail, the DAC reference and the second stage.
+- A ladder of 21 rppd units fed from VREF, with eight taps, the tap switches and the CAL and run switches.
+- The comparator, a PMOS pair with a mirror load followed by a common-source stage.
+- A 6-bit signed current DAC, whose unit is the tail current divided by 128, so the trim step depends only on
+  device ratios.
+- An output inverter with long channels, which bounds its own crowbar current.
+- The trim logic, which makes the pass, holds the code and decodes TAP.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V, one supply for the analog blocks and the logic
+   * - VIN
+     - analog in
+     - signal, 0 V to VDD
+   * - VREF
+     - analog in
+     - ladder reference, 0.6 V, about 2 uA
+   * - IBIAS
+     - analog in
+     - bias current of 1 uA, sunk by the macro
+   * - TAP[2:0]
+     - in
+     - threshold 0.2 V + TAP x 28.57 mV (with VREF at 0.6 V); followed whenever no pass runs, held during a pass
+   * - CLK
+     - in
+     - trim clock, needed only for a pass, a LOAD and the synchroniser
+   * - RST_N
+     - in
+     - asynchronous reset, active low; clears the code to 0
+   * - START
+     - in
+     - starts one trim pass when sampled high; ignored while a pass runs
+   * - LOAD, CODE[5:0]
+     - in
+     - loads a stored code on a clock edge with LOAD high; ignored while a pass runs
+   * - TRIM[5:0]
+     - out
+     - code in use (TRIM5 sign, TRIM4 to TRIM0 magnitude)
+   * - DONE
+     - out
+     - asserted at the end of a pass, cleared by the next START
+   * - OUT
+     - out
+     - high while VIN is above the selected threshold
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Junction temperature
+     - 0
+     - 27
+     - 85
+     - C
+   * - VREF
+     -
+     - 0.6
+     -
+     - V
+   * - IBIAS
+     - 0.9
+     - 1.0
+     - 1.1
+     - uA
+   * - Source resistance at VIN
+     -
+     - 10
+     -
+     - kOhm
+   * - CLK during a trim pass
+     -
+     - 1.0
+     - 4
+     - MHz
+   * - Temperature during a trim pass
+     -
+     - 27
+     -
+     - C
+
+The corners of every run below are tt (1.2 V, 27 C, IBIAS 1.0 uA), slow (ss devices, 1.08 V, 0 C, resistors and
+capacitors wcs, IBIAS 0.9 uA) and fast (ff devices, 1.32 V, 85 C, bcs, IBIAS 1.1 uA), as in the sign-off
+configuration.
+
+Normal operation
+----------------
+
+After power-up RST_N is asserted, which clears the code to 0 and selects TAP. The production code is then
+restored with LOAD and CODE[5:0], or found by a trim pass. TAP can change at any time outside a pass, and SEL
+follows it without a clock. OUT follows VIN about the selected threshold with the delays given below. The macro
+has no hysteresis, so a slow VIN that rests within a fraction of a millivolt of the threshold leaves OUT and the
+output inverter near mid-supply, where the macro draws its trip-point current and the cell that OUT drives its own
+crowbar current (see the supply curve).
+
+Trim procedure
+--------------
+
+The pass is made once at 27 C, with VIN free, TAP set to the threshold that the part will use, and CLK running.
+START sampled high begins the pass and asserts CAL, which puts both comparator inputs on the tap. The logic then
+takes one sign decision and five magnitude decisions, eight clocks each. During the magnitude decisions a half unit
+is steered against the magnitude units, so the pass rounds to the code of least offset instead of truncating.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Step
+     - Clock after START
+     - Action
+   * - START sampled
+     - 0
+     - CAL asserted, code 0
+   * - Sign decision
+     - 8
+     - TRIM5 set from OUT, TRIM4 and HALF set for the first trial
+   * - Magnitude decisions
+     - 16, 24, 32, 40, 48
+     - TRIM4 to TRIM0 kept or cleared, next bit set; HALF cleared at 48
+   * - End of pass
+     - 50
+     - CAL cleared, DONE asserted, code held
+
+OUT is read through a two-flop synchroniser, and each decision samples OUT six clocks after the code change that
+it judges. OUT must therefore have settled within six clock periods, at the smallest residual that the pass must
+still decide correctly, which is half a trim step. The slow corner's step at 27 C is 0.750 mV, so half a step is
+0.375 mV of overdrive.
+
+We took the delay at that overdrive from transistor runs of the extracted core at every corner, both edges and
+taps 0.2 and 0.4 V (``bench/delay_overdrive.sp``, run DS below, no mismatch). VIN steps from 10 mV on the far side
+of the trip point, as after a code change that moved the residual across the trip point. The longest
+delay is 1080 ns, at the slow corner on the falling edge at tap 0.4 V (762 to 936 ns for the other three cases at
+slow). Six clocks must span it, so
+
+- CLK during a pass must stay below 6 / 1080 ns = 5.6 MHz, and
+- we hold it to 4 MHz, so that a residual of about a third of a step is still read in time at slow.
+
+A scratch run that started 30 mV on the far side, at slow and tap 0.2 V, gave 961 ns against 889 ns, so a larger
+step before the code change adds less than a tenth. The clock bench of ``tester/luzar_tester.tcl`` makes the pass
+at the slow corner with the trim clock raised and compares the code with an exhaustive search over all 63 codes
+(8 mismatch samples, command in the table's source column). At 4 MHz all eight passes ended at the best code, with offsets from -0.35 to
++0.18 mV. At 10 MHz every sign decision came out 0, taken before OUT had followed CAL, and the sample with
+-1.03 mV at code 0 ended at code 0 against a best code of +1, so it kept its whole offset. Note that these samples have offsets
+within two steps, so they put a residual near half a step only into the last decisions. In a part with a large
+offset an early decision can land there too, after a step of many millivolts, and only the delay bound covers that
+case. The sign-off (rows
+``trim_code`` and ``offset_trimmed``) runs the pass at 1 MHz only.
+
+The flow of the trim logic is constrained at 10 MHz. That figure is timing margin for the registers only, and is
+not a clock at which the pass can be run, as the stale sign decisions above show.
+
+A stored code is restored after a reset with LOAD high and CODE[5:0] valid at one rising CLK edge. LOAD and START
+are ignored while a pass runs.
+
+Electrical characteristics
+--------------------------
+
+Conditions are those of the corners above unless a row says otherwise. Min and Max are the extremes over the three
+corners (and over the mismatch samples where a row has them). In every run the comparator and trim DAC are the
+extracted layout of luzar_core (Magic, capacitance only), and the bias mirror, the ladder and the output inverter
+are their schematics with estimated wire loads, since they are not drawn yet. The Source column names the run as
+follows:
+
+- CI: the sign-off run ``signoff run signoff/luzar.toml`` of the clean clone of commit 93d15df (the figures of the
+  README).
+- DS: ``make datasheet-runs`` on commit 913742c (configuration ``build/datasheet/luzar_datasheet.toml``, written by
+  ``tools/datasheet.tcl``), outside CI.
+- X: ``make crossings`` on commit 93d15df, at six crossings of process, supply, temperature and passives, outside CI.
+- Model: the real-number model (``model/luzar_comp.sv``) and its records under ``build/records/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 9 9 9 7 20
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Threshold
+     - TAP = 0 to 7, VREF 0.6 V
+     - 200
+     - 200 + TAP x 28.57
+     - 400
+     - mV
+     - design (ladder ratio)
+   * - Input offset, untrimmed
+     - code 0, mean ± 3 sigma, tap 0.2 V
+     - -2.34
+     - -1.98 to +1.79
+     - +2.06
+     - mV
+     - DS, 30 samples per corner; CI at tt
+   * - Input offset after trim
+     - pass and measurement at 27 C, taps 0.2 and 0.4 V
+     - -0.40
+     - sigma 0.24
+     - +0.37
+     - mV
+     - DS and CI, 10 samples per corner and tap
+   * - Input offset after trim, at 0 and 85 C
+     - code found at 27 C, tap 0.2 V
+     - -0.70
+     -
+     - +0.36
+     - mV
+     - DS, 10 samples per corner
+   * - Shift of the trimmed offset from 27 C
+     - to 0 C or 85 C, same sample and code
+     - -0.35
+     -
+     - +0.15
+     - mV
+     - DS, 10 samples per corner
+   * - Trim step
+     - mean from code -31 to +31, 27 C
+     - 0.750
+     - 0.765
+     - 0.777
+     - mV
+     - DS (search bench), CI row trim_step
+   * - Trim range
+     - smaller of the corrections at -31 and +31, 27 C
+     - 22.86
+     - 23.33
+     -
+     - mV
+     - DS (search bench), CI row trim_range
+   * - Trim code against exhaustive search
+     - every corner, 8 samples each
+     - -1
+     - 0
+     - 0
+     - LSB
+     - CI row trim_code (one run of 24 at -1)
+   * - DC gain
+     - taps 0.2 and 0.4 V, at the trip point
+     - 66.98
+     -
+     -
+     - dB
+     - CI row gain (fast, 0.2 V)
+   * - Delay, 10 mV about the tap
+     - both edges, taps 0.2 and 0.4 V
+     -
+     -
+     - 204
+     - ns
+     - CI row delay (slow, 0.4 V)
+   * - Delay, 10 mV past the trip point
+     - from 10 mV on the far side, both edges, taps 0.2 and 0.4 V
+     - 121
+     - 130 to 195
+     - 208
+     - ns
+     - DS
+   * - Delay, half a trim step (0.375 mV) past the trip point
+     - as above
+     - 607
+     - 689 to 994
+     - 1080
+     - ns
+     - DS
+   * - Supply current, OUT low
+     - VDD, VREF and IBIAS together, tap 0.2 V, tt
+     -
+     - 7.86
+     -
+     - uA
+     - DS (supply sweep), CI row supply_current 7.84
+   * - Supply current, OUT high
+     - as above
+     -
+     - 9.39
+     - 10.49
+     - uA
+     - DS, CI row supply_current; Max from X (worse state, ff, 1.32 V, 0 C)
+   * - Supply current at the trip point
+     - VIN held at the trip point, tt
+     -
+     - 9.78
+     -
+     - uA
+     - DS and CI (idd_trip_ua)
+   * - Current of the load cell at the trip point
+     - one sg13g2_inv_1 on OUT, tt
+     -
+     - 10.29
+     -
+     - uA
+     - DS and CI (load_trip_ua)
+   * - CLK during a trim pass
+     - slow corner
+     -
+     - 1.0
+     - 4
+     - MHz
+     - DS delay bound (5.6 MHz); clock bench at 4 MHz (commit a8d557c, 8 samples, slow); CI at 1 MHz
+   * - Delay of the model against the transistors
+     - row model_delay, both edges, taps 0.2 and 0.4 V
+     - [to be filled: model]
+     -
+     - [to be filled: model]
+     - %
+     - Model against CI
+
+The supply current limit of the specification (12 uA) applies at the typical corner; the crossings' figure is
+given for information.
+
+Curves
+------
+
+Delay against overdrive
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: luzar_delay_overdrive.png
+
+VIN steps from 10 mV on the far side of the trip point to the overdrive given, through 10 kOhm, with trim code 0.
+The overdrive is taken from the trip point found by a DC sweep in the same run, not from the tap, so the
+systematic offset (+0.28 mV at tap 0.2 V and +0.24 mV at tap 0.4 V, slow) does not enter. Delay runs from VIN
+crossing the trip point to OUT at half supply, with one kit inverter and 10 fF on OUT. The dotted line marks half
+a trim step (0.375 mV). Bench ``bench/delay_overdrive.sp``, run DS, extracted core, no mismatch, 0.25 to 100 mV.
+At tap 0.4 V the falling edge is the slower one at every corner, and at tap 0.2 V the rising edge.
+
+[to be filled: the model's delay against overdrive from 1 to 100 mV (``build/records/``), overlaid at the same
+corners, with the record's make target and commit, marked as model.]
+
+Offset before and after trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: luzar_offset_histogram.png
+
+Before trim: offset at code 0 from the offset bench (``bench/offset.sp``), 30 mismatch samples at each corner,
+tap 0.2 V. After trim: offset at the code that one pass found at 27 C, from the trim bench of
+``tester/luzar_tester.tcl``, 10 samples at each corner and tap (0.2 and 0.4 V). Run DS, extracted core. The seeds
+are those of the CI rows ``offset_untrimmed`` and ``offset_trimmed``.
+
+[to be filled: the model's record of a trim pass over 10,000 dies (``build/records/``), overlaid on the after-trim
+histogram, with the record's make target and commit, marked as model.]
+
+Offset against trim code
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: luzar_offset_code.png
+
+Offset at every code from -31 to +31, from the offset sweeps of the search bench of ``tester/luzar_tester.tcl``,
+at 27 C, tap 0.2 V, without mismatch. Run DS, extracted core. The right panel shows each code's distance from the
+straight line through codes -31 and +31, in mean steps. Code +31 corrects 24.1 mV and code -31 23.3 mV at tt, so
+steps on the positive side are about 3 % larger than on the negative side, and the codes near 0 lie half a step
+below that line at every corner. The curve is monotonic, and the search and the pass both work on the measured
+offsets, so this moves no trimmed figure.
+
+Supply current against VIN
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: luzar_supply_vin.png
+
+DC sweep of VIN in steps of 5 uV across the trip point at tt, tap 0.2 V, code 0. The macro's current is the sum
+from VDD, VREF and IBIAS, and the current of the kit inverter that OUT drives is shown apart, on its own supply.
+Bench ``bench/supply_sweep.sp``, run DS, extracted core. The macro draws 7.86 uA 5 mV below the trip point,
+9.39 uA 5 mV above it and 9.78 uA at the trip point itself, where the load cell adds a spike of 10.29 uA that is only
+tens of microvolts wide.
+
+Offset over temperature after trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: luzar_offset_temperature.png
+
+Each line is one mismatch sample: a pass at 27 C, then the offset at the code found, measured at 0, 27 and 85 C on
+the same sample, with the process and supply of the corner. Drift bench of ``tester/luzar_tester.tcl``, 10 samples
+at each corner, tap 0.2 V, run DS, extracted core. This figure is not a sign-off row. From 27 C to 0 C or 85 C
+the trimmed offset moves by -0.35 to +0.15 mV, and it stays within -0.70 to +0.36 mV, with the largest moves at
+85 C.
+
+Layout
+~~~~~~
+
+.. image:: luzar_core_layout.png
+
+luzar_core (comparator and trim DAC), 91.6 by 103.6 um, drawn by ``layout/luzar_core.tcl`` from the kit's device
+generators and plotted from its GDS by ``layout/luzar_core_plot.tcl``. The bias mirror, the ladder, the output
+inverter and the trim logic are not drawn yet, so the macro's outline is not given here.
+
+Trim logic
+~~~~~~~~~~
+
+[to be filled: the trim logic through the kit's OpenROAD flow, area, routed violations and setup and hold slack
+at the flow's slow and fast corners with the 10 MHz constraint, with the flow run that made them.]
+
+Regenerating the curves
+-----------------------
+
+``make datasheet`` writes the configuration, runs ``signoff run -j 2 build/datasheet/luzar_datasheet.toml --only
+spec``, collects the figures and run logs into plain data files under ``build/datasheet/`` with
+``tools/datasheet_data.tcl``, and draws the PNGs in ``doc/`` with ``tools/datasheet.gp`` (gnuplot).
+``make datasheet-plots`` draws them again from the last runs. The data and the waveforms are not kept in the
+repository.
+
+The figures above come from two runs. Run DS is ``make datasheet-runs`` on commit 913742c, which took 38 min of
+wall time on two cores (72 min of CPU time, 244 runs). The clock rows were added to the configuration after it, and
+ran as ``signoff sim -j 2 build/datasheet/luzar_datasheet.toml clock --out build/signoff/luzar_datasheet_clock`` on
+commit a8d557c (10 min, 16 runs). The plots were then drawn with ``make datasheet-plots
+DATASHEET_CLOCK_RUNS=build/signoff/luzar_datasheet_clock/spec``. A later ``make datasheet`` runs both in one
+sign-off run.
