@@ -3,7 +3,8 @@ LEAVES := luzar_bias luzar_ladder luzar_comp luzar_trimdac luzar_outbuf
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/luzar.toml
 
-.PHONY: all netlists rtl layout layout-plot test function signoff crossings record-trim record-delay clean
+.PHONY: all netlists rtl layout layout-plot test function signoff crossings record-trim record-delay \
+	datasheet datasheet-runs datasheet-plots clean
 
 all: netlists rtl layout
 
@@ -61,6 +62,22 @@ record-trim: all
 
 record-delay: all
 	tclsh tools/model_records.tcl delay
+
+# DATASHEET
+# Outside CI: the runs behind the datasheet's curves, on the extracted core, then the plots.
+DATASHEET_RUNS := build/signoff/luzar_datasheet/spec
+DATASHEET_CLOCK_RUNS ?= $(DATASHEET_RUNS)
+
+datasheet: datasheet-runs datasheet-plots
+
+datasheet-runs: all
+	tclsh tools/datasheet.tcl
+	git describe --always --dirty --abbrev=7 > build/datasheet/commit.txt
+	signoff run -j 2 build/datasheet/luzar_datasheet.toml --only spec
+
+datasheet-plots:
+	tclsh tools/datasheet_data.tcl $(DATASHEET_RUNS) build/datasheet $(DATASHEET_CLOCK_RUNS)
+	gnuplot -e "data='build/datasheet'; out='doc'" tools/datasheet.gp
 
 clean:
 	rm -rf build

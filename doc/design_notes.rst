@@ -284,3 +284,16 @@ Planted bias fault and the knee fit
 With the bias fault of tests/faults/bias_copy_length.patch the tail falls to 0.55 uA at slow, and at 0.4 V the
 output conductance alone holds n2 at 5 mV of overdrive, so the knee fit stopped the bench. The fit now moves to
 the next pair of held levels outwards when the inner one shows no knee current.
+
+Trim clock taken from the review's estimate
+-------------------------------------------
+
+The review of the logic flow (L5) put the delay at half a trim step of overdrive near 5 us at the slow corner, from
+Iu/2 charging C1 over the swing of n2, which bounds CLK during a pass near 1.2 MHz. The delay runs of the extracted
+core do not bear this out. With VIN stepped from 10 mV on the far side of the trip point to 0.375 mV past it, OUT
+follows in 762 to 1079 ns at slow (both edges, taps 0.2 and 0.4 V, ``make datasheet-runs`` on commit 913742c), and in
+961 ns from 30 mV on the far side (a scratch run at tap 0.2 V). Six clocks against the longest delay put the
+bound at 5.6 MHz, and doc/datasheet.rst holds a pass to 4 MHz. The clock bench of ``tester/luzar_tester.tcl``
+(slow, 8 samples, commit a8d557c) found the best code in every pass at 4 MHz. At 10 MHz every sign decision was
+read before OUT had followed CAL, and one sample kept its whole offset of -1.03 mV. The review's failing case
+itself (a pass at 10 MHz) is thus confirmed, while its 1.2 MHz bound is not.
