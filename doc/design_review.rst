@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work, by working concrete cases through it (headroom, range, decision timing,
 CPU time) rather than by simulation. The table keeps each fault that held, in the project's terms, with its fix and
 the row or test that now covers it. Cases A1 and A2 came from a second reading of the plan, and A3 from the first
-transistor runs, which changed the bias architecture and was reviewed the same way. Cases L3 and L4 came from the
-review of the layout plan, and D1 to D5 are the layout decisions of the drawn core that a reviewer would question. Severity is fatal (the macro misses its main figure), serious (a binding row
+transistor runs, which changed the bias architecture and was reviewed the same way. Cases L1 to L5 came from the
+review of the plan for the layout, the model and the logic flow, and D1 to D6 are the layout decisions of the drawn
+core that a reviewer would question. Severity is fatal (the macro misses its main figure), serious (a binding row
 fails or has no margin at some corner) or minor. Rows of the sign-off configuration are named as in
 ``signoff/luzar.limits.toml`` and ``signoff/luzar.toml``; a row that still stands in ``signoff/pending`` is marked
 open.
@@ -99,6 +100,42 @@ open.
        current at tt rises by 1 uA.
      - Project row ``settling`` (settle bench at every corner: o2 ripple at the end of holds 0.3 to 1 mV either
        side of the trip point), and row ``trim_code``.
+   * - L1
+     - The delay deck holds VIN 10 mV below the tap for 2 us. A model whose n2 has no limits moves n2 at about
+       3 V/us and ends volts past its trip level, so its delay is about 2 us against 151 ns on transistors. One
+       fixed limit is no better, because the transistors' n2 falls about 0.17 V at tap 0.2 V and 0.37 V at tap
+       0.4 V (fast). A missing offset adds about 10 % an edge, and a second stage written as I7 less gm6 times
+       n2 trips 50 mV late.
+     - serious
+     - The model's n2 has its own low and high levels and a knee on each side, taken at each corner and tap from
+       runs with the input held at set overdrives, and the high one follows the common source. The offset is a
+       parameter, and the second stage is -gm6 (v(n2) - n2_trip) into C2, limited by I7, M6's current at the high
+       level and the rails.
+     - Row ``model_delay`` (model bench at every corner, taps 0.2 and 0.4 V, both edges, on the extracted core),
+       and the project row ``model_tpd`` with its planted fault ``model_fault``.
+   * - L2
+     - An offset of 10.7 steps. With the half unit the pass drops 16, keeps 8, drops 12, keeps 10 and 11, and ends
+       at 11, the best code. A model without HALF makes a correct pass end at 10, and a bench widened to one code to
+       pass anyway also passes logic whose HALF never asserts.
+     - serious
+     - The model's correction is sign times (magnitude less half a unit while HALF) times the step. The logic
+       bench demands the best code wherever the residual is more than a tenth of a step from a half step, and one
+       code nearer than that.
+     - Row ``logic_bench`` (rounding cases, one offset near every half step, the major carry and past the range),
+       and the planted fault ``logic_fault`` (HALF never asserted), which fails only the checks on offsets more
+       than 0.6 of a step past a whole step, 29 of them in a scratch run of the patched logic.
+   * - L5
+     - The flow's 10 MHz clock taken as a trim clock. OUT is then read 0.6 us after each code change, less than
+       the comparator needs at small overdrive at the slow corner, so decisions are read stale. The review
+       estimated about 5 us for half a step, in which case an offset of 13 steps keeps the trial 16 and ends near
+       3 steps (2.3 mV).
+     - serious
+     - The flow closes at 10 MHz as margin for the registers only. The datasheet bounds CLK during a pass from
+       transistor runs of the delay at half a step. Those runs gave at most 1.08 us at slow (tap 0.4 V, falling
+       edge), not the 5 us estimated here, so six clocks allow 5.6 MHz and the datasheet holds a pass to 4 MHz.
+     - Rows ``flow_violations``, ``flow_setup_slack`` and ``flow_hold_slack``. The CLK limit of
+       ``doc/datasheet.rst`` rests on the delay runs of ``make datasheet-runs`` and on the clock bench, which
+       found the best code in 8 of 8 passes at 4 MHz and stale sign decisions at 10 MHz (slow, extracted core).
    * - L3
      - The planted fault ``mirror_length`` edits the mirror's length in ``xschem/luzar_comp.sch``. Once
        ``luzar.toml`` simulates the extracted core, M3 and M4 keep their drawn length, the gain stays near 66 dB
