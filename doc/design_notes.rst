@@ -284,3 +284,68 @@ Planted bias fault and the knee fit
 With the bias fault of tests/faults/bias_copy_length.patch the tail falls to 0.55 uA at slow, and at 0.4 V the
 output conductance alone holds n2 at 5 mV of overdrive, so the knee fit stopped the bench. The fit now moves to
 the next pair of held levels outwards when the inner one shows no knee current.
+
+Fast rising edge and M4 below saturation
+----------------------------------------
+
+After the knee fit the fast corner's rising edges ran 13 to 14 % early (135.0 ns against 156.0 ns at tap 0.2 V).
+We compared the model's n2, o2 and OUT with the transistor run of bench/delay.sp at fast, tap 0.2 V, with sense
+sources in the drains of M1 to M4 and the gate of M4 of a copy of the extracted core (a debugging copy, not
+committed). From n2's crossing of its trip level to OUT the two agree within 3 ns, so the whole shortfall lies in
+n2's travel from its low level (0.120 V) to the trip (0.258 V), which took 100 ns in the transistors and 82 ns in
+the model. There the mirror responds late: 40 ns after the step M3's current had fallen by 29 nA of its 200 nA,
+where a single pole of 59 ns gives 98 nA. The reason is M4. At n2's low level it is below saturation, and its
+gate-drain capacitance carries n2's rise into n1 (120 nA flowed out of M4's gate at 1.1 mV/ns), which holds n1
+up and lets M4 sink more of the pair's current. With n1 grounded for AC, n2's coupling into n1 is 19 fF at the
+trip level and grows nearly linearly below about 0.19 V, to 74 fF at the level held at 5 mV and 111 fF at 10 mV.
+The mirror pole itself hardly moves with n2 (59 to 63 ns with n2 forced from the trip level to 0.12 V).
+
+The model now adds M4's gate-drain capacitance below saturation, cgd4_slope times (n2_sat - n2), to n2's
+capacitance and passes the charge that n2 moves through it to the mirror. The bench fits the slope and n2_sat
+from the coupling into n1 at the levels held at 10 and 5 mV less the one at the trip level, which c1 already
+holds. Model bench, extracted core, one run at each corner, model against transistor, ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tap 0 rise
+     - Tap 0 fall
+     - Tap 7 rise
+     - Tap 7 fall
+   * - tt
+     - 177.9 / 165.8 (+7.32 %)
+     - 136.7 / 130.0 (+5.19 %)
+     - 181.1 / 167.8 (+7.94 %)
+     - 199.5 / 194.3 (+2.66 %)
+   * - slow
+     - 204.5 / 183.1 (+11.71 %)
+     - 143.8 / 137.6 (+4.48 %)
+     - 208.8 / 186.7 (+11.84 %)
+     - 208.2 / 204.4 (+1.85 %)
+   * - fast
+     - 156.2 / 156.0 (+0.16 %)
+     - 134.7 / 124.6 (+8.15 %)
+     - 158.7 / 158.3 (+0.28 %)
+     - 201.9 / 193.9 (+4.13 %)
+
+The worst error fell from -13.8 % to +11.8 %, but the rising edges at tt and slow are now late. At slow the model
+follows n2 to 0.13 V and then falls behind, because n2 rose at 2.8 mV/ns through 0.2 to 0.3 V in the
+transistors against 2.0 mV/ns in the model. c1 comes from n2's admittance at 1 MHz with o2 free at its trip
+level, while during the travel o2 sits at its rail and M6 is off. The fast corner's trip level (0.26 V) lies
+close to where M4 saturates (0.19 V), so this costs little there.
+
+Two further attempts were not kept:
+
+* c1 taken with o2 held at the inverter's trip (77 to 79 fF against 96 to 98 fF) and M6's gate-drain
+  capacitance (0.75 fF) between n2 and o2, in a joint step of n2 and o2. The rising edges came to -8.1 and
+  -7.8 % at fast, -3.8 and -3.3 % at tt and -1.2 and -0.9 % at slow, but every falling edge ran early, to
+  -9.4 % at fast, -11.7 % at tt and -12.5 % at slow (tap 0.4 V each, one run at each corner). Near n2's high
+  limit something slows the transistors' falling edge that the larger c1 had covered.
+* The same extraction on the high side, n2's capacitance with o2 held at the levels held above the tap, to
+  model M2 below saturation. Above 5 mV of overdrive the susceptance turned negative (-8 fF at 10 mV at fast),
+  because M2's current then reaches n2 through the common source and its well capacitance, so the fit stopped
+  the bench and gave no figures.
+
+A model that meets ±8 % on every edge needs the second stage's and M2's side of n2 as well. We have kept the
+first change alone, because it has the smallest worst error.

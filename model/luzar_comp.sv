@@ -27,6 +27,8 @@ module luzar_comp (
     real knee_low_v = 0.025;      // V, e-fold of that current
     real knee_top   = 0.29;       // V, the same for M2, less the tap
     real knee_top_v = 0.026;      // V
+    real cgd4_slope = 1.4e-12;    // F/V, M4's gate-drain capacitance below saturation
+    real n2_sat     = 0.16;       // V, n2 where M4 enters saturation
     real gm6        = 40.0e-6;    // S
     real i7         = 1.5e-6;     // A, second-stage source
     real i6_max     = 10.0e-6;    // A, M6 with n2 at its high limit
@@ -55,6 +57,8 @@ module luzar_comp (
         void'($value$plusargs("knee_low_v=%f", knee_low_v));
         void'($value$plusargs("knee_top=%f", knee_top));
         void'($value$plusargs("knee_top_v=%f", knee_top_v));
+        void'($value$plusargs("cgd4_slope=%f", cgd4_slope));
+        void'($value$plusargs("n2_sat=%f", n2_sat));
         void'($value$plusargs("gm6=%f", gm6));
         void'($value$plusargs("i7=%f", i7));
         void'($value$plusargs("i6_max=%f", i6_max));
@@ -78,6 +82,8 @@ module luzar_comp (
     real n2_high;
     real i_low, i_high;  // M4 and M2 leaving saturation
     real ig, dig;        // n2's conductance current and its slope
+    real cgd4;           // M4's gate-drain capacitance below saturation
+    real n2_before;
     real io2;            // net current into o2
     real o2;
     real o2_before;
@@ -123,8 +129,13 @@ module luzar_comp (
         ig = gout1 * (n2 - n2_trip) + i_high - i_low;
         dig = gout1 + (i_high < itail ? i_high / knee_top_v : 0.0)
                     + (i_low < itail ? i_low / knee_low_v : 0.0);
-        n2 = n2 + (i2 - i4 - ig) * dt_ns * 1.0e-9 / (c1 + dig * dt_ns * 1.0e-9);
+        // Below saturation M4's gate-drain capacitance loads n2, and the
+        // charge that n2 moves through it shifts n1, so the mirror follows.
+        cgd4 = n2 < n2_sat ? cgd4_slope * (n2_sat - n2) : 0.0;
+        n2_before = n2;
+        n2 = n2 + (i2 - i4 - ig) * dt_ns * 1.0e-9 / (c1 + cgd4 + dig * dt_ns * 1.0e-9);
         n2 = clamp(n2, n2_low, n2_high);
+        i4 = i4 + cgd4 * (n2 - n2_before) / tau_mirror;
 
         // Second stage: M6 against M7's current, o2 between the rails.
         io2 = clamp(-gm6 * (n2 - n2_trip), i7 - i6_max, i7);

@@ -8,7 +8,7 @@ namespace eval luzar {
     variable limit_mv 100
     variable knee_current 0.1e-6
     variable frequencies {1e4 1e5 1e6 3e6 1e7}
-    variable c1_frequency 1e6       ;# where n2's admittance gives C1
+    variable c1_frequency 1e6       ;# where n2's admittance gives C1 and its coupling into n1
     variable c2_frequency 1e7
 }
 
@@ -95,8 +95,13 @@ proc luzar::free_deck {setup} {
 # FORCED N2 AND O2
 # With n2 held at its trip level, the pair's output current gives the tail,
 # gm1 and the mirror pole. With o2 held at the inverter's trip, the current
-# into o2 as n2 is swept gives M7, gm6 and M6 at n2's high limit.
+# into o2 as n2 is swept gives M7, gm6 and M6 at n2's high limit. Last, n1 is
+# grounded for AC through cn1 and n2 is moved at its trip level and at each
+# held low level: the current into n1 gives n2's coupling into the mirror,
+# which grows where M4 leaves saturation.
 proc luzar::forced_deck {setup values} {
+    variable record_overdrives_mv
+    variable c1_frequency
     set trip [dict get $values trip]
     set n2_trip [dict get $values n2_trip]
     set n2_high [dict get $values n2_high]
@@ -105,6 +110,8 @@ proc luzar::forced_deck {setup values} {
         [format "vsig sig 0 dc %.7f ac 1" $trip] \
         [format "vforce xdut.xcore.n2 0 dc %.6f ac 0" $n2_trip] \
         [format "vo2 xdut.o2 0 dc %.6f ac 0" [dict get $values inv_trip]] \
+        {cn1 xdut.xcore.n1 n1_ground 1e-21} \
+        {vn1 n1_ground 0 dc 0} \
         {} .control \
         [format "dc vsig %.7f %.7f 0.5m" [expr {$trip - 0.2}] [expr {$trip + 0.2}]] \
         {meas dc pair_max max i(vforce)} \
@@ -127,6 +134,19 @@ proc luzar::forced_deck {setup values} {
         {alter vo2 acmag = 1} \
         {ac dec 20 1k 100meg}
     lappend lines {*}[luzar::ac_lines i(vo2) yo2]
+
+    lappend lines {alter vo2 acmag = 0} {alter vforce acmag = 1} {alter cn1 = 1}
+    set levels [list trip $n2_trip]
+    foreach millivolts $record_overdrives_mv {
+        lappend levels [luzar::millivolt_label $millivolts]mv [dict get $values n2_low_[luzar::millivolt_label $millivolts]mv]
+    }
+    foreach {label level} $levels {
+        lappend lines \
+            [format "alter vforce dc = %.6f" $level] \
+            {ac dec 5 1e5 1e7} \
+            {let cn1_f = imag(i(vn1)) / (2 * pi * real(frequency))} \
+            "meas ac cn1_$label find cn1_f at=$c1_frequency"
+    }
     lappend lines {echo "deck_end = 1"} .endc .end {}
     return [join $lines \n]
 }
@@ -271,6 +291,28 @@ proc luzar::knee_fit {gm1 itail gout1 offset n2_trip held first} {
     error "no knee on n2: $result"
 }
 
+# Gate-drain capacitance of M4 below saturation, from n2's coupling into n1
+# at held levels (n2 and coupling in F, from the smallest overdrive out) less
+# the coupling at the trip level, which c1 already holds. It grows linearly
+# as n2 falls, so two levels give its slope and the level of saturation.
+# Where M4 is still saturated at the inner level, the next pair outwards is taken.
+proc luzar::triode_fit {trip held first} {
+    if {$first < 0} {
+        error "no held level below the overdrive"
+    }
+    set count [expr {[llength $held] / 2}]
+    for {set k $first} {$k + 1 < $count} {incr k} {
+        lassign [lrange $held [expr {2 * $k}] [expr {2 * $k + 3}]] inner_n2 inner outer_n2 outer
+        set inner [expr {$inner - $trip}]
+        set outer [expr {$outer - $trip}]
+        if {$inner > 0 && $outer > $inner && $outer_n2 < $inner_n2} {
+            set slope [expr {($outer - $inner) / ($inner_n2 - $outer_n2)}]
+            return [list $slope [expr {$inner_n2 + $inner / $slope}]]
+        }
+    }
+    error "no growth of n2's coupling into n1 below the trip level"
+}
+
 # Intrinsic delay and slope factor of one inverter edge, from the fast and
 # slow ramps (delays in s, ramp times in ns).
 proc luzar::inverter_edge {fast slow} {
@@ -351,6 +393,17 @@ proc luzar::tap_parameters {setup free forced inverter millivolts} {
             dict set parameters knee_top_v $slope
         }
     }
+
+    # M4 below saturation, fitted at the same held levels as the low knee.
+    set held {}
+    foreach record $luzar::record_overdrives_mv {
+        set label [luzar::millivolt_label $record]mv
+        lappend held [luzar::figure $free n2_low_$label] [luzar::figure $forced cn1_$label]
+    }
+    lassign [luzar::triode_fit [luzar::figure $forced cn1_trip] $held \
+        [expr {[lsearch -real $luzar::record_overdrives_mv $millivolts] - 1}]] slope saturation
+    dict set parameters cgd4_slope $slope
+    dict set parameters n2_sat $saturation
 
     set i7 [luzar::positive i7 [luzar::figure $forced io2_off]]
     dict set parameters i7 $i7
@@ -453,6 +506,10 @@ proc luzar::bench_model {} {
             n2_trip [luzar::figure $free n2_trip] \
             n2_high [luzar::figure $free n2_high_${limit_mv}mv] \
             inv_trip [dict get $inverter inv_trip]]
+        foreach millivolts $record_overdrives_mv {
+            set label n2_low_[luzar::millivolt_label $millivolts]mv
+            dict set values $label [luzar::figure $free $label]
+        }
         set forced [luzar::simulate $setup model_forced_tap$tap [luzar::forced_deck $setup $values]]
         set parameters [luzar::tap_parameters $setup $free $forced $inverter $bench_overdrive_mv]
         set vtap [luzar::figure $free tap_z0]
@@ -462,12 +519,14 @@ proc luzar::bench_model {} {
         }
         puts [format "tap%d_vtap = %.7f" $tap $vtap]
         foreach millivolts $record_overdrives_mv {
+            set label [luzar::millivolt_label $millivolts]
             foreach side {low high} {
-                set label [luzar::millivolt_label $millivolts]
                 puts [format "tap%d_n2_%s_%smv = %.6f" $tap $side $label \
                     [luzar::figure $free n2_${side}_${label}mv]]
             }
+            puts [format "tap%d_cn1_%smv = %.6g" $tap $label [luzar::figure $forced cn1_${label}mv]]
         }
+        puts [format "tap%d_cn1_trip = %.6g" $tap [luzar::figure $forced cn1_trip]]
 
         set transistor [luzar::transistor_delays \
             [luzar::simulate $setup model_delay_tap$tap [luzar::delay_deck $setup]]]

@@ -110,6 +110,34 @@ test knee-none {n2 that moves less at the larger overdrive fails} -body {
     fails {luzar::knee $gm1 1.0 0.0 0.0 0.3 [list 0.005 0.50 0.002 0.45]} {*no knee*}
 } -result failed
 
+# M4 BELOW SATURATION
+# 20 fF at the trip level, 10 fF more at 0.15 V and 40 fF more at 0.12 V:
+# 1 pF/V from 0.16 V down.
+proc triode {trip held first} {
+    lassign [luzar::triode_fit $trip $held $first] slope level
+    return [list [format %.3f [expr {1e12 * $slope}]] [format %.4f $level]]
+}
+
+test triode-known {slope in pF/V and level of saturation} -body {
+    triode 20e-15 [list 0.17 20e-15 0.15 30e-15 0.12 60e-15] 1
+} -result {1.000 0.1600}
+
+test triode-outwards {a saturated inner level moves the fit outwards} -body {
+    triode 20e-15 [list 0.20 20e-15 0.15 30e-15 0.12 60e-15] 0
+} -result {1.000 0.1600}
+
+test triode-swapped {levels given outside in fail} -body {
+    fails {luzar::triode_fit 20e-15 [list 0.12 60e-15 0.15 30e-15] 0} {*no growth*}
+} -result failed
+
+test triode-none {no growth below the trip level fails} -body {
+    fails {luzar::triode_fit 20e-15 [list 0.15 20e-15 0.12 20e-15] 0} {*no growth*}
+} -result failed
+
+test triode-first {no level below the overdrive fails} -body {
+    fails {luzar::triode_fit 20e-15 [list 0.15 30e-15 0.12 60e-15] -1} {*no held level*}
+} -result failed
+
 # DELAY DECK
 test delay-deck {bench/delay.sp with this run's includes and an end marker} -body {
     set setup [dict create root $root header /run/header.spice netlist /run/cells.spice vref 0.6 tap 7]

@@ -259,8 +259,9 @@ proc luzar::record_trim {} {
 }
 
 # DELAY RECORD
-# The knees at each overdrive come from n2 held there and at the overdrive
-# below it, as the model bench takes them at 10 mV.
+# The knees and M4's capacitance below saturation at each overdrive come from
+# n2 held there and at the overdrive below it, as the model bench takes them
+# at 10 mV.
 proc luzar::record_delay {} {
     variable records_root
     variable record_corners
@@ -295,8 +296,17 @@ proc luzar::record_delay {} {
                         dict set tuned knee_top_v $slope
                     }
                 }
+                set held {}
+                foreach record $luzar::record_overdrives_mv {
+                    set label [luzar::millivolt_label $record]mv
+                    lappend held [dict get $parameters n2_low_$label] [dict get $parameters cn1_$label]
+                }
+                lassign [luzar::triode_fit [dict get $parameters cn1_trip] $held \
+                    [expr {[lsearch -real $luzar::record_overdrives_mv $millivolts] - 1}]] slope saturation
+                dict set tuned cgd4_slope $slope
+                dict set tuned n2_sat $saturation
                 set model [dict filter $tuned script {name value} {
-                    expr {![string match n2_*mv $name] && $name ne "vtap"}
+                    expr {![string match n2_*mv $name] && ![string match cn1_* $name] && $name ne "vtap"}
                 }]
                 lassign [luzar::model_delays $compiled $model $tap_volts [expr {$millivolts * 1e-3}]] rise fall
                 lappend lines [format "%s %d %g %.2f %.2f" $corner $tap $millivolts $rise $fall]
