@@ -291,7 +291,7 @@ Fast rising edge and M4 below saturation
 After the knee fit the fast corner's rising edges ran 13 to 14 % early (135.0 ns against 156.0 ns at tap 0.2 V).
 We compared the model's n2, o2 and OUT with the transistor run of bench/delay.sp at fast, tap 0.2 V, with sense
 sources in the drains of M1 to M4 and the gate of M4 of a copy of the extracted core (a debugging copy, not
-committed). From n2's crossing of its trip level to OUT the two agree within 3 ns, so the whole shortfall lies in
+committed). From n2's crossing of its trip level to OUT the two agree within 4 ns, so the whole shortfall lies in
 n2's travel from its low level (0.120 V) to the trip (0.258 V), which took 100 ns in the transistors and 82 ns in
 the model. There the mirror responds late: 40 ns after the step M3's current had fallen by 29 nA of its 200 nA,
 where a single pole of 59 ns gives 98 nA. The reason is M4. At n2's low level it is below saturation, and its
