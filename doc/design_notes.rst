@@ -349,3 +349,19 @@ Two further attempts were not kept:
 
 A model that meets ±8 % on every edge needs the second stage's and M2's side of n2 as well. We have kept the
 first change alone, because it has the smallest worst error.
+
+Knee tails at the trip level
+----------------------------
+
+The exponential knees still carried current at n2's trip level, 1.2 nA (M4) and 0.6 nA (M2) at fast, tap 0.2 V.
+That moved the model's trip point from offset plus correction by 32 uV at tap 0.2 V and 75 uV at 0.4 V at fast,
+and by less than 4 uV at tt and slow, which showed in the trim record (doc/model_records.rst). The model now takes
+each knee's current at the trip level off its load. The model bench then gave, one run at each corner, model
+against transistor:
+
+* tt: +7.32, +5.27, +7.94 and +2.66 % (tap 0.2 V rise and fall, tap 0.4 V rise and fall)
+* slow: +11.71, +4.48, +11.84 and +1.85 %
+* fast: +0.48, +7.83, +0.91 and +3.51 % (156.7 ns against 156.0 ns on the rising edge at 0.2 V)
+
+The worst is +11.84 % at slow, tap 0.4 V, rising edge (208.8 ns against 186.7 ns), inside the ±15 % of
+model_delay but not the ±8 % aimed at. The logic bench gave 0 failures and 0 reset unknowns with this model.

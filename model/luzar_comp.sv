@@ -81,6 +81,7 @@ module luzar_comp (
     real n2;
     real n2_high;
     real i_low, i_high;  // M4 and M2 leaving saturation
+    real i_low_trip, i_high_trip;
     real ig, dig;        // n2's conductance current and its slope
     real cgd4;           // M4's gate-drain capacitance below saturation
     real n2_before;
@@ -122,11 +123,15 @@ module luzar_comp (
 
         // n2's load: the output conductance, and knees where M4 or M2 leaves
         // saturation, each at most the tail current. The knees are stiff, so
-        // n2 takes an implicit step.
+        // n2 takes an implicit step. Their tails are taken off at the trip
+        // level, where at fast they would otherwise move the trip point by
+        // 30 to 80 uV.
         n2_high = vtap + n2_top;
         i_low = clamp(knee_current * $exp((knee_low - n2) / knee_low_v), 0.0, itail);
         i_high = clamp(knee_current * $exp((n2 - vtap - knee_top) / knee_top_v), 0.0, itail);
-        ig = gout1 * (n2 - n2_trip) + i_high - i_low;
+        i_low_trip = clamp(knee_current * $exp((knee_low - n2_trip) / knee_low_v), 0.0, itail);
+        i_high_trip = clamp(knee_current * $exp((n2_trip - vtap - knee_top) / knee_top_v), 0.0, itail);
+        ig = gout1 * (n2 - n2_trip) + (i_high - i_high_trip) - (i_low - i_low_trip);
         dig = gout1 + (i_high < itail ? i_high / knee_top_v : 0.0)
                     + (i_low < itail ? i_low / knee_low_v : 0.0);
         // Below saturation M4's gate-drain capacitance loads n2, and the
