@@ -200,6 +200,10 @@ test model-n2-hold {n2 stays within its limits in a 2 us hold, at taps 0.2 and 0
     lappend result [format %.3f [expr {[luzar::figure $cases hold1_n2_high] - [luzar::figure $cases hold0_n2_high]}]]
 } -result {1 1 0 1 1 0 0.200}
 
+test model-knee-trip {a knee near the trip level leaves the trip point within 20 uV} -body {
+    list [expr {int([luzar::figure $cases knee_below])}] [expr {int([luzar::figure $cases knee_above])}]
+} -result {0 1}
+
 # RECORDS
 test records-worst {largest magnitude, in both orders and signs} -body {
     list [luzar::worst {0.1 -0.4 0.3}] [luzar::worst {0.3 -0.4 0.1}] [luzar::worst {-0.2 0.5}] \

@@ -13,6 +13,7 @@ module model_cases_tb;
     real n2_min, n2_max;
     real vtap_list[2] = '{0.2, 0.4};
     logic watching = 1'b0;
+    logic knee_below, knee_above;
 
     luzar_comp dut (.vin(vin), .vtap(vtap), .trim(trim), .half(half), .out(out));
 
@@ -75,6 +76,15 @@ module model_cases_tb;
             $display("hold%0d_n2_high = %.6f", k, vtap + dut.n2_top);
             $display("hold%0d_out = %0d", k, out);
         end
+
+        // KNEE TAILS
+        // A low knee 0.1 V under the trip level carries about 2 nA there.
+        vtap = 0.2;
+        dut.knee_low = dut.n2_trip - 0.1;
+        hold(1.98, knee_below);
+        hold(2.02, knee_above);
+        $display("knee_below = %0d", knee_below);
+        $display("knee_above = %0d", knee_above);
         $finish;
     end
 
