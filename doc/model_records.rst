@@ -5,7 +5,7 @@ The real-number model (model/luzar_comp.sv) runs what is too long for CI: the tr
 delay against overdrive. Every figure below comes from the model, with the parameters that the model bench
 (``signoff sim signoff/luzar.toml model --corner X``) took from its transistor runs at that corner, with the
 extracted core and the schematic bias, ladder and inverter. The records were run once, with ``make record-delay``
-and ``make record-trim``, on the sources of commit baf5002, at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V,
+and ``make record-trim``, on the sources of commit 6a9cd9d, at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V,
 0 C, wcs) and fast (ff, 1.32 V, 85 C, bcs).
 
 Trim pass over 10,000 dies
@@ -34,29 +34,42 @@ steps.
    * - tt
      - 0.013
      - 0.765
-     - -0.391
-     - 52
+     - -0.388
+     - 59
      - 0
      - 0
    * - slow
      - 0.277
      - 0.695
-     - -0.354
-     - 58
+     - -0.352
+     - 59
      - 0
      - 0
    * - fast
      - -0.389
      - 0.897
-     - 0.484
-     - 299
+     - -0.457
+     - 66
      - 0
      - 0
 
-There were no failures against the 2 mV limit or the 1 LSB bound of the code, and no die is past 0.5 mV. The
-codes that end one step from the best belong to dies whose residual sits close to half a step, where the last
-decision sees little overdrive. At fast there are more of them (3 % of the dies), and the worst die ends at
-0.484 mV against the 0.449 mV of half a step. We have not traced why the fast corner decides these dies late.
+There were no failures against the 2 mV limit or the 1 LSB bound of the code, and no die is past 0.5 mV. Every
+code that ends one step from the best belongs to a die within 0.009 step (8 uV) of a half step, on either side.
+The decision that settles it has a residual of a few microvolts, and at such an overdrive n2 ends only a fraction
+of a millivolt from its trip level, so gm6 moves o2 by a few nA and o2 does not reach the inverter's trip before
+OUT is sampled. These are decisions lost to the delay at small overdrive, and the finite gain of the first stage
+sets how small. Most are the last decision (46 of 59 at tt, 44 of 59 at slow, 58 of 66 at fast), the rest the
+one before it.
+
+The records of baf5002 ended 299 dies one step off at fast, against 52 at tt and 58 at slow. All 299 lay on one
+side of a half step, up to 0.040 step (36 uV) from it. The model's trip point was off there: the knees of n2,
+fitted at the levels held at 5 and 10 mV, still carried 1.2 nA (M4) and 0.6 nA (M2) at the trip level at fast,
+tap 0.2 V, which moved the trip point by 32 uV from offset plus correction (under 4 uV at tt and slow). A sweep of
+81 dies 2 uV apart about the half step between codes 0 and +1, with the model of 885465e and the fast corner's
+parameters, gave 12 misses
+from 0 to 0.025 step on one side, the same at 100 ns and 1 ns steps. The model now takes the knees' current at
+the trip level off n2's load, and the same sweep gave 3 misses, within 0.007 step on the other side. These dies
+had to turn OUT high at the last decision, where o2 falls from 1.32 V to the inverter's trip at 0.41 V.
 
 Delay against overdrive
 -----------------------
@@ -79,51 +92,51 @@ held at that overdrive and the one below it, as the bench does at 10 mV. Delays 
    * - tt, 0
      - 340 / 296
      - 301 / 260
-     - 223 / 188
-     - 162 / 137
-     - 118 / 99
-     - 82 / 68
-     - 70 / 53
+     - 242 / 188
+     - 178 / 137
+     - 136 / 99
+     - 99 / 69
+     - 83 / 56
    * - tt, 7
      - 367 / 330
-     - 321 / 305
-     - 228 / 274
-     - 164 / 200
-     - 119 / 140
-     - 83 / 92
-     - 68 / 72
+     - 323 / 304
+     - 246 / 274
+     - 181 / 200
+     - 138 / 140
+     - 100 / 92
+     - 86 / 72
    * - slow, 0
      - 468 / 243
      - 367 / 247
-     - 269 / 196
-     - 191 / 144
-     - 136 / 105
-     - 93 / 73
-     - 80 / 58
+     - 273 / 196
+     - 204 / 144
+     - 152 / 104
+     - 109 / 74
+     - 91 / 61
    * - slow, 7
-     - 491 / 277
-     - 388 / 290
-     - 275 / 282
-     - 194 / 208
-     - 138 / 147
-     - 94 / 98
-     - 78 / 77
+     - 493 / 276
+     - 390 / 289
+     - 280 / 282
+     - 209 / 208
+     - 154 / 146
+     - 110 / 98
+     - 94 / 78
    * - fast, 0
-     - 235 / 423
-     - 227 / 290
-     - 175 / 187
-     - 135 / 135
-     - 104 / 98
-     - 76 / 67
-     - 66 / 52
+     - 236 / 424
+     - 235 / 290
+     - 194 / 187
+     - 157 / 134
+     - 126 / 98
+     - 97 / 68
+     - 83 / 55
    * - fast, 7
-     - 264 / 450
-     - 241 / 350
-     - 179 / 281
-     - 136 / 202
-     - 104 / 142
-     - 75 / 93
-     - 63 / 71
+     - 267 / 450
+     - 253 / 349
+     - 200 / 280
+     - 160 / 201
+     - 128 / 141
+     - 98 / 92
+     - 84 / 71
 
 At 1 mV the offset at code 0 (+0.28 mV at slow, -0.39 mV at fast) is a large part of the overdrive, so the
 edges part, and the slower one passes 400 ns at slow and at fast. The specification bounds the delay at 10 mV
