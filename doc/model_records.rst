@@ -66,8 +66,7 @@ side of a half step, up to 0.040 step (36 uV) from it. The model's trip point wa
 fitted at the levels held at 5 and 10 mV, still carried 1.2 nA (M4) and 0.6 nA (M2) at the trip level at fast,
 tap 0.2 V, which moved the trip point by 32 uV from offset plus correction (under 4 uV at tt and slow). A sweep of
 81 dies 2 uV apart about the half step between codes 0 and +1, with the model of 885465e and the fast corner's
-parameters, gave 12 misses
-from 0 to 0.025 step on one side, the same at 100 ns and 1 ns steps. The model now takes the knees' current at
+parameters, gave 12 misses from 0 to 0.025 step on one side, the same at 100 ns and 1 ns steps. The model now takes the knees' current at
 the trip level off n2's load, and the same sweep gave 3 misses, within 0.007 step on the other side. These dies
 had to turn OUT high at the last decision, where o2 falls from 1.32 V to the inverter's trip at 0.41 V.
 
