@@ -354,13 +354,14 @@ follows:
      - 4
      - MHz
      - DS delay bound (5.6 MHz); clock bench at 4 MHz (commit a8d557c, 8 samples, slow); CI at 1 MHz
-   * - Delay of the model against the transistors
-     - row model_delay, both edges, taps 0.2 and 0.4 V
-     - [to be filled: model]
+   * - Delay of the model less that of the transistors
+     - 10 mV about the tap, both edges, taps 0.2 and 0.4 V
+     - +0.48
      -
-     - [to be filled: model]
+     - +11.84
      - %
-     - Model against CI
+     - Model bench (model against extracted core), ``signoff sim`` at each corner on commit 4a11b3e; CI row
+       model_delay
 
 The supply current limit of the specification (12 uA) applies at the typical corner; the crossings' figure is
 given for information.
@@ -380,8 +381,10 @@ crossing the trip point to OUT at half supply, with one kit inverter and 10 fF o
 a trim step (0.375 mV). Bench ``bench/delay_overdrive.sp``, run DS, extracted core, no mismatch, 0.25 to 100 mV.
 At tap 0.4 V the falling edge is the slower one at every corner, and at tap 0.2 V the rising edge.
 
-[to be filled: the model's delay against overdrive from 1 to 100 mV (``build/records/``), overlaid at the same
-corners, with the record's make target and commit, marked as model.]
+The real-number model gives the delay against overdrive from 1 to 100 mV at the same corners, with the stimulus
+of the sign-off delay deck (steps about the tap rather than about the trip point, so the systematic offset enters
+at small overdrive). Its table is in ``doc/model_records.rst`` (``make record-delay``, model). The two are not
+drawn on one plot because their overdrives are measured from different points.
 
 Offset before and after trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -393,8 +396,10 @@ tap 0.2 V. After trim: offset at the code that one pass found at 27 C, from the 
 ``tester/luzar_tester.tcl``, 10 samples at each corner and tap (0.2 and 0.4 V). Run DS, extracted core. The seeds
 are those of the CI rows ``offset_untrimmed`` and ``offset_trimmed``.
 
-[to be filled: the model's record of a trim pass over 10,000 dies (``build/records/``), overlaid on the after-trim
-histogram, with the record's make target and commit, marked as model.]
+The model's trim pass over 10,000 dies at each corner (``make record-trim``, model, offsets drawn with the spread
+of the offset bench at tt) ends with a worst offset of -0.388 mV at tt, -0.352 mV at slow and -0.457 mV at fast,
+no code more than one step from the best and no die past 0.5 mV. ``doc/model_records.rst`` describes the run and
+its histogram files, and gives the cause of the dies that end one step off.
 
 Offset against trim code
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -442,8 +447,38 @@ inverter and the trim logic are not drawn yet, so the macro's outline is not giv
 Trim logic
 ~~~~~~~~~~
 
-[to be filled: the trim logic through the kit's OpenROAD flow, area, routed violations and setup and hold slack
-at the flow's slow and fast corners with the 10 MHz constraint, with the flow run that made them.]
+The trim logic (``rtl/luzar_trim.sv``) is taken through the kit's stock OpenROAD flow by ``flow/run.tcl``, with
+its own constraints (``flow/luzar_trim.sdc``: CLK at 10 MHz, input and output delays of 20 ns on every other pin,
+a 5 % derate) and the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the kit's standard cells. The
+figures below come from the flow bench (``signoff sim signoff/luzar.toml flow`` on commit f01a335), and the CI
+run signs the same rows off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Worst setup slack at 10 MHz
+     - 59.24 ns
+     - 59.69 ns
+   * - Worst hold slack
+     - 0.295 ns
+     - 0.125 ns
+   * - Routing, DRC and antenna violations
+     - 0
+     -
+   * - Standard cells after the flow
+     - 174
+     -
+   * - Cell area (synthesis, 137 cells)
+     - 2143 um2
+     -
+
+The block is placed in a 130 by 130 um trial outline at 28 % utilization, so its area is not the macro's. The 13
+markers of the kit's global density and coverage rules (Activ, GatPoly, Metal1 to Metal5) are left out of the
+violations, because those rules hold over a whole chip after its own fill.
 
 Regenerating the curves
 -----------------------

@@ -56,7 +56,7 @@ steps.
 There were no failures against the 2 mV limit or the 1 LSB bound of the code, and no die is past 0.5 mV. Every
 code that ends one step from the best belongs to a die within 0.009 step (8 uV) of a half step, on either side.
 The decision that settles it has a residual of a few microvolts, and at such an overdrive n2 ends only a fraction
-of a millivolt from its trip level, so gm6 moves o2 by a few nA and o2 does not reach the inverter's trip before
+of a millivolt from its trip level, so M6's current moves by a few nA and o2 does not reach the inverter's trip before
 OUT is sampled. These are decisions lost to the delay at small overdrive, and the finite gain of the first stage
 sets how small. Most are the last decision (46 of 59 at tt, 44 of 59 at slow, 58 of 66 at fast), the rest the
 one before it.

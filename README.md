@@ -4,7 +4,8 @@ LUZAR is an offset-trimmed threshold comparator hard macro on IHP SG13G2 for the
 ECG patch. It compares VIN with one of eight thresholds from 0.2 to 0.4 V and drives OUT high while VIN is above
 it. Its offset is trimmed once in production at 27 C by a successive-approximation pass with both inputs on the
 selected tap, and the code is kept in the trim register. It is built from sg13_lv devices for 1.08 to 1.32 V and
-0 to 85 C.
+0 to 85 C. The datasheet, with its pins, trim procedure, electrical characteristics and main curves, is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 The comparator is a continuous-time two-stage open-loop design: a PMOS pair with a current-mirror load, then a
 common-source stage and an output inverter. A 6-bit signed current DAC injects into either side of the first
@@ -37,6 +38,7 @@ CLK RST_N START LOAD CODE[5:0] TAP[2:0] --> trim logic --> SEL[7:0], CAL, TRIM[5
 | luzar_analog | netlist/luzar_analog.spice | bias, ladder, core and inverter, with the estimated load of the o2 route |
 | luzar_trim | rtl/luzar_trim.sv | sign then five magnitude decisions, eight clocks each, synchroniser, trim register, tap decoder |
 | luzar | netlist/luzar.spice | luzar_analog with the logic in ngspice's d_cosim, kit buffers on every logic line |
+| luzar_comp (model) | model/luzar_comp.sv | real-number model of the comparator, trim DAC and inverter, for the logic bench and the long records |
 
 ## Pins
 
@@ -110,7 +112,21 @@ inverter are their schematics with estimated wire loads, since they are not draw
 | delay_mid_tap (project) | at most 400 ns | 186 ns | slow, tap 4 (0.314 V) |
 | supply_current | at most 12 uA | 7.84 uA (OUT low), 9.39 uA (OUT high) | tt |
 | settling (project) | at most 10 mV of o2 ripple | 0.0035 mV | fast |
-| model_delay, logic_bench, logic_reset, flow_* | | not built yet, listed in signoff/pending | |
+
+The rows of the model, the logic and the flow were built after that run. Their figures below come from `signoff sim`
+of each bench on commit 4a11b3e (the model bench once at each corner), whose circuits are those of 93d15df.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| model_delay | within ±15 % | +0.48 to +11.84 % | every corner, taps 0.2 and 0.4 V, both edges (model against the extracted core) |
+| model_tpd (project) | at most 400 ns | 208.8 ns | slow, tap 0.4 V, rising edge (model) |
+| logic_bench | 0 failures | 0 failures in 136 passes and the sequences | RTL and model in Icarus |
+| logic_reset | 0 unknown outputs | 0 | RTL in Icarus |
+| flow_violations | 0 | 0 (13 chip-level density markers left out, see below) | routed trim logic, 174 cells |
+| flow_setup_slack | at least 0 ns | 59.24 ns (slow), 59.69 ns (fast) | 10 MHz, 5 % derate |
+| flow_hold_slack | at least 0 ns | 0.295 ns (slow), 0.125 ns (fast) | as above |
+
+signoff/pending is empty: every row of the specification is met.
 
 The one search run that ended 1 LSB off (fast, sample 5) decided on a residual 0.03 of a step from the half step:
 code 0 leaves -0.468 mV and code 1 +0.422 mV. Against the schematic, the extracted core is slower (delay 204 ns
@@ -124,6 +140,50 @@ printed for information.
 The corner crossings (fast and hot at low supply, slow and cold at high supply, slow and hot at low supply, fast
 and cold at high supply, and each process with the other extreme of the passives) were run once outside CI with
 `make crossings`, on the extracted core. Every row was met there; doc/design_notes.rst has the table.
+
+## Model, trim logic and flow
+
+The real-number model `model/luzar_comp.sv` follows the circuit's equations: the pair as a slew-limited
+transconductance into n2 with its capacitance, the mirror pole and M4's gate-drain coupling below saturation, n2's
+own low and high levels with a knee on each side (the high one follows the common source, so it moves with the
+tap), the second stage as -gm6 (v(n2) - n2_trip) into the o2 capacitance, limited by M7's current and the rails,
+the inverter's trip level and delay, the offset, and the trim correction sign x (magnitude - HALF/2) x step. The
+model bench (`tester/luzar_model.tcl`) takes every parameter at its own corner and at taps 0.2 and 0.4 V from
+operating-point, small-signal and held-input runs of the extracted core, runs bench/delay.sp on the transistors,
+then the model in Icarus with the same stimulus, and prints both delays and their difference. Nothing is carried
+from one run to the next.
+
+The logic bench (`tester/luzar_logic.tcl`, `tests/logic/luzar_trim_model_tb.sv`) runs rtl/luzar_trim.sv against
+the model in Icarus. It sets the model's offset for each pass: 19 rounding cases, 24 seeded offsets over the
+whole range, one offset within a tenth of a step of each of the 64 half steps, 16 about the major carry and 8
+past the range. A pass must end at the code of least offset, or one code off within a tenth of a step of a half
+step. It also runs START, LOAD and TAP changes during a pass, a reset in the middle of a pass, and a code loaded
+after reset with TAP moved afterwards, and the reset test, which counts unknown outputs.
+
+`flow/run.tcl` takes the trim logic through the kit's stock OpenROAD flow (FLOW_HOME, platform ihp-sg13g2) with
+`flow/config.mk` and its own constraints `flow/luzar_trim.sdc` (CLK at 10 MHz, 20 ns input and output delays, 5 %
+derate), the slow and fast Liberty, and the settings that the stock flow needs on this kit (repair after the
+clock tree, clock tree fanout of 8, track pitches, layer adjustment, fill without decap cells). It then times the
+final database once for each corner and counts the router's DRC, the KLayout markers, the antenna check and the
+slew, capacitance and fanout limits. The 13 markers of the kit's global density and coverage rules (Activ, GatPoly,
+Metal1 to Metal5) are printed apart as `density_markers` and left out of the violations, because those rules hold
+over a whole chip after its own fill, which a 130 um trial block cannot reach. The flow's `make lvs` is not used.
+The 10 MHz clock is margin for the registers only. The datasheet holds CLK during a pass to 4 MHz, from the delay
+at half a trim step on the transistors.
+
+The planted faults of `luzar.toml`, each a patch in `tests/faults/` that sign-off applies to a copy:
+
+| Fault | Slip | Row that must fail |
+|---|---|---|
+| mirror_length | mirror load at L 1.2 um in place of 12 um, in the schematic and the layout script | gain |
+| logic_fault | HALF never asserted in rtl/luzar_trim.sv | logic_bench |
+| model_fault | bias copy into the vbp diode at L 64 um in place of 16 um | model_tpd (471.8 ns at slow in a scratch run) |
+| pair_well_vdd (luzar_core.toml) | the pair's well drawn into the tail's well, which shorts cs to VDD | lvs |
+
+Runs too long for CI use the model and are make targets whose results are kept in
+[doc/model_records.rst](doc/model_records.rst): `make record-trim` (a trim pass over 10,000 model dies at each
+corner) and `make record-delay` (the delay against overdrive from 1 to 100 mV). `make datasheet` makes the
+transistor runs behind the datasheet's curves and draws them with gnuplot, which is not part of CI.
 
 ## Use
 
@@ -170,6 +230,10 @@ from the run folders of the CI run above on 8 cores, stands for its CPU time.
 | core: rules | 1 | 6 | 6.4 |
 | core: devices | 1 | 0 | 0.0 |
 
+The benches added since were timed by `signoff sim` on commit 4a11b3e, one at a time: the model bench took 62 s at
+slow (its ngspice runs at fast add up to 53 s), the logic bench 79 s, and the flow bench 81 s of wall time (about 110 s of
+CPU time, since the flow runs with two threads).
+
 In `luzar_core.toml` the kit's DRC took 6 s, LVS 1 s and extraction 1 s (wall time, as signoff prints them). The
 sign-off of `luzar.toml` took 573 s of wall time, planted fault included, that of `luzar_core.toml` 10 s, and the
 whole of `.ci/run` 9 min 51 s (73 min of CPU time). An earlier CI run of the same sources took between about 25
@@ -180,3 +244,5 @@ and 85 % longer bench by bench, so times of different CI runs are not compared h
 - doc/design_review.rst: the review of the plan and of the layout, each case with its fix and the row or test that
   covers it.
 - doc/design_notes.rst: the design failures met so far, with cause and fix, and the corner crossings.
+- doc/datasheet.rst: the datasheet, with its curves drawn by `tools/datasheet.gp` from `make datasheet`.
+- doc/model_records.rst: the trim pass over 10,000 model dies and the model's delay against overdrive.
