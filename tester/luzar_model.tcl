@@ -341,6 +341,42 @@ proc luzar::positive {name value} {
     return $value
 }
 
+# Knees of n2 and M4's coupling below saturation at one overdrive. Held
+# holds n2 and the coupling into n1 at every recorded overdrive (n2_low_*,
+# n2_high_*, cn1_*) and cn1_trip; the fit starts at the overdrive below.
+proc luzar::knee_parameters {parameters held tap millivolts} {
+    set first [expr {[lsearch -real $luzar::record_overdrives_mv $millivolts] - 1}]
+    set result [dict create]
+    foreach side {low high} sign {-1 1} {
+        set levels {}
+        foreach record $luzar::record_overdrives_mv {
+            lappend levels [expr {$sign * $record * 1e-3}] \
+                [dict get $held n2_${side}_[luzar::millivolt_label $record]mv]
+        }
+        lassign [luzar::knee_fit [dict get $parameters gm1] [dict get $parameters itail] \
+            [dict get $parameters gout1] [dict get $parameters offset] \
+            [dict get $parameters n2_trip] $levels $first] level slope
+        if {$side eq "low"} {
+            dict set result knee_low $level
+            dict set result knee_low_v $slope
+        } else {
+            dict set result knee_top [expr {$level - $tap}]
+            dict set result knee_top_v $slope
+        }
+    }
+
+    # M4 below saturation, at the same held levels as the low knee
+    set levels {}
+    foreach record $luzar::record_overdrives_mv {
+        set label [luzar::millivolt_label $record]mv
+        lappend levels [dict get $held n2_low_$label] [dict get $held cn1_$label]
+    }
+    lassign [luzar::triode_fit [dict get $held cn1_trip] $levels $first] slope saturation
+    dict set result cgd4_slope $slope
+    dict set result n2_sat $saturation
+    return $result
+}
+
 # Model parameters of one tap from the free and forced runs. The n2 limits
 # are n2 held at the largest overdrive, the knees are fitted at the given one.
 proc luzar::tap_parameters {setup free forced inverter millivolts} {
@@ -376,34 +412,15 @@ proc luzar::tap_parameters {setup free forced inverter millivolts} {
     dict set parameters n2_top [expr {$n2_high - $tap}]
 
     # Knees from n2 held at the overdrive and at the one below it.
-    foreach side {low high} sign {-1 1} {
-        set held {}
-        foreach record $luzar::record_overdrives_mv {
-            lappend held [expr {$sign * $record * 1e-3}] \
-                [luzar::figure $free n2_${side}_[luzar::millivolt_label $record]mv]
-        }
-        lassign [luzar::knee_fit [dict get $parameters gm1] [dict get $parameters itail] \
-            [dict get $parameters gout1] $offset $n2_trip $held \
-            [expr {[lsearch -real $luzar::record_overdrives_mv $millivolts] - 1}]] level slope
-        if {$side eq "low"} {
-            dict set parameters knee_low $level
-            dict set parameters knee_low_v $slope
-        } else {
-            dict set parameters knee_top [expr {$level - $tap}]
-            dict set parameters knee_top_v $slope
-        }
-    }
-
-    # M4 below saturation, fitted at the same held levels as the low knee.
-    set held {}
+    dict set parameters offset $offset
+    set held [dict create cn1_trip [luzar::figure $forced cn1_trip]]
     foreach record $luzar::record_overdrives_mv {
         set label [luzar::millivolt_label $record]mv
-        lappend held [luzar::figure $free n2_low_$label] [luzar::figure $forced cn1_$label]
+        dict set held n2_low_$label [luzar::figure $free n2_low_$label]
+        dict set held n2_high_$label [luzar::figure $free n2_high_$label]
+        dict set held cn1_$label [luzar::figure $forced cn1_$label]
     }
-    lassign [luzar::triode_fit [luzar::figure $forced cn1_trip] $held \
-        [expr {[lsearch -real $luzar::record_overdrives_mv $millivolts] - 1}]] slope saturation
-    dict set parameters cgd4_slope $slope
-    dict set parameters n2_sat $saturation
+    set parameters [dict merge $parameters [luzar::knee_parameters $parameters $held $tap $millivolts]]
 
     set i7 [luzar::positive i7 [luzar::figure $forced io2_off]]
     dict set parameters i7 $i7
@@ -417,7 +434,6 @@ proc luzar::tap_parameters {setup free forced inverter millivolts} {
     dict for {name value} $inverter {
         dict set parameters $name $value
     }
-    dict set parameters offset $offset
     dict set parameters step [luzar::positive step \
         [expr {([luzar::figure $free trip_p31] - [luzar::figure $free trip_m31]) / 62.0}]]
     return $parameters

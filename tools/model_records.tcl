@@ -277,34 +277,8 @@ proc luzar::record_delay {} {
             set parameters [luzar::bench_parameters $text $tap]
             set tap_volts [dict get $parameters vtap]
             foreach millivolts $delay_overdrives_mv {
-                set tuned $parameters
-                foreach side {low high} sign {-1 1} {
-                    set held {}
-                    foreach record $luzar::record_overdrives_mv {
-                        set label [luzar::millivolt_label $record]
-                        lappend held [expr {$sign * $record * 1e-3}] [dict get $parameters n2_${side}_${label}mv]
-                    }
-                    lassign [luzar::knee_fit [dict get $parameters gm1] [dict get $parameters itail] \
-                        [dict get $parameters gout1] [dict get $parameters offset] \
-                        [dict get $parameters n2_trip] $held \
-                        [expr {[lsearch -real $luzar::record_overdrives_mv $millivolts] - 1}]] level slope
-                    if {$side eq "low"} {
-                        dict set tuned knee_low $level
-                        dict set tuned knee_low_v $slope
-                    } else {
-                        dict set tuned knee_top [expr {$level - $tap_volts}]
-                        dict set tuned knee_top_v $slope
-                    }
-                }
-                set held {}
-                foreach record $luzar::record_overdrives_mv {
-                    set label [luzar::millivolt_label $record]mv
-                    lappend held [dict get $parameters n2_low_$label] [dict get $parameters cn1_$label]
-                }
-                lassign [luzar::triode_fit [dict get $parameters cn1_trip] $held \
-                    [expr {[lsearch -real $luzar::record_overdrives_mv $millivolts] - 1}]] slope saturation
-                dict set tuned cgd4_slope $slope
-                dict set tuned n2_sat $saturation
+                set tuned [dict merge $parameters \
+                    [luzar::knee_parameters $parameters $parameters $tap_volts $millivolts]]
                 set model [dict filter $tuned script {name value} {
                     expr {![string match n2_*mv $name] && ![string match cn1_* $name] && $name ne "vtap"}
                 }]
