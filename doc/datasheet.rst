@@ -9,7 +9,7 @@ wake-on-event path of a wearable ECG patch, where it runs continuously from abou
 The comparator is a continuous-time, two-stage open-loop design with a CMOS output inverter. Its input offset is
 trimmed once in production at 27 C by an on-chip successive-approximation pass with both inputs on the selected
 tap. The 6-bit signed code is kept in the trim register and can be read out and loaded again after a reset.
-The main figures of the sign-off run (CI run of commit 93d15df, extracted core) are:
+The main figures of the sign-off run (CI run of commit 98f1e2f, extracted core) are:
 
 - Offset after trim at 27 C: -0.40 to +0.37 mV over the three corners (extracted core, mismatch samples).
 - Delay at 10 mV of overdrive: 204 ns at worst.
@@ -217,7 +217,7 @@ extracted layout of luzar_core (Magic, capacitance only), and the bias mirror, t
 are their schematics with estimated wire loads, since they are not drawn yet. The Source column names the run as
 follows:
 
-- CI: the sign-off run ``signoff run signoff/luzar.toml`` of the clean clone of commit 93d15df (the figures of the
+- CI: the sign-off run ``signoff run signoff/luzar.toml`` of the clean clone of commit 98f1e2f (the figures of the
   README).
 - DS: ``make datasheet-runs`` on commit 913742c (configuration ``build/datasheet/luzar_datasheet.toml``, written by
   ``tools/datasheet.tcl``), outside CI.

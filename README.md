@@ -89,13 +89,14 @@ schematic, because units that the extraction folded into one instance would shar
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 93d15df, with the locked limits
-beside it as CI has them. For the macro that is `signoff run signoff/luzar.toml` at the corners of the locked limits
-(tt: 1.2 V, 27 C; slow: ss, 1.08 V, 0 C, resistors and capacitors wcs; fast: ff, 1.32 V, 85 C, bcs), with its
-fixed-seed mismatch samples. In every run the core is the extracted layout of luzar_core (Magic, capacitance only,
-each unit, finger and dummy its own device with its own mismatch draw), and the bias, the ladder and the output
-inverter are their schematics with estimated wire loads, since they are not drawn yet. Sign-off prints each row as
-"met on the schematic" for that reason: its label says that some block of the bench has no layout.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 98f1e2f, with the locked limits beside
+it as CI has them. The rows that the run of 93d15df had already signed gave the same figures. For the macro that is
+`signoff run signoff/luzar.toml` at the corners of the locked limits (tt: 1.2 V, 27 C; slow: ss, 1.08 V, 0 C,
+resistors and capacitors wcs; fast: ff, 1.32 V, 85 C, bcs), with its fixed-seed mismatch samples. In every run the
+core is the extracted layout of luzar_core (Magic, capacitance only, each unit, finger and dummy its own device with
+its own mismatch draw), and the bias, the ladder and the output inverter are their schematics with estimated wire
+loads, since they are not drawn yet. Sign-off prints each row as "met on the schematic" for that reason: its label
+says that some block of the bench has no layout.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -112,12 +113,6 @@ inverter are their schematics with estimated wire loads, since they are not draw
 | delay_mid_tap (project) | at most 400 ns | 186 ns | slow, tap 4 (0.314 V) |
 | supply_current | at most 12 uA | 7.84 uA (OUT low), 9.39 uA (OUT high) | tt |
 | settling (project) | at most 10 mV of o2 ripple | 0.0035 mV | fast |
-
-The rows of the model, the logic and the flow were built after that run. Their figures below come from `signoff sim`
-of each bench on commit 4a11b3e (the model bench once at each corner), whose circuits are those of 93d15df.
-
-| Row | Limit | Figure | Where |
-|---|---|---|---|
 | model_delay | within ±15 % | +0.48 to +11.84 % | every corner, taps 0.2 and 0.4 V, both edges (model against the extracted core) |
 | model_tpd (project) | at most 400 ns | 208.8 ns | slow, tap 0.4 V, rising edge (model) |
 | logic_bench | 0 failures | 0 failures in 136 passes and the sequences | RTL and model in Icarus |
@@ -187,8 +182,8 @@ transistor runs behind the datasheet's curves and draws them with gnuplot, which
 
 ## Use
 
-On a fresh machine of this kind (the kit under PDK_ROOT, ngspice, xschem, Magic, netgen, KLayout, Icarus and
-`signoff` on the PATH), the main job runs the whole macro with its logic at the typical corner: a trim pass, then
+On a fresh machine of this kind (the kit under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME, ngspice, xschem,
+Magic, netgen, KLayout, Icarus, OpenROAD, Yosys and `signoff` on the PATH), the main job runs the whole macro with its logic at the typical corner: a trim pass, then
 steps and slow ramps across the threshold.
 
 ```
@@ -206,7 +201,8 @@ make test
 and `signoff run signoff/luzar_core.toml` the drawn core. The last line alone says what is signed off: only
 `SIGNOFF PASS` is. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
 `.ci/run` installs what it uses, builds everything from source (leaf netlists, the trim logic and the core's
-layout), runs `make test` and then `signoff run` on each configuration in `signoff/`.
+layout), runs `make test` and then `signoff run` on each configuration in `signoff/`, where the flow bench routes
+the trim logic.
 
 Outside CI, `make crossings` writes a configuration of the corner crossings into build/crossings from
 `signoff/luzar.toml` and its limits and runs its benches there, and `make layout-plot` draws the layout plot again.
@@ -218,26 +214,26 @@ from the run folders of the CI run above on 8 cores, stands for its CPU time.
 
 | Bench | Runs | Total (s) | Each (s) |
 |---|---|---|---|
-| offset | 33 | 247 | 7.5 |
+| offset | 33 | 215 | 6.5 |
 | gain | 6 | 31 | 5.2 |
-| delay | 9 | 93 | 10.3 |
-| supply | 1 | 14 | 14.3 |
-| settle | 3 | 89 | 29.5 |
-| trim | 60 | 1693 | 28.2 |
-| search | 24 | 1988 | 82.8 |
-| function | 3 | 219 | 72.8 |
-| core: gain | 6 | 22 | 3.7 |
-| core: rules | 1 | 6 | 6.4 |
+| delay | 9 | 94 | 10.4 |
+| supply | 1 | 15 | 14.8 |
+| settle | 3 | 91 | 30.4 |
+| trim | 60 | 1661 | 27.7 |
+| search | 24 | 2035 | 84.8 |
+| function | 3 | 202 | 67.4 |
+| model | 3 | 177 | 58.9 |
+| logic | 1 | 103 | 103.3 |
+| flow | 1 | 75 | 75.2 |
+| core: gain | 6 | 22 | 3.6 |
+| core: rules | 1 | 7 | 6.7 |
 | core: devices | 1 | 0 | 0.0 |
 
-The benches added since were timed by `signoff sim` on commit 4a11b3e, one at a time: the model bench took 62 s at
-slow (its ngspice runs at fast add up to 53 s), the logic bench 79 s, and the flow bench 81 s of wall time (about 110 s of
-CPU time, since the flow runs with two threads).
-
-In `luzar_core.toml` the kit's DRC took 6 s, LVS 1 s and extraction 1 s (wall time, as signoff prints them). The
-sign-off of `luzar.toml` took 573 s of wall time, planted fault included, that of `luzar_core.toml` 10 s, and the
-whole of `.ci/run` 9 min 51 s (73 min of CPU time). An earlier CI run of the same sources took between about 25
-and 85 % longer bench by bench, so times of different CI runs are not compared here.
+The flow runs OpenROAD with two threads, so its CPU time is somewhat above its wall time. In `luzar_core.toml` the
+kit's DRC took 5 s, LVS 1 s and extraction 1 s (wall time, as signoff prints them). The sign-off of `luzar.toml`
+took 746 s of wall time, its three planted faults included (116 s), that of `luzar_core.toml` 11 s, and the whole
+of `.ci/run` 14 min 33 s (85 min of CPU time). Times of different CI runs have differed by up to 85 % bench by
+bench on this machine, so they are not compared here.
 
 ## Documents
 
