@@ -149,16 +149,6 @@ proc luzar::drc_violations {text} {
     return [list $markers $density]
 }
 
-proc luzar::read_text {path} {
-    if {![file isfile $path]} {
-        error "report $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # FLOW
 proc luzar::flow_main {} {
     variable flow_corners

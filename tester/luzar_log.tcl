@@ -17,6 +17,17 @@ proc luzar::figures {text} {
     return $found
 }
 
+# Whole text of a file that must be there.
+proc luzar::read_text {path} {
+    if {![file isfile $path]} {
+        error "$path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # One value of a figure that must have been printed exactly once.
 proc luzar::figure {figures name} {
     set name [string tolower $name]

@@ -128,24 +128,31 @@ proc luzar::check_sample {pass figures {with_sign 1}} {
 }
 
 # BENCHES
-proc luzar::bench_trim {} {
-    set setup [luzar::setup vcm]
-    luzar::link_logic $setup
-    set vdd [dict get $setup vdd]
-
+# One pass, then the offset at the code found and at code 0 on the same
+# sample. Returns the code and the figures of the offset run.
+proc luzar::pass_and_offset {setup name} {
     set pass [luzar::pass_result \
-        [luzar::simulate $setup trim_pass [luzar::pass_deck $setup "* luzar trim pass"]] $vdd]
+        [luzar::simulate $setup ${name}_pass [luzar::pass_deck $setup "* luzar trim pass"]] \
+        [dict get $setup vdd]]
     set code [dict get $pass code]
 
     set guesses [list $code wide]
     if {$code != 0} {
         lappend guesses 0 wide
     }
-    set figures [luzar::simulate $setup trim_offset \
+    set figures [luzar::simulate $setup ${name}_offset \
         [luzar::offset_deck $setup "* luzar offset at the trimmed code" $guesses]]
+    luzar::check_sample $pass $figures
+    return [list $code $figures]
+}
+
+proc luzar::bench_trim {} {
+    set setup [luzar::setup vcm]
+    luzar::link_logic $setup
+
+    lassign [luzar::pass_and_offset $setup trim] code figures
     set offset [luzar::offset_mv $figures $code]
     set untrimmed [luzar::offset_mv $figures 0]
-    luzar::check_sample $pass $figures
 
     puts "tap = [dict get $setup tap]"
     puts "code = $code"
@@ -207,19 +214,8 @@ proc luzar::at_temperature {text temperature} {
 proc luzar::bench_drift {} {
     set setup [luzar::setup vcm]
     luzar::link_logic $setup
-    set vdd [dict get $setup vdd]
 
-    set pass [luzar::pass_result \
-        [luzar::simulate $setup drift_pass [luzar::pass_deck $setup "* luzar trim pass"]] $vdd]
-    set code [dict get $pass code]
-
-    set guesses [list $code wide]
-    if {$code != 0} {
-        lappend guesses 0 wide
-    }
-    set figures [luzar::simulate $setup drift_offset \
-        [luzar::offset_deck $setup "* luzar offset at the trimmed code" $guesses]]
-    luzar::check_sample $pass $figures
+    lassign [luzar::pass_and_offset $setup drift] code figures
     set trim_temperature [luzar::setting TEMP]
     puts "tap = [dict get $setup tap]"
     puts "code = $code"

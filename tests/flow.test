@@ -90,6 +90,6 @@ test flow-drc-truncated {a report database cut short fails} -body {
 
 test flow-report-missing {a report file that is not there fails} -body {
     luzar::read_text [file join [temporaryDirectory] 6_drc.lyrdb]
-} -returnCodes error -match glob -result {report * is missing}
+} -returnCodes error -match glob -result {*6_drc.lyrdb is missing}
 
 cleanupTests

@@ -12,20 +12,10 @@ proc datasheet::finite {text} {
     return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}]
 }
 
-proc datasheet::read_text {path} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # SIGN-OFF VALUES
 # values.csv holds one line for each printed value: row, where, value, unit, netlist.
 proc datasheet::read_values {path} {
-    set lines [split [string trim [datasheet::read_text $path]] \n]
+    set lines [split [string trim [luzar::read_text $path]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path: unexpected header '[lindex $lines 0]'"
     }
@@ -218,7 +208,7 @@ proc datasheet::statistics {values} {
 # OFFSET AGAINST CODE
 # Every code from -31 to +31, from the offset log of one search run.
 proc datasheet::code_offsets {log} {
-    set figures [luzar::check_log [datasheet::read_text $log] deck_end]
+    set figures [luzar::check_log [luzar::read_text $log] deck_end]
     set lines {}
     for {set code -31} {$code <= 31} {incr code} {
         lappend lines [list $code [luzar::offset_mv $figures $code]]
@@ -247,7 +237,7 @@ proc datasheet::end_point_inl {lines} {
 # SUPPLY SWEEP
 # wrdata with one scale and vector names: a header line, then numbers only.
 proc datasheet::sweep_columns {path names} {
-    set lines [split [string trim [datasheet::read_text $path]] \n]
+    set lines [split [string trim [luzar::read_text $path]] \n]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     set columns {}
     foreach name $names {

@@ -80,13 +80,6 @@ proc luzar::die_offsets {count mean sigma seed} {
 }
 
 # RUNS
-proc luzar::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc luzar::write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
