@@ -23,17 +23,19 @@ build/rtl/luzar_trim.vvp: rtl/luzar_trim.sv rtl/luzar_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s luzar_cosim -o $@ $^
 
-# CORE LAYOUT
+# LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := luzar_core luzar_bias luzar_ladder luzar_outbuf
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-layout: build/layout/luzar_core.gds
+layout: $(LAYOUTS)
 
 # Magic reports a failing device generator on stderr only, so any output there fails the build.
-build/layout/luzar_core.gds: layout/luzar_core.tcl
+build/layout/%.gds: layout/%.tcl layout/luzar_draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2> build/layout/magic.err
-	@if [ -s build/layout/magic.err ]; then cat build/layout/magic.err; rm -f $@; false; fi
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2> build/layout/$*.err
+	@if [ -s build/layout/$*.err ]; then cat build/layout/$*.err; rm -f $@; false; fi
 	@test -s $@
 
 layout-plot: build/layout/luzar_core.gds

@@ -19,6 +19,7 @@ namespace eval deck {
 # that sign-off would write go after the title line. Settings may add vcm, any stub_* value,
 # and model (the stand-in file for the macro, stub_analog.spice unless given). The core's own
 # gain deck gets the stand-ins of stub_core.spice in place of the bias and inverter netlists.
+# A leaf's deck names its own with replace, a dict from include path to stand-ins in tests/cases.
 proc deck::write {folder source settings} {
     variable root
     variable cases
@@ -33,7 +34,13 @@ proc deck::write {folder source settings} {
         set model [dict get $settings model]
         dict unset settings model
     }
-    if {[file tail $source] eq "core_gain.sp"} {
+    if {[dict exists $settings replace]} {
+        set replacements {}
+        dict for {path stubs} [dict get $settings replace] {
+            lappend replacements $path [lmap stub $stubs {file join $cases $stub}]
+        }
+        dict unset settings replace
+    } elseif {[file tail $source] eq "core_gain.sp"} {
         set replacements [list \
             "../build/xschem/luzar_bias.spice" [list [file join $cases stub_core.spice] \
                 [file join $cases stub_inv.spice]] \

@@ -69,6 +69,17 @@ test count-extra {an extracted device more than the schematic counts as well} -b
     device_count $path unit_pair [list $schematic]
 } -result {5 4 1}
 
+test count-resistors {poly resistor units count as devices, and a lost one is missed} -body {
+    set schematic_path [file join $scratch resistor_schematic.spice]
+    set channel [open $schematic_path w]
+    puts $channel ".subckt unit_pair A B VSS G\nXR1 A B VSS rppd w=0.5e-6 l=27.5e-6 m=1 b=0\nXR2 B VSS VSS rppd w=0.5e-6 l=27.5e-6 m=1 b=0"
+    puts $channel "XM1 A G VSS VSS sg13_lv_nmos w=1u l=40u\nXM2 A G VSS VSS sg13_lv_nmos w=1u l=40u\nXM3 B B VDD VDD sg13_lv_pmos w=2u l=8u"
+    puts $channel "XM4 B G VSS VSS sg13_lv_nmos w=1u l=40u\n.ends"
+    close $channel
+    set path [extracted resistors [list "C0 A VSS 1.2f" "X5 A B VSS rppd w=0.5u l=27.5u\nC0 A VSS 1.2f"]]
+    list [device_count $path unit_pair [list $schematic_path]] [device_count [extracted no-resistor {}] unit_pair [list $schematic_path]]
+} -result {{5 6 1} {4 6 2}}
+
 # The other subcircuit in the file holds a device too, and must not be counted.
 test count-named-cell {only the named subcircuit is counted} -body {
     lindex [device_count [extracted named {}] other [list $schematic]] 0

@@ -1,4 +1,4 @@
-# Counts the transistors of the extracted core against its schematic.
+# Counts the transistors and poly resistors of an extracted cell against its schematic.
 # Every unit, finger and dummy must stay its own device, because copies that the extraction
 # folds into one instance (m, nf or a summed width) would share one mismatch draw.
 
@@ -41,17 +41,18 @@ proc netlist_lines {text {cell ""}} {
 }
 
 # DEVICES
-# Returns the instance count and the unit count (m times fingers) of the MOS devices.
-proc mos_devices {lines} {
+# Returns the instance count and the unit count (m times fingers) of the MOS devices and
+# poly resistors. Other resistors and capacitors are wiring.
+proc devices {lines} {
     set instances 0
     set units 0
     foreach line $lines {
         if {![regexp -nocase {^[xm]} $line]} {
             continue
         }
-        set model [lsearch -inline -regexp [string tolower $line] {^sg13_(lv|hv)_(nmos|pmos)$}]
+        set model [lsearch -inline -regexp [string tolower $line] {^(sg13_(lv|hv)_(nmos|pmos)|rppd|rsil|rhigh)$}]
         if {$model eq ""} {
-            error "device_count: not a MOS device: $line"
+            error "device_count: not a MOS device or poly resistor: $line"
         }
         set multiple 1
         foreach key {m nf ng} {
@@ -69,14 +70,14 @@ proc mos_devices {lines} {
 # own: instances lost or gained, or units folded into one instance by m or fingers, whichever
 # is more. A width summed over merged devices shows as a lost instance.
 proc device_count {extracted cell schematics} {
-    lassign [mos_devices [netlist_lines [read_text $extracted] $cell]] instances units
+    lassign [devices [netlist_lines [read_text $extracted] $cell]] instances units
     set wanted 0
     foreach path $schematics {
-        lassign [mos_devices [netlist_lines [read_text $path]]] count
+        lassign [devices [netlist_lines [read_text $path]]] count
         incr wanted $count
     }
     if {$wanted == 0} {
-        error "device_count: the schematic has no MOS device"
+        error "device_count: the schematic has no MOS device or poly resistor"
     }
     set folded [expr {round($units) - $instances}]
     set error [expr {max(abs($wanted - $instances), $folded)}]

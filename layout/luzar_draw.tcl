@@ -1,0 +1,115 @@
+# SHAPES
+proc snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
+        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# Straight line 0.3 wide, reaching 0.15 past both end points
+proc strap {layer x1 y1 x2 y2} {
+    rect $layer [expr {min($x1, $x2) - 0.15}] [expr {min($y1, $y2) - 0.15}] \
+        [expr {max($x1, $x2) + 0.15}] [expr {max($y1, $y2) + 0.15}]
+}
+
+proc via {level x y} {
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m$level [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m[expr {$level + 1}] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc pin {net layer x y} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $net c $layer
+}
+
+# Substrate (p) or well (n) tie on the Activ rectangle given, contacted along its length
+proc tie {kind x1 y1 x2 y2} {
+    rect ${kind}sd $x1 $y1 $x2 $y2
+    rect ${kind}sc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect m1 [expr {$x1 + 0.02}] [expr {$y1 + 0.02}] [expr {$x2 - 0.02}] [expr {$y2 - 0.02}]
+}
+
+# One transistor from the kit's generator, gate contact on top, left contact centred at (x, y).
+# Devices narrower than 1 um get no vias from the generator, whose via pads break M2.b and M2.d there.
+proc device {name type w l x y} {
+    global cells device
+    set parameters [list w $w l $l nf 1 m 1 topc 1 botc 0]
+    if {$w < 1} {
+        lappend parameters viasrc 0 viadrn 0 viagate 0
+    }
+    if {![info exists cells($type,$parameters)]} {
+        set cells($type,$parameters) [magic::gencell_makecell sg13g2::sg13_lv_$type {*}$parameters]
+    }
+    getcell $cells($type,$parameters) child label D parent [snap $x]um [snap $y]um
+    identify $name
+    set device($name) [list $x [expr {$x + $l + 0.38}] $y $w]
+}
+
+proc left {name} { lindex $::device($name) 0 }
+proc right {name} { lindex $::device($name) 1 }
+proc row_y {name} { lindex $::device($name) 2 }
+proc width {name} { lindex $::device($name) 3 }
+proc gate_x {name} { expr {([left $name] + [right $name]) / 2.0} }
+proc gate_y {name} { expr {[row_y $name] + [width $name] / 2.0 + 0.22} }
+
+# Drain, gate and source of a dummy under one Metal1 plate
+proc dummy_plate {name} {
+    rect m1 [expr {[left $name] - 0.15}] [expr {[row_y $name] - [width $name] / 2.0 + 0.07}] \
+        [expr {[right $name] + 0.15}] [expr {[row_y $name] + [width $name] / 2.0 + 0.325}]
+}
+
+proc rail_stub {name x} {
+    rect m1 [right $name] [expr {[row_y $name] - 0.15}] $x [expr {[row_y $name] + 0.15}]
+}
+
+# TRACKS
+# Tracks are vertical Metal3 lines, drawn last from their lowest to their highest via
+proc track {net x} {
+    set ::track_x($net) $x
+}
+
+proc land {net y} {
+    via 2 $::track_x($net) $y
+    lappend ::track_y($net) $y
+}
+
+proc jumper {net x y} {
+    strap m2 $x $y $::track_x($net) $y
+    land $net $y
+}
+
+proc gate_to_track {name net} {
+    land $net [gate_y $name]
+}
+
+proc track_pin {net {text ""}} {
+    set y [expr {[lindex [lsort -real $::track_y($net)] end] + 0.6}]
+    lappend ::track_y($net) $y
+    lappend ::track_pins [expr {$text eq "" ? $net : $text}] $::track_x($net) $y
+}
+
+# Small devices: Metal1 ears beside a contact and over the gate contact carry the vias
+proc ear {name side} {
+    set y [row_y $name]
+    if {$side eq "west"} {
+        set x [expr {[left $name] - 0.4}]
+        rect m1 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {[left $name] - 0.13}] [expr {$y + 0.15}]
+    } else {
+        set x [expr {[right $name] + 0.4}]
+        rect m1 [expr {[right $name] + 0.13}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+    }
+    via 1 $x $y
+    return $x
+}
+
+proc small_gate {name net} {
+    set x [gate_x $name]
+    set y [expr {[row_y $name] + [width $name] / 2.0 + 0.40}]
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.26}] [expr {$x + 0.15}] [expr {$y + 0.20}]
+    via 1 $x $y
+    jumper $net $x $y
+}
