@@ -295,4 +295,27 @@ test harness-failed-measure {a failed measure fails a known answer} -body {
     string match "run reported:*failed!" [deck::expect $result {tpd_ns 150} 0.2]
 } -result 1
 
+
+# WAKE
+# The stand-in's reference comes within 1 mV at tau x ln(final / 1 mV).
+test wake-known {settling time of a reference with a 4 us time constant} -body {
+    set result [run wake-known wake_settle {model stub_wake.spice stub_ref 0.21 stub_tau 4u}]
+    deck::expect $result {wake_settle_us 21.3886 reference_v 0.21} 0.05
+} -result ok
+
+test wake-faster {a higher, faster reference settles sooner} -body {
+    set result [run wake-faster wake_settle {model stub_wake.spice stub_ref 0.3 stub_tau 2u}]
+    deck::expect $result {wake_settle_us 11.4076 reference_v 0.3} 0.05
+} -result ok
+
+test wake-unsettled {a reference still moving near the end gives no figure} -body {
+    set result [run wake-unsettled wake_settle {model stub_wake.spice stub_ref 0.21 stub_tau 40u}]
+    deck::voided $result {error: reference still moving 20 us before the end} wake_settle_us
+} -result void
+
+test wake-out-of-range {a reference far above its working level gives no figure} -body {
+    set result [run wake-out-of-range wake_settle {model stub_wake.spice stub_ref 0.9 stub_tau 4u}]
+    deck::voided $result {error: reference final value out of range} wake_settle_us
+} -result void
+
 cleanupTests

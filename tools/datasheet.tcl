@@ -17,6 +17,10 @@ set benches {
     {deck = "bench/supply_sweep.sp"}
     {}
     {[[bench]]}
+    {name = "wake"}
+    {deck = "bench/wake_settle.sp"}
+    {}
+    {[[bench]]}
     {name = "clock"}
     {command = "tclsh tester/luzar_tester.tcl clock"}
     {cell = ["luzar_bias", "luzar_ladder", "luzar_core", "luzar_outbuf", "sg13g2_buf_1", "sg13g2_inv_1"]}
@@ -49,6 +53,7 @@ set rows [list \
     clock_offset clock.vos_pass_mv -32 32 mV "samples = 8\ncorners = \[\"slow\"\]\nat = {clock_mhz = \[4, 10\]}" \
     drift_trim drift.vos_trim_mv -2 2 mV "samples = 10\n$sampled\nat = {temp = 27, vcm = 0.2}" \
     drift_cold drift.vos_0c_mv -16 16 mV "samples = 10\n$sampled\nat = {temp = 27, vcm = 0.2}" \
+    wake_settle wake.wake_settle_us 0 100 us "corners = \[\"tt\", \"slow\"\]\nreason = \"the power-up run is made at tt and slow\"\nat = {temp = 27}" \
     drift_hot drift.vos_85c_mv -16 16 mV "samples = 10\n$sampled\nat = {temp = 27, vcm = 0.2}" \
 ]
 
