@@ -118,3 +118,40 @@ C {devices/lab_pin.sym} 1860 -110 0 1 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 1820 -80 0 0 {name=l74 lab=VBP2}
 C {devices/lab_pin.sym} 1860 -50 0 1 {name=l75 lab=VBP2}
 C {devices/lab_pin.sym} 1860 -80 0 1 {name=l76 lab=VDD}
+T {DUMMIES} 600 60 0 0 0.3 0.3 {}
+T {One dummy at each end of the NMOS stack and of each PMOS group,
+so every matched device sees the same neighbours. Gate, drain and
+source sit on the rail, so LVS drops them, but the device count
+still needs them here.} 600 250 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MDN1 l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 120 0 1 {name=l77 lab=VSS}
+C {devices/lab_pin.sym} 580 150 0 0 {name=l78 lab=VSS}
+C {devices/lab_pin.sym} 620 180 0 1 {name=l79 lab=VSS}
+C {devices/lab_pin.sym} 620 150 0 1 {name=l80 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 150 0 0 {name=MDN2 l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 120 0 1 {name=l81 lab=VSS}
+C {devices/lab_pin.sym} 780 150 0 0 {name=l82 lab=VSS}
+C {devices/lab_pin.sym} 820 180 0 1 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 820 150 0 1 {name=l84 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MDP1 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -530 0 1 {name=l85 lab=VDD}
+C {devices/lab_pin.sym} -20 -500 0 0 {name=l86 lab=VDD}
+C {devices/lab_pin.sym} 20 -470 0 1 {name=l87 lab=VDD}
+C {devices/lab_pin.sym} 20 -500 0 1 {name=l88 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -500 0 0 {name=MDP2 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 140 -530 0 1 {name=l89 lab=VDD}
+C {devices/lab_pin.sym} 100 -500 0 0 {name=l90 lab=VDD}
+C {devices/lab_pin.sym} 140 -470 0 1 {name=l91 lab=VDD}
+C {devices/lab_pin.sym} 140 -500 0 1 {name=l92 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=MDQ1 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -530 0 1 {name=l93 lab=VDD}
+C {devices/lab_pin.sym} 980 -500 0 0 {name=l94 lab=VDD}
+C {devices/lab_pin.sym} 1020 -470 0 1 {name=l95 lab=VDD}
+C {devices/lab_pin.sym} 1020 -500 0 1 {name=l96 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -500 0 0 {name=MDQ2 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 -530 0 1 {name=l97 lab=VDD}
+C {devices/lab_pin.sym} 1100 -500 0 0 {name=l98 lab=VDD}
+C {devices/lab_pin.sym} 1140 -470 0 1 {name=l99 lab=VDD}
+C {devices/lab_pin.sym} 1140 -500 0 1 {name=l100 lab=VDD}
+T {VBP GROUP DUMMIES} -20 -590 0 0 0.3 0.3 {}
+T {VBP2 GROUP DUMMIES} 1000 -590 0 0 0.3 0.3 {}
