@@ -40,7 +40,7 @@ rect nwell 0.6 $well_bottom $cell_east $well_top
 foreach group {VBP VBP2} {
     set x $vdd_rail($group)
     tie n [expr {$x + 0.35}] [expr {$well_bottom + 0.5}] [expr {$x + 1.35}] [expr {$well_top - 0.5}]
-    rect m1 $x [expr {$well_bottom + 0.5}] [expr {$x + 1.7}] [expr {$well_top - 0.1}]
+    rect m1 $x [expr {$well_bottom + 0.5}] [expr {$x + 1.9}] [expr {$well_top - 0.1}]
 }
 rect m1 $vdd_rail(VBP) [expr {$well_top - 0.9}] $cell_east [expr {$well_top - 0.1}]
 pin VDD m1 [expr {$cell_east - 0.5}] [expr {$well_top - 0.5}]
