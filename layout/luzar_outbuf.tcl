@@ -6,9 +6,9 @@ load luzar_outbuf -silent
 # VSS rail with its substrate tie at the bottom, M1 over it, M2 in the well above, and the
 # VDD rail over the well tie at the top. OUT and O2 rise on Metal3 to their pads.
 set device_x 0.7                              ;# left contacts, so the OUT track starts at x = 0
-set nmos_y 1.45
-set pmos_y 3.05
-set well_tie_y [expr {$pmos_y + 1.15}]        ;# lower edge of the 1 um well tie
+set nmos_y 1.2
+set pmos_y [expr {$nmos_y + 1.2}]
+set well_tie_y [expr {$pmos_y + 1.05}]        ;# lower edge of the 1 um well tie
 set top_y [expr {$well_tie_y + 1.3}]
 set width 6.0
 set pad 0.6
@@ -21,7 +21,7 @@ rect m1 0 0 $width 0.8
 tie p 0.3 0.25 [expr {$width - 0.3}] 0.55
 pin VSS m1 0.4 0.4
 
-rect nwell 0 [expr {$pmos_y - 0.6}] $width $top_y
+rect nwell 0 [expr {$pmos_y - 0.5}] $width $top_y
 tie n 0.3 $well_tie_y [expr {$width - 0.3}] [expr {$well_tie_y + 1.0}]
 rect m1 0 [expr {$well_tie_y - 0.1}] $width [expr {$well_tie_y + 1.1}]
 pin VDD m1 [expr {$width - 0.4}] [expr {$well_tie_y + 0.5}]
