@@ -25,10 +25,14 @@ build/rtl/luzar_trim.vvp: rtl/luzar_trim.sv rtl/luzar_cosim.sv
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := luzar_core luzar_bias luzar_ladder luzar_outbuf
-LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+LEAVES_DRAWN := luzar_core luzar_bias luzar_ladder luzar_outbuf
+LAYOUTS := $(LEAVES_DRAWN:%=build/layout/%.gds) build/layout/luzar_analog.gds
 
 layout: $(LAYOUTS)
+
+# The assembly reads the leaves' layouts and the port lists of their netlists.
+build/layout/luzar_analog.gds: $(LEAVES_DRAWN:%=build/layout/%.gds) $(NETLISTS) netlist/luzar_analog.spice \
+	netlist/luzar_core.spice
 
 # Magic reports a failing device generator on stderr only, so any output there fails the build.
 build/layout/%.gds: layout/%.tcl layout/luzar_draw.tcl
@@ -38,8 +42,12 @@ build/layout/%.gds: layout/%.tcl layout/luzar_draw.tcl
 	@if [ -s build/layout/$*.err ]; then cat build/layout/$*.err; rm -f $@; false; fi
 	@test -s $@
 
-layout-plot: build/layout/luzar_core.gds
-	tclsh layout/luzar_core_plot.tcl $< doc/luzar_core_layout.png
+layout-plot: $(LAYOUTS)
+	tclsh layout/luzar_plot.tcl build/layout/luzar_core.gds doc/luzar_core_layout.png
+	tclsh layout/luzar_plot.tcl build/layout/luzar_analog.gds doc/luzar_analog_layout.png
+	for cell in luzar_bias luzar_ladder luzar_outbuf; do \
+		tclsh layout/luzar_plot.tcl build/layout/$$cell.gds doc/$${cell}_layout.png 400 || exit 1; \
+	done
 
 # CHECKS
 test: all

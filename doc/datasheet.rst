@@ -441,7 +441,7 @@ Layout
 .. image:: luzar_core_layout.png
 
 luzar_core (comparator and trim DAC), 91.6 by 103.6 um, drawn by ``layout/luzar_core.tcl`` from the kit's device
-generators and plotted from its GDS by ``layout/luzar_core_plot.tcl``. The bias mirror, the ladder, the output
+generators and plotted from its GDS by ``layout/luzar_plot.tcl``. The bias mirror, the ladder, the output
 inverter and the trim logic are not drawn yet, so the macro's outline is not given here.
 
 Trim logic

@@ -155,7 +155,7 @@ Layout plot in batch mode
 -------------------------
 
 Magic's ``plot pnm`` under ``-dnull`` drew only cell outlines. The layout plot is drawn by
-``layout/luzar_core_plot.tcl`` from the GDS, through the rule script's reader.
+``layout/luzar_plot.tcl`` from the GDS, through the rule script's reader.
 
 Wire loads estimated ten times low
 ----------------------------------
@@ -378,3 +378,25 @@ against transistor:
 
 The worst is +11.84 % at slow, tap 0.4 V, rising edge (208.8 ns against 186.7 ns), inside the ±15 % of
 model_delay but not the ±8 % aimed at. The logic bench gave 0 failures and 0 reset unknowns with this model.
+
+Output buffer Metal2 at its stacked vias
+----------------------------------------
+
+The first GDS of luzar_outbuf failed M2.d (0.09 um2 against 0.144), because each drain's via1 and via2 stack had
+only a 0.3 x 0.3 um Metal2 pad. One Metal2 strap now joins both drain stacks, which also ties the drains a second
+time. The source straps keep the contact's own 0.26 um width, because the gate contact's Metal1 comes within
+0.11 um of the source contact and a 0.3 um strap would break M1.b.
+
+Operating point failure read as a figure
+----------------------------------------
+
+The first bias branch deck guarded its figures with ``length(i(...)) < 1``. When the operating point fails
+outright ngspice makes no vectors at all, an ``if`` on a missing vector is false, and the deck printed
+``vbp_error_pct =`` with no value. The deck test with an open mirror line caught it. The figures now sit in the
+true branch of ``length(...) > 0 & ...``, so a missing vector and an empty one both give an error line.
+
+Bias rail short of the cell edge
+--------------------------------
+
+The east VDD rail of luzar_bias first stopped 0.2 um inside the n-well edge, which sets the bounding box, so only
+the top strap reached the edge that the assembly joins. The rail now runs to the edge.

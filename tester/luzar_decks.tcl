@@ -37,11 +37,35 @@ proc luzar::node_name {code} {
 }
 
 # DECK PARTS
+# Once sign-off supplies the drawn macro, its hand-written netlist is left out and the core's
+# inner nets carry the flat names of the extraction (xcore_n2 for xcore.n2).
+proc luzar::macro_extracted {setup} {
+    set path [dict get $setup netlist]
+    if {![file readable $path]} {
+        return 0
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [regexp -nocase -line {^\.subckt\s+luzar_analog\s} $text]
+}
+
+proc luzar::core_net {setup net} {
+    if {[luzar::macro_extracted $setup]} {
+        return xdut.xcore_$net
+    }
+    return xdut.xcore.$net
+}
+
 proc luzar::includes {setup files} {
+    set extracted [luzar::macro_extracted $setup]
     set lines [list \
         ".include [dict get $setup header]" \
         ".include [dict get $setup netlist]"]
     foreach file $files {
+        if {$extracted && $file eq "netlist/luzar_analog.spice"} {
+            continue
+        }
         lappend lines ".include [file join [dict get $setup root] $file]"
     }
     return [join $lines \n]

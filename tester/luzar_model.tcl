@@ -68,7 +68,7 @@ proc luzar::free_deck {setup} {
         {echo "tap_ref = $&tap"} \
         {set tap_value = "$&tap"}]
     lappend lines {*}[luzar::trip_lines 0 wide $setup] \
-        "meas dc n2_trip find v(xdut.xcore.n2) when v(out)=$level rise=1"
+        "meas dc n2_trip find v([luzar::core_net $setup n2]) when v(out)=$level rise=1"
     foreach code {31 -31} {
         lappend lines {*}[luzar::trip_lines $code wide $setup]
     }
@@ -81,13 +81,13 @@ proc luzar::free_deck {setup} {
                 {set level = "$&level"} \
                 {alter vsig dc = $level} \
                 op \
-                "let n2_$side = v(xdut.xcore.n2)" \
+                "let n2_$side = v([luzar::core_net $setup n2])" \
                 "echo \"n2_${side}_[luzar::millivolt_label $millivolts]mv = \$&n2_$side\""
         }
     }
 
     lappend lines {alter vsig dc = $trip_z0} {ac dec 20 1k 100meg}
-    lappend lines {*}[luzar::ac_lines v(xdut.xcore.n2) voc]
+    lappend lines {*}[luzar::ac_lines v([luzar::core_net $setup n2]) voc]
     lappend lines {echo "deck_end = 1"} .endc .end {}
     return [join $lines \n]
 }
@@ -108,9 +108,9 @@ proc luzar::forced_deck {setup values} {
     set lines [list \
         [luzar::model_head $setup "* luzar model parameters with n2 and o2 forced, tap [dict get $setup tap]"] \
         [format "vsig sig 0 dc %.7f ac 1" $trip] \
-        [format "vforce xdut.xcore.n2 0 dc %.6f ac 0" $n2_trip] \
+        [format "vforce %s 0 dc %.6f ac 0" [luzar::core_net $setup n2] $n2_trip] \
         [format "vo2 xdut.o2 0 dc %.6f ac 0" [dict get $values inv_trip]] \
-        {cn1 xdut.xcore.n1 n1_ground 1e-21} \
+        "cn1 [luzar::core_net $setup n1] n1_ground 1e-21" \
         {vn1 n1_ground 0 dc 0} \
         {} .control \
         [format "dc vsig %.7f %.7f 0.5m" [expr {$trip - 0.2}] [expr {$trip + 0.2}]] \

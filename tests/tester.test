@@ -213,6 +213,26 @@ test decks-macro {the macro keeps its pin order and its analog instance first} -
 } -result [list [join {VDD VSS VIN VREF IBIAS CLK RST_N START LOAD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
     TAP0 TAP1 TAP2 OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DONE} { }] xanalog]
 
+test decks-extracted-macro {a netlist that holds the drawn macro drops its hand-written one} -setup {
+    set folder [makeDirectory extracted-macro]
+    set extracted [file join $folder extracted.spice]
+    set leaves [file join $folder leaves.spice]
+    set channel [open $extracted w]
+    puts $channel "* luzar_analog, extracted by Magic\n.subckt luzar_analog VDD VSS OUT\nX0 OUT VSS VSS VSS sg13_lv_nmos w=1u l=1u\n.ends"
+    close $channel
+    set channel [open $leaves w]
+    puts $channel ".subckt luzar_core VDD VSS O2\n.ends\n* no luzar_analog here"
+    close $channel
+} -body {
+    set result {}
+    foreach netlist [list $extracted $leaves /no/such/netlist.spice] {
+        set setup [dict create root /r header /h.spice netlist $netlist]
+        set text [luzar::includes $setup {netlist/luzar_analog.spice netlist/luzar.spice}]
+        lappend result [llength [split $text \n]] [luzar::core_net $setup n2]
+    }
+    set result
+} -result {3 xdut.xcore_n2 4 xdut.xcore.n2 4 xdut.xcore.n2}
+
 test decks-code-lines {a code is set on the six control sources} -body {
     luzar::set_code_lines -5 1.2
 } -result [list {alter v.xcontrols.vtrim0 dc=1.2} {alter v.xcontrols.vtrim1 dc=0} \

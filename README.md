@@ -66,7 +66,7 @@ unit, the bit and sign switches with the local inverters, the input pair above t
 above the M7 units. The pair and the mirror are ABBA with a dummy at each end, the DAC reference copy sits in the
 middle of the 16 tail units, and the DAC units follow the common-centroid sequence named in the script. The pair
 has a well of its own tied to its common source. The plot shows Activ, GatPoly, pSD, NWell and Metal1 to Metal3
-(`make layout-plot`, drawn by `layout/luzar_core_plot.tcl` from the GDS).
+(`make layout-plot`, drawn by `layout/luzar_plot.tcl` from the GDS).
 
 `signoff run signoff/luzar_core.toml` signs the drawn core off on its own: the kit's KLayout DRC deck, LVS
 (Magic extraction against the schematic, netgen), extraction with capacitance only, and three rows on the core
