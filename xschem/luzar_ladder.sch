@@ -22,8 +22,9 @@ is twice the NMOS width for the upper half. The CAL switch carries
 no DC current and adds no offset during the trim pass. Leakage of
 the open run switch flows through the CAL switch only (7 uV at the
 fast corner with VIN at VDD).} 2280 500 0 0 0.3 0.3 {}
-T {Estimated wire loads are 10 fF on the tap line (about 80 um
-of Metal2 past eight switches to the comparator) and 5 fF on inp.} 2700 -100 0 0 0.3 0.3 {}
+T {RD1 and RD2 are the dummy strips at the two ends of the
+drawn array. Both ends sit on VSS, so every active unit
+has a strip of the same kind on each side.} -560 840 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -700 -900 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -700 -870 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -700 -840 0 0 {name=p3 lab=VREF}
@@ -272,9 +273,9 @@ C {devices/lab_pin.sym} 2540 370 0 1 {name=l171 lab=VIN}
 C {devices/lab_pin.sym} 2500 400 0 0 {name=l172 lab=CAL}
 C {devices/lab_pin.sym} 2540 400 0 1 {name=l173 lab=VDD}
 C {devices/lab_pin.sym} 2540 430 0 1 {name=l174 lab=INP}
-C {sg13g2_pr/cap_cpara.sym} 2760 200 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2760 400 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2760 170 0 1 {name=l175 lab=TAP}
-C {devices/lab_pin.sym} 2760 230 0 1 {name=l176 lab=VSS}
-C {devices/lab_pin.sym} 2760 370 0 1 {name=l177 lab=INP}
-C {devices/lab_pin.sym} 2760 430 0 1 {name=l178 lab=VSS}
+C {sg13g2_pr/rppd.sym} -300 600 0 0 {name=RD1 w=0.5e-6 l=27.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 -600 0 0 {name=RD2 w=0.5e-6 l=27.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -300 570 0 0 {name=l175 lab=VSS}
+C {devices/lab_pin.sym} -300 630 0 0 {name=l176 lab=VSS}
+C {devices/lab_pin.sym} -300 -630 0 0 {name=l177 lab=VSS}
+C {devices/lab_pin.sym} -300 -570 0 0 {name=l178 lab=VSS}

@@ -1,0 +1,55 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] deck_harness.tcl]
+
+set scratch [makeDirectory ladder]
+
+# The stand-in takes one error for each tap, in volts, and the settings here fill in the rest.
+proc run {name errors {settings {}}} {
+    set stub {replace {../build/xschem/luzar_ladder.spice {stub_ladder.spice}}
+        stub_cal_shift 0 stub_dead_tap -1}
+    foreach error $errors tap {0 1 2 3 4 5 6 7} {
+        lappend stub stub_tap_error$tap $error
+    }
+    deck::run [file join $::scratch $name] ladder_taps [dict merge $stub $settings]
+}
+
+# TAP ERROR
+# The deck compares TAP with VREF x (7 + k)/21, so a ratio taken from the wrong end or a
+# shifted tap would miss by a whole unit step of 28.6 mV. The tests allow 1 uV.
+test taps-known {one tap 0.4 mV high, the others exact} -body {
+    deck::expect [run taps-known {0 0 0 0.4m 0 0 0 0}] {tap_error_mv 0.4 cal_shift_uv 0} 0.001
+} -result ok
+
+test taps-worst-first {tap 0 is the worst and lies below its ratio} -body {
+    deck::expect [run taps-worst-first {-0.7m 0.2m -0.1m 0.3m 0 0.1m -0.2m 0.5m}] \
+        {tap_error_mv 0.7 cal_shift_uv 0} 0.001
+} -result ok
+
+test taps-worst-last {tap 7 is the worst and tap 0 the next} -body {
+    deck::expect [run taps-worst-last {-0.5m 0.2m -0.1m 0.3m 0 0.1m -0.2m 0.9m}] \
+        {tap_error_mv 0.9 cal_shift_uv 0} 0.001
+} -result ok
+
+test taps-slow-corner {a 0.25 mV error at tap 5 with the slow corner's supply} -body {
+    deck::expect [run taps-slow-corner {0 0 0 0 0 -0.25m 0 0} {vdd 1.08}] \
+        {tap_error_mv 0.25 cal_shift_uv 0} 0.001
+} -result ok
+
+# A TAP that moves with CAL would shift the trim pass's reference, so the deck reports it.
+test taps-cal-shift {CAL high moves TAP by 30 uV} -body {
+    deck::expect [run taps-cal-shift {0 0 0 0 0 0 0 0} {stub_cal_shift 30u}] \
+        {tap_error_mv 0 cal_shift_uv 30} 0.01
+} -result ok
+
+test taps-dead-select {a tap whose select line is cut gives no figure} -body {
+    deck::voided [run taps-dead-select {0 0 0 0 0 0 0 0} {stub_dead_tap 4}] \
+        {error: TAP is half a unit step*} {tap_error_mv cal_shift_uv}
+} -result void
+
+test taps-no-reference {a VREF that does not reach the ladder gives no figure} -body {
+    deck::voided [run taps-no-reference {0 0 0 0 0 0 0 0} {vref 0}] \
+        {error: *} {tap_error_mv cal_shift_uv}
+} -result void
+
+cleanupTests
