@@ -5,7 +5,7 @@ load luzar_ladder -silent
 
 # FLOORPLAN
 # The resistor array lies along x above the south VSS rail, the switch columns above it.
-# Strips run east to west, so the links alternate between the west and east ends.
+# Strips lie along x, so the links alternate between the west and east ends.
 set array_x 18.2                              ;# centre of every strip
 set contact_offset 14.03                      ;# strip centre to end contact
 set array_y 2.4
@@ -38,14 +38,15 @@ proc narrow_gate {name} {
     return [list $x [expr {$y + 0.70}]]
 }
 
-# The kit moves the drain contact of a 0.15 um device 0.06 um further out
-proc drain_x {name} {
+# The kit moves the east contact of a 0.15 um device 0.06 um further out
+proc east_contact_x {name} {
     expr {[left $name] + ([width $name] < 0.3 ? 0.57 : 0.51)}
 }
 
 proc resistor {x y} {
     global resistor_cell
     if {![info exists resistor_cell]} {
+        # 55 squares, 14.3 kOhm a unit, so the string draws 2 uA from 0.6 V
         set resistor_cell [magic::gencell_makecell sg13g2::rppd w 0.5 l 27.5 m 1 nx 1 \
             bar 0 guard 0 vias 0]
     }
@@ -133,7 +134,7 @@ land VREF $strip_y(21)
 # SWITCH COLUMNS
 # Every column has the same layout: the transmission gate on the west, its local inverter
 # on the east, the NMOS halves in one row and the PMOS halves in the n-well above. Gates
-# face north, so the drains reach the buses below each row on Metal2.
+# face north, so the TAP and INP sides reach the buses below each row on Metal2.
 set n_bus [expr {$n_y - 1.0}]
 set p_bus [expr {$p_y - 1.4}]                 ;# clears the 2 um run PMOS
 
@@ -144,9 +145,9 @@ proc column {x left gate inverted} {
     track $inverted [expr {$x + 1.8}]
     track $gate [expr {$x + 3.4}]
 
-    device MN_$suffix nmos 1 0.13 $x $n_y
-    device MP_$suffix pmos 1 0.13 $x $p_y
-    device MNI_$suffix nmos 0.15 0.13 [expr {$x + 2.2}] $n_y
+    device MN_$suffix nmos 1 0.13 $x $n_y                       ;# 1 to 7 kOhm against the 75 kOhm tap
+    device MP_$suffix pmos 1 0.13 $x $p_y                       ;# MN's size, to cancel part of its charge
+    device MNI_$suffix nmos 0.15 0.13 [expr {$x + 2.2}] $n_y    ;# minimum, the selects are static
     device MPI_$suffix pmos 0.3 0.13 [expr {$x + 2.2}] $p_y
 
     foreach name [list MN_$suffix MP_$suffix] bus [list $n_bus $p_bus] {
@@ -160,7 +161,8 @@ proc column {x left gate inverted} {
         $::track_x($inverted) [expr {[gate_y MP_$suffix] + 0.03}]
     land $inverted [expr {[gate_y MP_$suffix] + 0.03}]
 
-    # Inverter: the input contact is the west one, so the output meets its track there
+    # Inverters: the output is the west contact, next to its track, and the output via gets
+    # a Metal2 piece large enough for M2.d
     foreach name [list MNI_$suffix MPI_$suffix] {
         lassign [narrow_gate $name] gate_via_x gate_via_y
         jumper $gate $gate_via_x $gate_via_y
@@ -168,11 +170,11 @@ proc column {x left gate inverted} {
         jumper $inverted $x_ear [row_y $name]
         rect m2 [expr {$x_ear - 0.15}] [expr {[row_y $name] - 0.3}] [expr {$x_ear + 0.15}] [expr {[row_y $name] + 0.3}]
     }
-    set drain [drain_x MNI_$suffix]
-    rect m1 [expr {$drain - 0.13}] [expr {$tie_y + 0.4}] [expr {$drain + 0.13}] $n_y
-    set drain [drain_x MPI_$suffix]
-    rect m1 [expr {$drain - 0.05}] [expr {$p_y - 0.08}] [expr {$drain + 0.75}] [expr {$p_y + 0.08}]
-    rect m1 [expr {$drain + 0.45}] [expr {$p_y - 0.08}] [expr {$drain + 0.75}] [expr {$rail_y + 0.1}]
+    set source [east_contact_x MNI_$suffix]
+    rect m1 [expr {$source - 0.13}] [expr {$tie_y + 0.4}] [expr {$source + 0.13}] $n_y
+    set source [east_contact_x MPI_$suffix]
+    rect m1 [expr {$source - 0.05}] [expr {$p_y - 0.08}] [expr {$source + 0.75}] [expr {$p_y + 0.08}]
+    rect m1 [expr {$source + 0.45}] [expr {$p_y - 0.08}] [expr {$source + 0.75}] [expr {$rail_y + 0.1}]
 }
 
 for {set column 0} {$column < 8} {incr column} {
@@ -195,7 +197,7 @@ track run_cal [expr {$run_x + 1.2}]
 track run_cal_n [expr {$run_x + 1.8}]
 track INP [expr {$run_x + 2.6}]
 device MNR nmos 1 0.13 $run_x $n_y
-device MPR pmos 2 0.13 $run_x $p_y
+device MPR pmos 2 0.13 $run_x $p_y                              ;# twice MNR, for VIN in the upper half
 foreach name {MNR MPR} bus [list $n_bus $p_bus] {
     jumper VIN $run_x [row_y $name]
     rect m2 [expr {$run_x + 0.41}] [expr {$bus - 0.15}] [expr {$run_x + 0.61}] [row_y $name]

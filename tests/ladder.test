@@ -7,7 +7,7 @@ set scratch [makeDirectory ladder]
 # The stand-in takes one error for each tap, in volts, and the settings here fill in the rest.
 proc run {name errors {settings {}}} {
     set stub {replace {../build/xschem/luzar_ladder.spice {stub_ladder.spice}}
-        stub_cal_shift 0 stub_dead_tap -1}
+        stub_cal_shift 0 stub_vin_slope 0 stub_dead_tap -1}
     foreach error $errors tap {0 1 2 3 4 5 6 7} {
         lappend stub stub_tap_error$tap $error
     }
@@ -34,6 +34,12 @@ test taps-worst-last {tap 7 is the worst and tap 0 the next} -body {
 test taps-slow-corner {a 0.25 mV error at tap 5 with the slow corner's supply} -body {
     deck::expect [run taps-slow-corner {0 0 0 0 0 -0.25m 0 0} {vdd 1.08}] \
         {tap_error_mv 0.25 cal_shift_uv 0} 0.001
+} -result ok
+
+# Leakage into the tap grows with VIN, so the worst case is at VIN = VDD, 0.6 mV here
+test taps-vin-high {an error that appears only with VIN at the upper rail} -body {
+    deck::expect [run taps-vin-high {0 0 0 0 0 0 0 0} {stub_vin_slope 0.5m}] \
+        {tap_error_mv 0.6 cal_shift_uv 0} 0.001
 } -result ok
 
 # A TAP that moves with CAL would shift the trim pass's reference, so the deck reports it.
