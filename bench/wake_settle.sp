@@ -23,18 +23,18 @@ xload load_out OUT VDD 0 sg13g2_inv_1
 cload OUT 0 10f
 
 .control
-save v(VDD) v(OUT) v(xdut.xcore.xdac_reference)
+save v(VDD) v(OUT) v(xdut.xcore.xdac.reference)
 tran 50n 100u
 
 * SETTLING
 * The final value is the mean of the last 10 us. The settling time is the last moment the
 * reference is more than 1 mV from it, counted from the start of the ramp.
 let final = -1
-meas tran final avg v(xdut.xcore.xdac_reference) from=90u to=100u
+meas tran final avg v(xdut.xcore.xdac.reference) from=90u to=100u
 if final < 0.05 | final > 0.6
   echo error: reference final value out of range
 else
-  let error_mv = abs(v(xdut.xcore.xdac_reference) - final)*1e3
+  let error_mv = abs(v(xdut.xcore.xdac.reference) - final)*1e3
   let late = -1
   meas tran late when error_mv=1 cross=last
   if late < 0

@@ -6,7 +6,8 @@ CPU time) rather than by simulation. The table keeps each fault that held, in th
 the row or test that now covers it. Cases A1 and A2 came from a second reading of the plan, and A3 from the first
 transistor runs, which changed the bias architecture and was reviewed the same way. Cases L1 to L5 came from the
 review of the plan for the layout, the model and the logic flow, and D1 to D6 are the layout decisions of the drawn
-core that a reviewer would question. Severity is fatal (the macro misses its main figure), serious (a binding row
+core that a reviewer would question. M1 to M4 came from the review of the plan for the rest of the drawn macro and
+the two modes; a case whose cover comes with a mode not yet built is marked open. Severity is fatal (the macro misses its main figure), serious (a binding row
 fails or has no margin at some corner) or minor. Rows of the sign-off configuration are named as in
 ``signoff/luzar.limits.toml`` and ``signoff/luzar.toml``; a row that still stands in ``signoff/pending`` is marked
 open.
@@ -204,3 +205,34 @@ open.
        nanoseconds, against 6 us between a code change and the decision that reads it.
      - Rows ``trim_code`` and ``offset_trimmed`` on the extracted core, in which every decision follows such an
        edge.
+   * - M1
+     - The DAC reference is the slowest line at power-up and at a wake. One tail unit (about 125 nA) charges the
+       gates of 45 DAC units of 40 um2, so a pass at 4 MHz started at once takes its first magnitude decision
+       while each unit carries about a quarter of its current, and keeps a bit wrongly.
+     - serious
+     - The datasheet states how long after VDD and IBIAS a pass may start, from the power-up bench
+       ``bench/wake_settle.sp`` on the drawn macro at tt and slow. A wake count in the logic and the reference
+       pulled to VSS while asleep come with the power-down mode.
+     - The datasheet's power-up figure (run DS). Open: the pass from the first allowed clock after power-up and
+       after EN rises, and the logic bench case with START one clock after EN, come with the power-down mode.
+   * - M2
+     - A false OUT pulse at every wake. After a sleep n2 reaches M6's trip level while n1, about 1 pF, has moved
+       some 30 mV, so o2 falls and OUT goes high for 0.3 us or more with VIN below the threshold.
+     - serious
+     - o2 held at VDD, and the hysteresis sign on the OUT-low side, until an analog wake timer runs out.
+     - Open: the row that counts OUT edges after EN rises and after power-up comes with the power-down mode.
+   * - M3
+     - The power-down current read from an ideal IBIAS source, which forces its current through the open switch,
+       reads 20 times the limit or drives the operating point off.
+     - serious
+     - Every bench that runs power-down feeds IBIAS from a kit PMOS mirror on VDD, and the row counts its current.
+     - Open: the power-down bench comes with the power-down mode.
+   * - M4
+     - Drawing the macro before the modes. A floorplan written as fixed coordinates would be redrawn for each
+       mode, and a redraw of the core had moved n1's load from 3 to 51 fF.
+     - serious
+     - ``layout/luzar_analog.tcl`` computes its floorplan from the leaves' bounding boxes and port labels, read
+       from their layouts, so a mode adds only its own straps. The script stops on any two Metal4 lines of
+       different nets that come too close, so a leaf that moves a port cannot short a strap silently.
+     - LVS, DRC and the LEF check of ``signoff/luzar_analog.toml``, and every row of ``signoff/luzar.toml``
+       on the extracted macro, in each CI run.

@@ -1,5 +1,13 @@
 source [file join [file dirname [info script]] luzar_draw.tcl]
 
+# Magic puts a 0.19 um cut on a 10 nm grid inside a via area, so a 0.2 um area whose edges fall off that
+# grid, as a label's position may place it, gets no cut at all. The assembly's vias are 0.26 um across.
+proc via {level x y} {
+    rect via$level [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m$level [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    rect m[expr {$level + 1}] [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+}
+
 # LEAVES
 # The leaves are read as they were written and kept read-only, so the kit's layers in them go out unchanged.
 gds readonly true
@@ -223,10 +231,9 @@ set vss_ring [expr {$ring_width + $ring_space}]
 ring VDD $vdd_ring
 ring VSS $vss_ring
 
-# Metal1 from a leaf's rail, at the height of its label, to a ring's vertical side
+# Metal1 from a leaf's rail label to a ring's vertical side
 proc rail_to_ring {instance net side ring} {
-    lassign [at $instance $net] x_label y
-    set x_from [edge $instance $side]
+    lassign [at $instance $net] x_from y
     set x [expr {$side eq "west" ? $ring + 1.0 : $::width - $ring - 1.0}]
     rect m1 $x_from [expr {$y - 0.4}] [expr {$side eq "west" ? $x - 0.5 : $x + 0.5}] [expr {$y + 0.4}]
     rect m2 [expr {$x - 0.45}] [expr {$y - 0.2}] [expr {$x + 0.45}] [expr {$y + 0.2}]

@@ -5,7 +5,4 @@ xladder VDD VSS VREF VIN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 CAL inp tap luz
 xcore VDD VSS inp tap vbp vbp2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF o2 luzar_core
 xout VDD VSS o2 OUT luzar_outbuf
 
-* ROUTE LOADS
-* About 20 um of Metal2 from the core's o2 pin to the inverter, which is not drawn yet.
-xwire_o2 o2 VSS cparasitic C=1.5f
 .ends luzar_analog

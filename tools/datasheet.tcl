@@ -23,12 +23,12 @@ set benches {
     {[[bench]]}
     {name = "clock"}
     {command = "tclsh tester/luzar_tester.tcl clock"}
-    {cell = ["luzar_bias", "luzar_ladder", "luzar_core", "luzar_outbuf", "sg13g2_buf_1", "sg13g2_inv_1"]}
+    {cell = ["luzar_analog", "sg13g2_buf_1", "sg13g2_inv_1"]}
     {}
     {[[bench]]}
     {name = "drift"}
     {command = "tclsh tester/luzar_tester.tcl drift"}
-    {cell = ["luzar_bias", "luzar_ladder", "luzar_core", "luzar_outbuf", "sg13g2_buf_1", "sg13g2_inv_1"]}
+    {cell = ["luzar_analog", "sg13g2_buf_1", "sg13g2_inv_1"]}
     {}
 }
 

@@ -8,6 +8,10 @@ rbias IBIAS VSS 100k
 .ends luzar_analog
 
 .subckt stub_wake_core VDD VSS
-bref xdac_reference VSS v={stub_ref}*(1-exp(-time/{stub_tau}))
-rref xdac_reference VSS 1meg
+xdac VDD VSS stub_wake_dac
 .ends stub_wake_core
+
+.subckt stub_wake_dac VDD VSS
+bref reference VSS v={stub_ref}*(1-exp(-time/{stub_tau}))
+rref reference VSS 1meg
+.ends stub_wake_dac
