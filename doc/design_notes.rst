@@ -400,3 +400,41 @@ Bias rail short of the cell edge
 
 The east VDD rail of luzar_bias first stopped 0.2 um inside the n-well edge, which sets the bounding box, so only
 the top strap reached the edge that the assembly joins. The rail now runs to the edge.
+
+Ladder deck node merged with TAP
+--------------------------------
+
+ngspice node names ignore case, so a helper node named ``tap`` in the first ladder deck merged with the TAP port,
+and every run stopped with "timestep too small". The helper node is now ``tapindex``.
+
+Ladder strips without EXTBlock
+------------------------------
+
+Magic writes no EXTBlock (111/0) over rppd, even after flattening, although the kit's output style has a rule for
+it, and without it Magic's own GDS reader does not see the strips as resistors. The ladder script adds one
+EXTBlock box over the array to the GDS after writing it. The kit's generator, called in a fresh cell, also printed
+"Box tool must be present" on stderr, which fails the build, so the script sets the box before loading the cell.
+
+Narrow switches of the ladder
+-----------------------------
+
+At 0.15 um width the kit places the east contact at x + 0.57 um and the gate contact 0.29 to 0.45 um above the
+row, so ``small_gate`` of the shared procedures put Metal1 0.135 um from the contacts. The ladder has its own
+procedures for these devices. Its first DRC run also found a 0.09 um2 Metal2 pad at the inverter outputs (M2.d),
+an n-well edge flush with the well tie (NW.e) and the TAP pad 0.1 um from SEL7's (M3.b).
+
+Tap moved by leakage at the fast corner
+---------------------------------------
+
+The ladder deck reads each tap with VIN at both rails and CAL at both levels. At the fast corner with VIN at VDD the
+open CAL switch leaks into the tap and moves it by 0.25 mV, and during CAL the open run switch leaks through the CAL
+switch by 0.18 mV, where the schematic had estimated 7 uV. The second moves both comparator inputs together, so the
+trim is not affected, and both sit inside the 1 mV of the tap row. The schematic note now gives the deck's figures.
+
+Assembly vias without a cut
+---------------------------
+
+The first assembled macro passed DRC but failed LVS: every strap to the ladder's pads was open. Magic places a
+0.19 um cut on a 10 nm grid inside a via area, and a 0.2 um area whose edges fall on odd 5 nm steps, as the ladder's
+flipped pad positions gave, gets no cut at all, so Metal3 and Metal4 only overlapped. The assembly draws its vias
+0.26 um across, which always holds a cut.

@@ -35,6 +35,8 @@ proc tie {kind x1 y1 x2 y2} {
 
 # One transistor from the kit's generator, gate contact on top, left contact centred at (x, y).
 # Devices narrower than 1 um get no vias from the generator, whose via pads break M2.b and M2.d there.
+# right and gate_y hold for devices 0.3 um wide or more. At 0.15 um the kit moves the east contact
+# and the gate contact, so such devices need their own positions (see the ladder's switches).
 proc device {name type w l x y} {
     global cells device
     set parameters [list w $w l $l nf 1 m 1 topc 1 botc 0]

@@ -18,10 +18,11 @@ gate charge cancels part of the NMOS charge on a SEL change.
 Local inverters are minimum size because SEL is static in use.} 380 500 0 0 0.3 0.3 {}
 T {CAL AND RUN SWITCHES} 2280 -320 0 0 0.4 0.4 {}
 T {The run switch passes VIN anywhere from 0 V to VDD, and its PMOS
-is twice the NMOS width for the upper half. The CAL switch carries
-no DC current and adds no offset during the trim pass. Leakage of
-the open run switch flows through the CAL switch only (7 uV at the
-fast corner with VIN at VDD).} 2280 500 0 0 0.3 0.3 {}
+is twice the NMOS width for the upper half. During the trim pass
+leakage of the open run switch flows through the CAL switch into the
+tap and moves both inputs together, so it adds no offset. With VIN at
+VDD it moves the tap by 2.5 uV at tt and 0.18 mV at the fast corner
+(ladder deck, extracted cell).} 2280 500 0 0 0.3 0.3 {}
 T {RD1 and RD2 are the dummy strips at the two ends of the
 drawn array. Both ends sit on VSS, so every active unit
 has a strip of the same kind on each side.} -560 840 0 0 0.3 0.3 {}
