@@ -194,15 +194,10 @@ foreach port {VREF VIN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 CAL} {
 edge_pin IBIAS [at xbias IBIAS]
 edge_pin OUT [at xout OUT]
 
-# Two Metal4 lines of different nets must not come closer than 0.21 um where their spans overlap
-foreach first $verticals {
-    foreach second $verticals {
-        lassign $first net_a x_a low_a high_a
-        lassign $second net_b x_b low_b high_b
-        if {$net_a ne $net_b && abs($x_a - $x_b) < 0.51 && $low_a < $high_b + 0.51 && $low_b < $high_a + 0.51} {
-            error "Metal4 lines of $net_a and $net_b clash at x = $x_a and $x_b"
-        }
-    }
+# A leaf that moves a port must not short two straps
+set clashes [line_clashes $verticals]
+if {[llength $clashes]} {
+    error "Metal4 lines too close: $clashes"
 }
 
 # SUPPLY RINGS

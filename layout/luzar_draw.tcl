@@ -115,3 +115,22 @@ proc small_gate {name net} {
     via 1 $x $y
     jumper $net $x $y
 }
+
+# CLASHES
+# Vertical lines as {net x low high}, 0.3 um wide. Two lines of different nets clash where they come
+# closer than Metal4's 0.21 um spacing, their ends included.
+proc line_clashes {lines} {
+    set clashes {}
+    set count [llength $lines]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $lines $i] net_a x_a low_a high_a
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $lines $j] net_b x_b low_b high_b
+            if {$net_a ne $net_b && abs($x_a - $x_b) < 0.51
+                    && $low_a < $high_b + 0.51 && $low_b < $high_a + 0.51} {
+                lappend clashes [list $net_a $net_b]
+            }
+        }
+    }
+    return $clashes
+}
