@@ -170,11 +170,12 @@ kept; a shorter n1 line would be the first change if the delay margin is needed.
 Corner crossings
 ----------------
 
-The crossings were run with ``make crossings`` on a clean clone of commit 93d15df, outside CI: the offset, gain,
-delay, supply and function benches at six corners that the specification's ranges allow, without mismatch, with the
-drawn core extracted (Magic, capacitance only) and the bias, ladder and inverter as schematics. The bench current
-goes with the process (0.9 uA with ss devices, 1.1 uA with ff). Every block kept working and every row was met, so
-no case was added as a row.
+The crossings were run with ``make crossings`` on a clean clone of commit 8601609, outside CI: the offset, gain,
+delay, supply and function benches at six corners that the specification's ranges allow, without mismatch, on the
+assembled macro extracted (Magic, capacitance only, the straps between the leaves included) with the kit cells
+from their own layouts. The bench current goes with the process (0.9 uA with ss devices, 1.1 uA with ff). The run
+took 2 min 53 s of wall time (16 min of CPU time). Every block kept working and every row was met, so no case was
+added as a row.
 
 .. list-table::
    :header-rows: 1
@@ -190,21 +191,21 @@ no case was added as a row.
      - Supply (uA)
    * - ff, 1.08 V, 85 C, bcs
      - 0
-     - -0.32
+     - -0.33
      - 23.61
      - 0.774
      - 65.8
-     - 194
-     - 161
+     - 197
+     - 166
      - 10.30
    * - ss, 1.32 V, 0 C, wcs
      - 0
-     - 0.24
+     - 0.23
      - 22.96
      - 0.753
      - 70.0
-     - 201
-     - 181
+     - 204
+     - 184
      - 8.51
    * - ss, 1.08 V, 85 C, wcs
      - 0
@@ -212,8 +213,8 @@ no case was added as a row.
      - 22.86
      - 0.750
      - 66.7
-     - 231
-     - 213
+     - 235
+     - 219
      - 8.35
    * - ff, 1.32 V, 0 C, bcs
      - 0
@@ -221,8 +222,8 @@ no case was added as a row.
      - 23.68
      - 0.777
      - 69.4
-     - 170
-     - 142
+     - 173
+     - 145
      - 10.49
    * - ff, 1.32 V, 85 C, wcs
      - 0
@@ -230,8 +231,8 @@ no case was added as a row.
      - 23.68
      - 0.777
      - 67.0
-     - 198
-     - 162
+     - 201
+     - 165
      - 10.03
    * - ss, 1.08 V, 0 C, bcs
      - 0
@@ -239,13 +240,16 @@ no case was added as a row.
      - 22.86
      - 0.750
      - 68.7
-     - 200
-     - 183
+     - 203
+     - 188
      - 8.76
 
 The supply current is the typical corner's row held here at every crossing; its 12 uA limit applies at typical
 only. The lowest gain (65.8 dB) is fast and hot at low supply, the case that the pair's headroom budget was set
-for, and the longest delay (231 ns) is slow and hot at low supply.
+for, and the longest delay (235 ns) is slow and hot at low supply. Against the earlier run on commit 93d15df, with
+the bias, ladder and inverter as schematics and estimated wire loads, the delays are 3 to 4 ns longer (231 against
+235 ns at the worst crossing) and the delays at tap 4 3 to 6 ns longer, the offsets moved by at most 0.01 mV, and the
+gain, trim and supply figures are unchanged to the digits shown.
 
 Density rules on the routed logic
 ---------------------------------
