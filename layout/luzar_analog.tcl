@@ -138,11 +138,11 @@ foreach instance {xcore xbias xladder xout} {
 
 # STRAPS
 # Metal4 runs vertically and Metal3 horizontally, except the o2 strap, which runs on Metal4 both ways
-# so that it crosses the core's vbp2 track. Every vertical Metal4 line is kept for the clash check.
-set verticals {}
-proc vertical {net x y1 y2} {
-    strap m4 $x $y1 $x $y2
-    lappend ::verticals [list $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+# so that it crosses the core's vbp2 track. Every Metal4 line is kept for the clash check.
+set metal4_lines {}
+proc metal4 {net x1 y1 x2 y2} {
+    strap m4 $x1 $y1 $x2 $y2
+    lappend ::metal4_lines [list $net $x1 $y1 $x2 $y2]
 }
 
 proc channel_link {net from to} {
@@ -150,11 +150,11 @@ proc channel_link {net from to} {
     lassign $to x2 y2
     set y [expr {$::channel_y + $::origin_y + [lsearch $::channel_nets $net] * $::channel_pitch}]
     via 3 $x1 $y1
-    vertical $net $x1 $y1 $y
+    metal4 $net $x1 $y1 $x1 $y
     via 3 $x1 $y
     strap m3 $x1 $y $x2 $y
     via 3 $x2 $y
-    vertical $net $x2 $y $y2
+    metal4 $net $x2 $y $x2 $y2
     via 3 $x2 $y2
 }
 
@@ -162,7 +162,7 @@ set top_edge [expr {$height - 0.15}]
 proc edge_pin {net from} {
     lassign $from x y
     via 3 $x $y
-    vertical $net $x $y $::top_edge
+    metal4 $net $x $y $x $::top_edge
     lappend ::edge_pins $net $x
 }
 
@@ -173,15 +173,15 @@ channel_link vbp2 [at xbias VBP2] [at xcore VBP2]
 lassign [at xbias VBP] x y
 lassign [at xcore VBP] x_core y_core
 via 3 $x $y
-vertical vbp $x $y $y_core
+metal4 vbp $x $y $x $y_core
 via 3 $x_core $y_core
 
 # o2 rises from the buffer's pad and turns west onto the top of the core's o2 track
 lassign [at xout O2] x y
 lassign [at xcore O2] x_core y_core
 via 3 $x $y
-vertical o2 $x $y $y_core
-strap m4 $x $y_core $x_core $y_core
+metal4 o2 $x $y $x $y_core
+metal4 o2 $x $y_core $x_core $y_core
 via 3 $x_core $y_core
 
 # Ports to the north edge
@@ -195,7 +195,7 @@ edge_pin IBIAS [at xbias IBIAS]
 edge_pin OUT [at xout OUT]
 
 # A leaf that moves a port must not short two straps
-set clashes [line_clashes $verticals]
+set clashes [line_clashes $metal4_lines]
 if {[llength $clashes]} {
     error "Metal4 lines too close: $clashes"
 }

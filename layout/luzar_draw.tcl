@@ -117,17 +117,24 @@ proc small_gate {name net} {
 }
 
 # CLASHES
-# Vertical lines as {net x low high}, 0.3 um wide. Two lines of different nets clash where they come
-# closer than Metal4's 0.21 um spacing, their ends included.
+# Straight lines as {net x1 y1 x2 y2}, each taken as 0.36 um wide, the width of a via pad at its ends. Two lines
+# of different nets clash where they come closer than the 0.21 um spacing of Metal3 and Metal4.
 proc line_clashes {lines} {
+    set boxes {}
+    foreach line $lines {
+        lassign $line net x1 y1 x2 y2
+        lappend boxes [list $net [expr {min($x1, $x2) - 0.18}] [expr {min($y1, $y2) - 0.18}] \
+            [expr {max($x1, $x2) + 0.18}] [expr {max($y1, $y2) + 0.18}]]
+    }
     set clashes {}
-    set count [llength $lines]
+    set count [llength $boxes]
     for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $lines $i] net_a x_a low_a high_a
+        lassign [lindex $boxes $i] net_a left_a bottom_a right_a top_a
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $lines $j] net_b x_b low_b high_b
-            if {$net_a ne $net_b && abs($x_a - $x_b) < 0.51
-                    && $low_a < $high_b + 0.51 && $low_b < $high_a + 0.51} {
+            lassign [lindex $boxes $j] net_b left_b bottom_b right_b top_b
+            set gap_x [expr {max($left_b - $right_a, $left_a - $right_b)}]
+            set gap_y [expr {max($bottom_b - $top_a, $bottom_a - $top_b)}]
+            if {$net_a ne $net_b && $gap_x < 0.21 && $gap_y < 0.21} {
                 lappend clashes [list $net_a $net_b]
             }
         }
