@@ -9,10 +9,10 @@ wake-on-event path of a wearable ECG patch, where it runs continuously from abou
 The comparator is a continuous-time, two-stage open-loop design with a CMOS output inverter. Its input offset is
 trimmed once in production at 27 C by an on-chip successive-approximation pass with both inputs on the selected
 tap. The 6-bit signed code is kept in the trim register and can be read out and loaded again after a reset.
-The main figures of the sign-off run (CI run of commit 98f1e2f, extracted core) are:
+The main figures of the sign-off run (CI run of commit da693a3, extracted macro) are:
 
-- Offset after trim at 27 C: -0.40 to +0.37 mV over the three corners (extracted core, mismatch samples).
-- Delay at 10 mV of overdrive: 204 ns at worst.
+- Offset after trim at 27 C: -0.39 to +0.39 mV over the three corners (extracted macro, mismatch samples).
+- Delay at 10 mV of overdrive: 207.6 ns at worst.
 - Supply current, ladder included: 7.84 uA with OUT low, 9.39 uA with OUT high (typical corner).
 - Trim pass of 50 clocks, about 50 us at the 1 MHz trim clock.
 
@@ -134,10 +134,22 @@ Operating conditions
      - 27
      -
      - C
+   * - Wait from VDD and IBIAS up to START
+     - 30
+     -
+     -
+     - us
 
 The corners of every run below are tt (1.2 V, 27 C, IBIAS 1.0 uA), slow (ss devices, 1.08 V, 0 C, resistors and
 capacitors wcs, IBIAS 0.9 uA) and fast (ff devices, 1.32 V, 85 C, bcs, IBIAS 1.1 uA), as in the sign-off
 configuration.
+
+The slowest node at power-up is the DAC reference, because one tail unit (about 125 nA) charges the gates of the
+45 DAC units. In the power-up bench (``bench/wake_settle.sp``, run DS below, extracted macro) VDD, VREF and IBIAS
+ramp together from zero over 1 us at 27 C, and the reference comes within 1 mV of its final value 21.0 us after
+the start of the ramp at tt (0.211 V) and 23.2 us at slow (0.234 V). A pass started earlier takes its first
+magnitude decisions while the units carry only part of their current, and can keep a bit wrongly. START must
+therefore wait at least 30 us after VDD and IBIAS are up. The trim logic does not enforce this wait.
 
 Normal operation
 ----------------
@@ -182,21 +194,23 @@ it judges. OUT must therefore have settled within six clock periods, at the smal
 still decide correctly, which is half a trim step. The slow corner's step at 27 C is 0.750 mV, so half a step is
 0.375 mV of overdrive.
 
-We took the delay at that overdrive from transistor runs of the extracted core at every corner, both edges and
+We took the delay at that overdrive from transistor runs of the extracted macro at every corner, both edges and
 taps 0.2 and 0.4 V (``bench/delay_overdrive.sp``, run DS below, no mismatch). VIN steps from 10 mV on the far side
 of the trip point, as after a code change that moved the residual across the trip point. The longest
-delay is 1080 ns, at the slow corner on the falling edge at tap 0.4 V (762 to 936 ns for the other three cases at
+delay is 1090 ns, at the slow corner on the falling edge at tap 0.4 V (773 to 949 ns for the other three cases at
 slow). Six clocks must span it, so
 
-- CLK during a pass must stay below 6 / 1080 ns = 5.6 MHz, and
+- CLK during a pass must stay below 6 / 1090 ns = 5.5 MHz, and
 - we hold it to 4 MHz, so that a residual of about a third of a step is still read in time at slow.
 
-A scratch run that started 30 mV on the far side, at slow and tap 0.2 V, gave 961 ns against 889 ns, so a larger
-step before the code change adds less than a tenth. The clock bench of ``tester/luzar_tester.tcl`` makes the pass
+A scratch run that started 30 mV on the far side, at slow and tap 0.2 V (extracted core, before the rest of the
+macro was drawn), gave 961 ns against 889 ns, so a larger step before the code change adds less than a tenth. The clock bench of ``tester/luzar_tester.tcl`` makes the pass
 at the slow corner with the trim clock raised and compares the code with an exhaustive search over all 63 codes
-(8 mismatch samples, command in the table's source column). At 4 MHz all eight passes ended at the best code, with offsets from -0.35 to
-+0.18 mV. At 10 MHz every sign decision came out 0, taken before OUT had followed CAL, and the sample with
--1.03 mV at code 0 ended at code 0 against a best code of +1, so it kept its whole offset. Note that these samples have offsets
+(8 mismatch samples, run DS). At 4 MHz all eight passes ended at the best code, with offsets from -0.34 to
++0.25 mV. At 10 MHz the sign decision came out 0 in seven of the eight passes, four of them against a sign of 1 at
+4 MHz, because it was taken before OUT had followed CAL. Three passes ended one code off there: the sample with
+-0.64 mV at code 0 ended at code 0 against a best code of +1, so it kept its whole offset, and two samples with
++1.57 and +1.40 mV ended at -3 against -2. Note that these samples have offsets
 within two steps, so they put a residual near half a step only into the last decisions. In a part with a large
 offset an early decision can land there too, after a step of many millivolts, and only the delay bound covers that
 case. The sign-off (rows
@@ -213,15 +227,15 @@ Electrical characteristics
 
 Conditions are those of the corners above unless a row says otherwise. Min and Max are the extremes over the three
 corners (and over the mismatch samples where a row has them). In every run the comparator and trim DAC are the
-extracted layout of luzar_core (Magic, capacitance only), and the bias mirror, the ladder and the output inverter
-are their schematics with estimated wire loads, since they are not drawn yet. The Source column names the run as
+extracted layout of the whole analog macro luzar_analog (Magic, capacitance only, the straps between its leaves
+included), and the kit cells around it are extracted from the kit's own layouts. The Source column names the run as
 follows:
 
-- CI: the sign-off run ``signoff run signoff/luzar.toml`` of the clean clone of commit 98f1e2f (the figures of the
+- CI: the sign-off run ``signoff run signoff/luzar.toml`` of the clean clone of commit da693a3 (the figures of the
   README).
-- DS: ``make datasheet-runs`` on commit 913742c (configuration ``build/datasheet/luzar_datasheet.toml``, written by
+- DS: ``make datasheet-runs`` on commit 8601609 (configuration ``build/datasheet/luzar_datasheet.toml``, written by
   ``tools/datasheet.tcl``), outside CI.
-- X: ``make crossings`` on commit 93d15df, at six crossings of process, supply, temperature and passives, outside CI.
+- X: ``make crossings`` on commit 8601609, at six crossings of process, supply, temperature and passives, outside CI.
 - Model: the real-number model (``model/luzar_comp.sv``) and its records under ``build/records/``.
 
 .. list-table::
@@ -244,23 +258,23 @@ follows:
      - design (ladder ratio)
    * - Input offset, untrimmed
      - code 0, mean ± 3 sigma, tap 0.2 V
-     - -2.34
-     - -1.98 to +1.79
-     - +2.06
+     - -2.65
+     - -2.27 to +2.87
+     - +3.13
      - mV
      - DS, 30 samples per corner; CI at tt
    * - Input offset after trim
      - pass and measurement at 27 C, taps 0.2 and 0.4 V
-     - -0.40
-     - sigma 0.24
-     - +0.37
+     - -0.39
+     - sigma 0.22
+     - +0.39
      - mV
      - DS and CI, 10 samples per corner and tap
    * - Input offset after trim, at 0 and 85 C
      - code found at 27 C, tap 0.2 V
-     - -0.70
+     - -0.71
      -
-     - +0.36
+     - +0.50
      - mV
      - DS, 10 samples per corner
    * - Shift of the trimmed offset from 27 C
@@ -302,21 +316,21 @@ follows:
      - both edges, taps 0.2 and 0.4 V
      -
      -
-     - 204
+     - 207.6
      - ns
      - CI row delay (slow, 0.4 V)
    * - Delay, 10 mV past the trip point
      - from 10 mV on the far side, both edges, taps 0.2 and 0.4 V
-     - 121
-     - 130 to 195
-     - 208
+     - 124.5
+     - 133 to 198
+     - 211
      - ns
      - DS
    * - Delay, half a trim step (0.375 mV) past the trip point
      - as above
-     - 607
-     - 689 to 994
-     - 1080
+     - 615
+     - 699 to 1003
+     - 1090
      - ns
      - DS
    * - Supply current, OUT low
@@ -343,7 +357,7 @@ follows:
    * - Current of the load cell at the trip point
      - one sg13g2_inv_1 on OUT, tt
      -
-     - 10.29
+     - 13.04
      -
      - uA
      - DS and CI (load_trip_ua)
@@ -353,15 +367,14 @@ follows:
      - 1.0
      - 4
      - MHz
-     - DS delay bound (5.6 MHz); clock bench at 4 MHz (commit a8d557c, 8 samples, slow); CI at 1 MHz
+     - DS delay bound (5.5 MHz) and clock bench at 4 MHz (8 samples, slow); CI at 1 MHz
    * - Delay of the model less that of the transistors
      - 10 mV about the tap, both edges, taps 0.2 and 0.4 V
-     - +0.48
+     - -1.74
      -
-     - +11.84
+     - +8.73
      - %
-     - Model bench (model against extracted core), ``signoff sim`` at each corner on commit 4a11b3e; CI row
-       model_delay
+     - CI row model_delay (model against the extracted macro)
 
 The supply current limit of the specification (12 uA) applies at the typical corner; the crossings' figure is
 given for information.
@@ -378,7 +391,7 @@ VIN steps from 10 mV on the far side of the trip point to the overdrive given, t
 The overdrive is taken from the trip point found by a DC sweep in the same run, not from the tap, so the
 systematic offset (+0.28 mV at tap 0.2 V and +0.24 mV at tap 0.4 V, slow) does not enter. Delay runs from VIN
 crossing the trip point to OUT at half supply, with one kit inverter and 10 fF on OUT. The dotted line marks half
-a trim step (0.375 mV). Bench ``bench/delay_overdrive.sp``, run DS, extracted core, no mismatch, 0.25 to 100 mV.
+a trim step (0.375 mV). Bench ``bench/delay_overdrive.sp``, run DS, extracted macro, no mismatch, 0.25 to 100 mV.
 At tap 0.4 V the falling edge is the slower one at every corner, and at tap 0.2 V the rising edge.
 
 The real-number model gives the delay against overdrive from 1 to 100 mV at the same corners, with the stimulus
@@ -393,7 +406,7 @@ Offset before and after trim
 
 Before trim: offset at code 0 from the offset bench (``bench/offset.sp``), 30 mismatch samples at each corner,
 tap 0.2 V. After trim: offset at the code that one pass found at 27 C, from the trim bench of
-``tester/luzar_tester.tcl``, 10 samples at each corner and tap (0.2 and 0.4 V). Run DS, extracted core. The seeds
+``tester/luzar_tester.tcl``, 10 samples at each corner and tap (0.2 and 0.4 V). Run DS, extracted macro. The seeds
 are those of the CI rows ``offset_untrimmed`` and ``offset_trimmed``.
 
 The model's trim pass over 10,000 dies at each corner (``make record-trim``, model, offsets drawn with the spread
@@ -407,7 +420,7 @@ Offset against trim code
 .. image:: luzar_offset_code.png
 
 Offset at every code from -31 to +31, from the offset sweeps of the search bench of ``tester/luzar_tester.tcl``,
-at 27 C, tap 0.2 V, without mismatch. Run DS, extracted core. The right panel shows each code's distance from the
+at 27 C, tap 0.2 V, without mismatch. Run DS, extracted macro. The right panel shows each code's distance from the
 straight line through codes -31 and +31, in mean steps. Code +31 corrects 24.1 mV and code -31 23.3 mV at tt, so
 steps on the positive side are about 3 % larger than on the negative side, and the codes near 0 lie half a step
 below that line at every corner. The curve is monotonic, and the search and the pass both work on the measured
@@ -420,9 +433,9 @@ Supply current against VIN
 
 DC sweep of VIN in steps of 5 uV across the trip point at tt, tap 0.2 V, code 0. The macro's current is the sum
 from VDD, VREF and IBIAS, and the current of the kit inverter that OUT drives is shown apart, on its own supply.
-Bench ``bench/supply_sweep.sp``, run DS, extracted core. The macro draws 7.86 uA 5 mV below the trip point,
-9.39 uA 5 mV above it and 9.78 uA at the trip point itself, where the load cell adds a spike of 10.29 uA that is only
-tens of microvolts wide.
+Bench ``bench/supply_sweep.sp``, run DS, extracted macro with the load cell extracted from the kit's layout. The
+macro draws 7.86 uA 5 mV below the trip point, 9.39 uA 5 mV above it and 9.78 uA at the trip point itself, where
+the load cell adds a spike of 13.05 uA that is only tens of microvolts wide.
 
 Offset over temperature after trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -431,18 +444,79 @@ Offset over temperature after trim
 
 Each line is one mismatch sample: a pass at 27 C, then the offset at the code found, measured at 0, 27 and 85 C on
 the same sample, with the process and supply of the corner. Drift bench of ``tester/luzar_tester.tcl``, 10 samples
-at each corner, tap 0.2 V, run DS, extracted core. This figure is not a sign-off row. From 27 C to 0 C or 85 C
-the trimmed offset moves by -0.35 to +0.15 mV, and it stays within -0.70 to +0.36 mV, with the largest moves at
+at each corner, tap 0.2 V, run DS, extracted macro. This figure is not a sign-off row. From 27 C to 0 C or 85 C
+the trimmed offset moves by -0.35 to +0.15 mV, and it stays within -0.71 to +0.50 mV, with the largest moves at
 85 C.
 
 Layout
 ~~~~~~
 
-.. image:: luzar_core_layout.png
+.. image:: luzar_analog_layout.png
 
-luzar_core (comparator and trim DAC), 91.6 by 103.6 um, drawn by ``layout/luzar_core.tcl`` from the kit's device
-generators and plotted from its GDS by ``layout/luzar_plot.tcl``. The bias mirror, the ladder, the output
-inverter and the trim logic are not drawn yet, so the macro's outline is not given here.
+The analog macro luzar_analog is 118.94 by 167.10 um (19,875 um2), with its lower-left corner at the origin, and
+uses Metal1 to Metal4. It is delivered as GDS and a LEF abstract (CLASS BLOCK, everything but the pins an
+obstruction), both written by Magic from ``layout/luzar_analog.tcl``. Two 2 um supply rings run around the
+cell, VDD outside VSS. The trim logic is a block of its own (below), which drives SEL[7:0], CAL, TRIM[5:0] and
+HALF of this macro and reads OUT. Every pin of the macro is on the north edge and reaches it on the layer given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 20 45
+
+   * - Pin
+     - Layer
+     - x (um)
+     - Use
+   * - VSS
+     - Metal4
+     - 3.00 to 5.00
+     - ground, the VSS ring's west side
+   * - SEL1, SEL3, SEL5, SEL7
+     - Metal4
+     - 14.905, 19.902, 24.905, 29.905
+     - tap select
+   * - SEL0, SEL2, SEL4, SEL6
+     - Metal4
+     - 34.905, 39.905, 44.905, 49.905
+     - tap select
+   * - CAL
+     - Metal4
+     - 56.405
+     - both inputs on the tap
+   * - VIN
+     - Metal4
+     - 58.605
+     - signal
+   * - VREF
+     - Metal4
+     - 63.905
+     - ladder reference
+   * - TRIM0 to TRIM5
+     - Metal4
+     - 65.40 to 71.40, 1.2 um pitch
+     - trim code
+   * - HALF
+     - Metal4
+     - 72.60
+     - half unit
+   * - IBIAS
+     - Metal4
+     - 91.04
+     - bias current
+   * - OUT
+     - Metal4
+     - 111.135
+     - output
+   * - VDD
+     - Metal3
+     - 1.73 to 117.21
+     - supply, the VDD ring's north side
+
+Signal pins are 0.3 um wide. The VSS ring also reaches the north edge on its east side (x 113.94 to 115.94), held
+in the LEF as an obstruction. Inside, the core (comparator and trim DAC, 91.6 by 103.6 um) sits at the south, the
+ladder north-west of it, the bias mirror north of the core's tail row and the output inverter east of the core
+beside the o2 line. The plot shows Activ, GatPoly, the poly resistor bodies, pSD, NWell and Metal1 to Metal4,
+drawn from the GDS by ``layout/luzar_plot.tcl``.
 
 Trim logic
 ~~~~~~~~~~
@@ -489,9 +563,6 @@ spec``, collects the figures and run logs into plain data files under ``build/da
 ``make datasheet-plots`` draws them again from the last runs. The data and the waveforms are not kept in the
 repository.
 
-The figures above come from two runs. Run DS is ``make datasheet-runs`` on commit 913742c, which took 38 min of
-wall time on two cores (72 min of CPU time, 244 runs). The clock rows were added to the configuration after it, and
-ran as ``signoff sim -j 2 build/datasheet/luzar_datasheet.toml clock --out build/signoff/luzar_datasheet_clock`` on
-commit a8d557c (10 min, 16 runs). The plots were then drawn with ``make datasheet-plots
-DATASHEET_CLOCK_RUNS=build/signoff/luzar_datasheet_clock/spec``. A later ``make datasheet`` runs both in one
-sign-off run.
+The figures above come from one run. Run DS is ``make datasheet-runs`` on a clean clone of commit 8601609, with
+the whole analog macro extracted, which took 54 min of wall time on two cores (101 min of CPU time, 262 runs, the
+clock and power-up benches included). The plots were then drawn with ``make datasheet-plots``.

@@ -234,5 +234,6 @@ open.
      - ``layout/luzar_analog.tcl`` computes its floorplan from the leaves' bounding boxes and port labels, read
        from their layouts, so a mode adds only its own straps. The script stops on any two Metal4 lines of
        different nets that come too close, so a leaf that moves a port cannot short a strap silently.
-     - LVS, DRC and the LEF check of ``signoff/luzar_analog.toml``, and every row of ``signoff/luzar.toml``
-       on the extracted macro, in each CI run.
+     - LVS, DRC and the LEF check of ``signoff/luzar_analog.toml`` with its planted fault
+       ``inputs_swapped``, the clash tests of ``tests/layout.test``, and every row of ``signoff/luzar.toml`` on
+       the extracted macro, in each CI run.

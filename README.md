@@ -29,13 +29,13 @@ CLK RST_N START LOAD CODE[5:0] TAP[2:0] --> trim logic --> SEL[7:0], CAL, TRIM[5
 
 | Cell | View | Contents |
 |---|---|---|
-| luzar_bias | xschem/luzar_bias.sch | IBIAS into an NMOS diode, two NMOS copies into the PMOS diodes of vbp and vbp2 |
-| luzar_ladder | xschem/luzar_ladder.sch | 21 rppd units, tap transmission gates, CAL and run switches |
+| luzar_bias | xschem/luzar_bias.sch, layout/luzar_bias.tcl | IBIAS into an NMOS diode, two NMOS copies into the PMOS diodes of vbp and vbp2, dummies as drawn |
+| luzar_ladder | xschem/luzar_ladder.sch, layout/luzar_ladder.tcl | 21 rppd units and two dummy strips, tap transmission gates, CAL and run switches |
 | luzar_comp | xschem/luzar_comp.sch | PMOS pair (ABBA fingers) in its own well, mirror load (ABBA fingers), tail from vbp, second stage with its source from vbp2, dummies as drawn |
 | luzar_trimdac | xschem/luzar_trimdac.sch | 31 NMOS units with dummies on the reference gate, a half unit, bit switches and a sign pair (typed by xschem/luzar_trimdac.tcl) |
-| luzar_outbuf | xschem/luzar_outbuf.sch | one long-channel CMOS inverter |
+| luzar_outbuf | xschem/luzar_outbuf.sch, layout/luzar_outbuf.tcl | one long-channel CMOS inverter |
 | luzar_core | netlist/luzar_core.spice, layout/luzar_core.tcl | comparator and trim DAC, drawn in Magic from the kit's device generators |
-| luzar_analog | netlist/luzar_analog.spice | bias, ladder, core and inverter, with the estimated load of the o2 route |
+| luzar_analog | netlist/luzar_analog.spice, layout/luzar_analog.tcl | bias, ladder, core and inverter, assembled with straps, supply rings and a LEF abstract |
 | luzar_trim | rtl/luzar_trim.sv | sign then five magnitude decisions, eight clocks each, synchroniser, trim register, tap decoder |
 | luzar | netlist/luzar.spice | luzar_analog with the logic in ngspice's d_cosim, kit buffers on every logic line |
 | luzar_comp (model) | model/luzar_comp.sv | real-number model of the comparator, trim DAC and inverter, for the logic bench and the long records |
@@ -55,33 +55,77 @@ CLK RST_N START LOAD CODE[5:0] TAP[2:0] --> trim logic --> SEL[7:0], CAL, TRIM[5
 | TRIM[5:0], DONE | out | code in use (TRIM5 sign, TRIM4..0 magnitude), end of pass |
 | OUT | out | high while VIN is above the selected threshold |
 
-## Layout of luzar_core
+## Layout
+
+![luzar_analog](doc/luzar_analog_layout.png)
+
+The analog macro luzar_analog is assembled by `layout/luzar_analog.tcl` from the four drawn leaves (`make layout`,
+written to build/layout/luzar_analog.gds with its LEF abstract build/layout/luzar_analog.lef). It is 118.94 by
+167.10 um (19,875 um2). The core sits at the south. The ladder is placed north-west of it and the bias mirror north
+of the core's tail row, both turned so that their pads face the core, and the output inverter sits east of the core
+beside the top of the o2 line. The script reads each leaf's bounding box and port labels from its GDS and computes
+the floorplan from them, so a leaf that grows or gains a port needs only its new straps. The straps are written out
+in the script: Metal3 runs east and west in a channel between the core and the top row, Metal4 runs north and
+south, and o2 alone turns on Metal4, so that it crosses the core's vbp2 line away from vbp. The script stops if two
+Metal4 lines of different nets come too close. VSS and VDD run in two 2 um rings (VDD outside), Metal3 on the
+horizontal sides and Metal4 on the vertical ones, and each leaf's rails join them by a Metal1 strap and a via
+stack. The plot shows Activ, GatPoly, the poly resistor bodies, pSD, NWell and Metal1 to Metal4 (`make
+layout-plot`, drawn by `layout/luzar_plot.tcl` from the GDS).
+
+Every pin is on the north edge, in the LEF as below (x of the pin's centre, from the cell's lower-left corner).
+
+| Pin | Layer | x (um) | Pin | Layer | x (um) |
+|---|---|---|---|---|---|
+| VSS | Metal4 | 3.00 to 5.00 | VREF | Metal4 | 63.905 |
+| SEL1 | Metal4 | 14.905 | TRIM0 | Metal4 | 65.40 |
+| SEL3 | Metal4 | 19.902 | TRIM1 | Metal4 | 66.60 |
+| SEL5 | Metal4 | 24.905 | TRIM2 | Metal4 | 67.80 |
+| SEL7 | Metal4 | 29.905 | TRIM3 | Metal4 | 69.00 |
+| SEL0 | Metal4 | 34.905 | TRIM4 | Metal4 | 70.20 |
+| SEL2 | Metal4 | 39.905 | TRIM5 | Metal4 | 71.40 |
+| SEL4 | Metal4 | 44.905 | HALF | Metal4 | 72.60 |
+| SEL6 | Metal4 | 49.905 | IBIAS | Metal4 | 91.04 |
+| CAL | Metal4 | 56.405 | OUT | Metal4 | 111.135 |
+| VIN | Metal4 | 58.605 | VDD | Metal3 | 1.73 to 117.21 |
+
+Signal pins are 0.3 um wide. The VSS pin is the VSS ring's west side, carried on Metal4 across the VDD ring, and
+the VDD pin is the VDD ring's north side. The VSS ring also reaches the north edge on its east side (x 113.94 to
+115.94), which the LEF holds as an obstruction.
+
+| Leaf | Script | Size (um) | Drawn as |
+|---|---|---|---|
+| luzar_core | layout/luzar_core.tcl | 91.62 x 103.60 | comparator and trim DAC (below) |
+| luzar_ladder | layout/luzar_ladder.tcl | 58.00 x 46.50 | 21 rppd strips at one pitch with a dummy strip at each end, series links at alternate ends, one identical switch column per tap, the CAL and run switches |
+| luzar_bias | layout/luzar_bias.tcl | 25.03 x 45.40 | the NMOS diode between its two copies (D M2 M1 M2B D) on the VSS rail, the vbp and vbp2 PMOS diodes as tail units in two columns with a dummy at each end, in one well |
+| luzar_outbuf | layout/luzar_outbuf.tcl | 6.00 x 4.75 | the inverter between its rails, with its ties |
+
+![luzar_ladder](doc/luzar_ladder_layout.png) ![luzar_bias](doc/luzar_bias_layout.png)
+![luzar_outbuf](doc/luzar_outbuf_layout.png)
+
+### luzar_core
 
 ![luzar_core](doc/luzar_core_layout.png)
 
 The comparator and the trim DAC are drawn together as luzar_core by `layout/luzar_core.tcl`, a Magic script that
-places the kit's own devices (`make layout`, written to build/layout/luzar_core.gds). The cell is 91.6 by 103.6 um.
+places the kit's own devices. The cell is 91.6 by 103.6 um.
 From west to east it holds the DAC's 45 units of W 1 um, L 40 um in one column with a p+ tie stripe beside every
 unit, the bit and sign switches with the local inverters, the input pair above the mirror and M6, and the tail row
 above the M7 units. The pair and the mirror are ABBA with a dummy at each end, the DAC reference copy sits in the
 middle of the 16 tail units, and the DAC units follow the common-centroid sequence named in the script. The pair
-has a well of its own tied to its common source. The plot shows Activ, GatPoly, pSD, NWell and Metal1 to Metal3
-(`make layout-plot`, drawn by `layout/luzar_plot.tcl` from the GDS).
+has a well of its own tied to its common source.
 
-`signoff run signoff/luzar_core.toml` signs the drawn core off on its own: the kit's KLayout DRC deck, LVS
-(Magic extraction against the schematic, netgen), extraction with capacitance only, and three rows on the core
-alone.
+Each drawn cell is signed off on its own by its configuration (`signoff/luzar_core.toml`, `luzar_bias.toml`,
+`luzar_ladder.toml`, `luzar_outbuf.toml` and `luzar_analog.toml`, whose kit and corners come from the locked
+`signoff/luzar_drawn.limits.toml` or, for the core, `luzar_core.limits.toml`): the kit's KLayout DRC deck, LVS
+(Magic extraction against the schematic, netgen), extraction with capacitance only, the LEF check for the macro,
+and rows on that cell alone, whose figures are under Results. Each leaf's row comes from a short deck of its own:
+`bench/bias_branch.sp` reads each branch through a copy of the tail unit at its working drain level,
+`bench/ladder_taps.sp` selects every tap in turn with VIN at both rails and CAL at both levels, and
+`bench/outbuf_crowbar.sp` finds the inverter's trip level by a DC sweep and reads the supply current there.
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| core_gain | at least 60 dB | 66.98 dB | fast, 0.2 V (extracted core, with the bias and inverter netlists and an 80 kOhm rppd on each input) |
-| tie_distance (project) | at most 20 um | 1.68 um | worst point of N+ outside NWell, channels included (LU.b) |
-| wide_spacing (project) | 0 | 0 | Metal1 to Metal5 and TopMetal2 |
-| own_devices (project) | 0 | 0 | 119 extracted devices against 119 in the schematic, none folded by m or fingers |
-
-The last three come from the project's own scripts. `tools/luzar_rules.tcl` reads the GDS, measures every point of
-every N+ shape outside NWell against the substrate ties, and counts wide-line spacing violations on Metal1 to
-Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f and TM2.bR of the kit's layout rules). It also fails unless the GDS's
+The rows tie_distance, wide_spacing and own_devices come from the project's own scripts. `tools/luzar_rules.tcl`
+reads the GDS, measures every point of every N+ shape outside NWell against the substrate ties, and counts
+wide-line spacing violations on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f and TM2.bR of the kit's layout rules). It also fails unless the GDS's
 top cell carries a label for every port of the extracted netlist. Its tests found that the kit's KLayout deck
 misses a wide-spacing violation between two lines that are both wide (two 0.5 um Metal2 lines 0.22 um apart get no
 M2.e marker); the own script counts such a place. `tools/device_count.tcl` counts the extracted devices against the
@@ -89,52 +133,75 @@ schematic, because units that the extraction folded into one instance would shar
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 98f1e2f, with the locked limits beside
-it as CI has them. The rows that the run of 93d15df had already signed gave the same figures. For the macro that is
-`signoff run signoff/luzar.toml` at the corners of the locked limits (tt: 1.2 V, 27 C; slow: ss, 1.08 V, 0 C,
-resistors and capacitors wcs; fast: ff, 1.32 V, 85 C, bcs), with its fixed-seed mismatch samples. In every run the
-core is the extracted layout of luzar_core (Magic, capacitance only, each unit, finger and dummy its own device with
-its own mismatch draw), and the bias, the ladder and the output inverter are their schematics with estimated wire
-loads, since they are not drawn yet. Sign-off prints each row as "met on the schematic" for that reason: its label
-says that some block of the bench has no layout.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit da693a3, with the locked limits beside
+it as CI has them. For the macro that is `signoff run signoff/luzar.toml` at the corners of the locked limits (tt:
+1.2 V, 27 C; slow: ss, 1.08 V, 0 C, resistors and capacitors wcs; fast: ff, 1.32 V, 85 C, bcs), with its
+fixed-seed mismatch samples. In every run the whole analog macro is the extracted layout of luzar_analog (Magic,
+capacitance only, the straps between the leaves included, each unit, finger and dummy its own device with its own
+mismatch draw), and the kit cells around it (the control buffers sg13g2_buf_1 and the load sg13g2_inv_1) are
+extracted from the kit's own layouts. Sign-off prints "Configured netlists" for every bench and no row "on the
+schematic".
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | function_typical, function | 0 errors | 0 errors (trim at tap 5, steps of 10 and 3 mV, slow ramps, 0 V and VDD) | tt, slow, fast |
-| offset_untrimmed | within ±16 mV, 3 sigma | -1.98 to +1.79 mV (mean ± 3 sigma) | tt, 30 samples |
+| offset_untrimmed | within ±16 mV, 3 sigma | -2.27 to +2.87 mV (mean ± 3 sigma) | tt, 30 samples |
 | trim_range | at least 20 mV | 22.86 mV | slow at 27 C |
 | trim_range_mismatch (project) | at least 20 mV, mean less 3 sigma | 22.54 mV | tt, 30 samples |
 | trim_step (project) | at least 0.68 mV | 0.750 mV (0.777 at fast) | slow at 27 C |
-| offset_trimmed | within ±2 mV | -0.40 to +0.37 mV | every corner at 27 C, taps 0.2 and 0.4 V, 10 samples each |
-| offset_trimmed_stretch | within ±0.5 mV (stretch) | -0.40 to +0.37 mV | as above |
+| offset_trimmed | within ±2 mV | -0.39 to +0.39 mV | every corner at 27 C, taps 0.2 and 0.4 V, 10 samples each |
+| offset_trimmed_stretch | within ±0.5 mV (stretch) | -0.39 to +0.39 mV | as above |
 | trim_code | within ±1 LSB | 0 LSB in 23 runs, -1 LSB in one | every corner, 8 samples each |
 | gain | at least 60 dB | 66.98 dB | fast, tap 0.2 V |
-| delay | at most 400 ns | 204 ns | slow, tap 0.4 V |
-| delay_mid_tap (project) | at most 400 ns | 186 ns | slow, tap 4 (0.314 V) |
+| delay | at most 400 ns | 207.6 ns | slow, tap 0.4 V |
+| delay_mid_tap (project) | at most 400 ns | 191.3 ns | slow, tap 4 (0.314 V) |
 | supply_current | at most 12 uA | 7.84 uA (OUT low), 9.39 uA (OUT high) | tt |
-| settling (project) | at most 10 mV of o2 ripple | 0.0035 mV | fast |
-| model_delay | within ±15 % | +0.48 to +11.84 % | every corner, taps 0.2 and 0.4 V, both edges (model against the extracted core) |
-| model_tpd (project) | at most 400 ns | 208.8 ns | slow, tap 0.4 V, rising edge (model) |
-| logic_bench | 0 failures | 0 failures in 136 passes and the sequences | RTL and model in Icarus |
+| settling (project) | at most 10 mV of o2 ripple | 0.0043 mV | fast |
+| model_delay | within ±15 % | -1.74 to +8.73 % | every corner, taps 0.2 and 0.4 V, both edges (model against the extracted macro) |
+| model_tpd (project) | at most 400 ns | 208.4 ns | slow, tap 0.4 V, rising edge (model) |
+| logic_bench | 0 failures | 0 failures | RTL and model in Icarus |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus |
-| flow_violations | 0 | 0 (13 chip-level density markers left out, see below) | routed trim logic, 174 cells |
+| flow_violations | 0 | 0 (13 chip-level density markers left out, see below) | routed trim logic |
 | flow_setup_slack | at least 0 ns | 59.24 ns (slow), 59.69 ns (fast) | 10 MHz, 5 % derate |
 | flow_hold_slack | at least 0 ns | 0.295 ns (slow), 0.125 ns (fast) | as above |
 
-signoff/pending is empty: every row of the specification is met.
+The drawn cells have their own configurations, each with the kit's DRC, LVS, extraction and the rule script, all
+signed off in the same run. Their rows:
 
-The one search run that ended 1 LSB off (fast, sample 5) decided on a residual 0.03 of a step from the half step:
-code 0 leaves -0.468 mV and code 1 +0.422 mV. Against the schematic, the extracted core is slower (delay 204 ns
-against 151 ns at slow, tap 0.4 V), because n1 and n2 carry 51 and 21 fF of wiring where 3 and 2.5 fF were
-estimated; doc/design_notes.rst has the details.
+| Configuration | Row | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| luzar_analog | supply_current (project) | at most 12 uA | 7.84 and 9.39 uA | | |
+| luzar_bias | branch_error (project), worst of vbp and vbp2 against IBIAS | within ±5 % | +2.75 % | +0.96 % | +3.93 % |
+| luzar_ladder | tap_error (project), worst tap against VREF x ratio, switch included | at most 1 mV | 0.0033 mV | 0.0001 mV | 0.247 mV |
+| luzar_outbuf | crowbar (project), at the inverter's own trip level | at most 1 uA | 0.39 uA | 0.14 uA | 0.72 uA |
+| luzar_core | core_gain | at least 60 dB | 68.55 dB | 68.70 dB | 66.98 dB |
 
-At the trip point itself the supply bench gives 9.78 uA for the macro and 10.29 uA more in the kit inverter that
-OUT drives (tt). This state lasts only while VIN is within some tens of microvolts of the threshold, and it is
-printed for information.
+| Cell | tie_distance (at most 20 um) | wide_spacing | own_devices | Area (um2) | Wiring (fF) |
+|---|---|---|---|---|---|
+| luzar_analog | 2.25 um | 0 | 0 | 19,875 | 1627 |
+| luzar_core | 1.68 um | 0 | 0 | 9492 | 1215 |
+| luzar_ladder | 2.25 um | 0 | 0 | 2697 | 161 |
+| luzar_bias | 1.29 um | 0 | 0 | 1136 | 78 |
+| luzar_outbuf | 0.80 um | 0 | 0 | 28.5 | 3.1 |
+
+signoff/pending is empty: every row of the specification is met, and every row is judged on extracted layout.
+Antenna rules are not run by sign-off, and the project has no check of its own for them. The LEF gives each pin's
+gate and diffusion area for the chip's own antenna check.
+
+The one search run that ended 1 LSB off (tt, sample 3) decided on a residual 0.016 of a step from the half step:
+code 0 leaves -0.393 mV and code 1 +0.378 mV (step 0.761 mV). Against the runs
+with the bias, the ladder and the inverter as schematics (CI run of 98f1e2f), the extracted macro adds 3.6 ns to
+the worst delay (207.6 against 204.0 ns) and 5 ns at tap 4, from the tap and inp straps between the ladder and the
+core. The offset samples differ because the extracted macro draws its mismatch in another order.
+
+At the trip point itself the supply bench gives 9.78 uA for the macro and 13.04 uA more in the kit inverter that OUT
+drives (tt, extracted from its layout). This state lasts only while VIN is within some tens of microvolts of the
+threshold, and it is printed for information.
 
 The corner crossings (fast and hot at low supply, slow and cold at high supply, slow and hot at low supply, fast
 and cold at high supply, and each process with the other extreme of the passives) were run once outside CI with
-`make crossings`, on the extracted core. Every row was met there; doc/design_notes.rst has the table.
+`make crossings` on commit 8601609, on the extracted macro. Every row was met there; doc/design_notes.rst has the
+table.
 
 ## Model, trim logic and flow
 
@@ -144,7 +211,7 @@ own low and high levels with a knee on each side (the high one follows the commo
 tap), the second stage as -gm6 (v(n2) - n2_trip) into the o2 capacitance, limited by M7's current and the rails,
 the inverter's trip level and delay, the offset, and the trim correction sign x (magnitude - HALF/2) x step. The
 model bench (`tester/luzar_model.tcl`) takes every parameter at its own corner and at taps 0.2 and 0.4 V from
-operating-point, small-signal and held-input runs of the extracted core, runs bench/delay.sp on the transistors,
+operating-point, small-signal and held-input runs of the extracted macro, runs bench/delay.sp on the transistors,
 then the model in Icarus with the same stimulus, and prints both delays and their difference. Nothing is carried
 from one run to the next.
 
@@ -166,14 +233,15 @@ over a whole chip after its own fill, which a 130 um trial block cannot reach. T
 The 10 MHz clock is margin for the registers only. The datasheet holds CLK during a pass to 4 MHz, from the delay
 at half a trim step on the transistors.
 
-The planted faults of `luzar.toml`, each a patch in `tests/faults/` that sign-off applies to a copy:
+The planted faults, each a patch in `tests/faults/` that sign-off applies to a copy:
 
 | Fault | Slip | Row that must fail |
 |---|---|---|
-| mirror_length | mirror load at L 1.2 um in place of 12 um, in the schematic and the layout script | gain |
+| mirror_length | mirror load at L 1.2 um in place of 12 um, in the schematic and the layout script | gain (58.6 dB at fast in the CI run) |
 | logic_fault | HALF never asserted in rtl/luzar_trim.sv | logic_bench |
-| model_fault | bias copy into the vbp diode at L 64 um in place of 16 um | model_tpd (471.8 ns at slow in a scratch run) |
+| model_fault | bias copy into the vbp diode at L 64 um in place of 16 um, in the schematic and the layout script | model_tpd (474 ns at slow in the CI run) |
 | pair_well_vdd (luzar_core.toml) | the pair's well drawn into the tail's well, which shorts cs to VDD | lvs |
+| inputs_swapped (luzar_analog.toml) | the ladder's inp and tap straps landed on each other's core track | lvs |
 
 Runs too long for CI use the model and are make targets whose results are kept in
 [doc/model_records.rst](doc/model_records.rst): `make record-trim` (a trim pass over 10,000 model dies at each
@@ -198,42 +266,53 @@ make test
 ```
 
 `signoff` is a tool the project needs. `signoff run signoff/luzar.toml` judges every row of the specification,
-and `signoff run signoff/luzar_core.toml` the drawn core. The last line alone says what is signed off: only
+and the other configurations in `signoff/` each drawn cell. The last line alone says what is signed off: only
 `SIGNOFF PASS` is. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
-`.ci/run` installs what it uses, builds everything from source (leaf netlists, the trim logic and the core's
-layout), runs `make test` and then `signoff run` on each configuration in `signoff/`, where the flow bench routes
+`.ci/run` installs what it uses, builds everything from source (leaf netlists, the trim logic, every leaf's
+layout and the assembled macro with its LEF), runs `make test` and then `signoff run` on each configuration in `signoff/`, where the flow bench routes
 the trim logic.
 
 Outside CI, `make crossings` writes a configuration of the corner crossings into build/crossings from
-`signoff/luzar.toml` and its limits and runs its benches there, and `make layout-plot` draws the layout plot again.
+`signoff/luzar.toml` and its limits and runs its benches there, and `make layout-plot` draws the layout plots again.
 
 ## CPU time of the benches
 
 Each run is one single-threaded ngspice or tester process, so its wall time, taken by `tools/bench_times.tcl`
-from the run folders of the CI run above on 8 cores, stands for its CPU time.
+from the run folders of the CI run above on 8 cores, stands for its CPU time. Two cores of the machine were busy
+with the datasheet runs during that CI run.
 
 | Bench | Runs | Total (s) | Each (s) |
 |---|---|---|---|
-| offset | 33 | 215 | 6.5 |
-| gain | 6 | 31 | 5.2 |
-| delay | 9 | 94 | 10.4 |
-| supply | 1 | 15 | 14.8 |
-| settle | 3 | 91 | 30.4 |
-| trim | 60 | 1661 | 27.7 |
-| search | 24 | 2035 | 84.8 |
-| function | 3 | 202 | 67.4 |
-| model | 3 | 177 | 58.9 |
-| logic | 1 | 103 | 103.3 |
-| flow | 1 | 75 | 75.2 |
-| core: gain | 6 | 22 | 3.6 |
-| core: rules | 1 | 7 | 6.7 |
-| core: devices | 1 | 0 | 0.0 |
+| offset | 33 | 320 | 9.7 |
+| gain | 6 | 43 | 7.2 |
+| delay | 9 | 142 | 15.8 |
+| supply | 1 | 24 | 24.2 |
+| settle | 3 | 129 | 43.1 |
+| trim | 60 | 2371 | 39.5 |
+| search | 24 | 2671 | 111.3 |
+| function | 3 | 291 | 96.8 |
+| model | 3 | 233 | 77.5 |
+| logic | 1 | 118 | 117.9 |
+| flow | 1 | 102 | 101.6 |
+| analog: supply | 1 | 17 | 17.1 |
+| analog: rules | 1 | 7 | 6.9 |
+| core: gain | 6 | 30 | 5.0 |
+| core: rules | 1 | 9 | 8.5 |
+| bias: branch | 3 | 0.7 | 0.2 |
+| bias: rules | 1 | 1.6 | 1.6 |
+| ladder: taps | 3 | 1.4 | 0.5 |
+| ladder: rules | 1 | 0.1 | 0.1 |
+| outbuf: crowbar | 3 | 0.8 | 0.3 |
+| outbuf: rules | 1 | 0.0 | 0.0 |
 
-The flow runs OpenROAD with two threads, so its CPU time is somewhat above its wall time. In `luzar_core.toml` the
-kit's DRC took 5 s, LVS 1 s and extraction 1 s (wall time, as signoff prints them). The sign-off of `luzar.toml`
-took 746 s of wall time, its three planted faults included (116 s), that of `luzar_core.toml` 11 s, and the whole
-of `.ci/run` 14 min 33 s (85 min of CPU time). Times of different CI runs have differed by up to 85 % bench by
-bench on this machine, so they are not compared here.
+The device counts took under 0.1 s each. The flow runs OpenROAD with two threads, so its CPU time is somewhat above
+its wall time. The macro benches took longer than in the CI run of 98f1e2f (the search bench 111 s a run against
+85 s), with the whole macro now simulated as one flat extracted netlist and two cores busy beside the run. Times of
+different CI runs have differed by up to 85 % bench by bench on this machine, so the share of each cause is not
+known. In `luzar_analog.toml` the kit's
+DRC took 9 s, LVS 2 s and extraction 2 s (wall time, as signoff prints them). The sign-off of `luzar.toml` took
+1004 s of wall time, its three planted faults included (157 s), that of `luzar_analog.toml` 21 s, `luzar_core.toml`
+14 s, and each leaf's 6 s, and the whole of `.ci/run` 19 min 36 s (96 min of CPU time).
 
 ## Documents
 
