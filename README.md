@@ -133,10 +133,11 @@ schematic, because units that the extraction folded into one instance would shar
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit da693a3, with the locked limits beside
-it as CI has them. For the macro that is `signoff run signoff/luzar.toml` at the corners of the locked limits (tt:
-1.2 V, 27 C; slow: ss, 1.08 V, 0 C, resistors and capacitors wcs; fast: ff, 1.32 V, 85 C, bcs), with its
-fixed-seed mismatch samples. In every run the whole analog macro is the extracted layout of luzar_analog (Magic,
+Every figure below comes from one run of `.ci/run` on a clean clone of commit e739ba7, with the locked limits beside
+it as CI has them. The run of da693a3, before the clash check took every Metal4 line and the assembly had its
+planted fault, gave the same figures. For the macro that is `signoff run signoff/luzar.toml` at the corners of the
+locked limits (tt: 1.2 V, 27 C; slow: ss, 1.08 V, 0 C, resistors and capacitors wcs; fast: ff, 1.32 V, 85 C, bcs),
+with its fixed-seed mismatch samples. In every run the whole analog macro is the extracted layout of luzar_analog (Magic,
 capacitance only, the straps between the leaves included, each unit, finger and dummy its own device with its own
 mismatch draw), and the kit cells around it (the control buffers sg13g2_buf_1 and the load sg13g2_inv_1) are
 extracted from the kit's own layouts. Sign-off prints "Configured netlists" for every bench and no row "on the
@@ -189,10 +190,12 @@ Antenna rules are not run by sign-off, and the project has no check of its own f
 gate and diffusion area for the chip's own antenna check.
 
 The one search run that ended 1 LSB off (tt, sample 3) decided on a residual 0.016 of a step from the half step:
-code 0 leaves -0.393 mV and code 1 +0.378 mV (step 0.761 mV). Against the runs
-with the bias, the ladder and the inverter as schematics (CI run of 98f1e2f), the extracted macro adds 3.6 ns to
-the worst delay (207.6 against 204.0 ns) and 5 ns at tap 4, from the tap and inp straps between the ladder and the
-core. The offset samples differ because the extracted macro draws its mismatch in another order.
+code 0 leaves -0.393 mV and code 1 +0.378 mV (step 0.761 mV). Against the CI run of 98f1e2f, with the bias, the
+ladder and the inverter as schematics, the worst delay is 3.6 ns longer (207.6 against 204.0 ns) and the delay at
+tap 4 about 5 ns longer (191.3 against 186 ns). The extraction of the supply bench's macro puts 36.8 fF on the tap line
+and 23.5 fF on inp, the tracks in the core and the ladder included, where the ladder's schematic had estimated 10 and
+5 fF for the routes between the blocks. The offset samples differ because the extracted macro draws its mismatch in
+another order.
 
 At the trip point itself the supply bench gives 9.78 uA for the macro and 13.04 uA more in the kit inverter that OUT
 drives (tt, extracted from its layout). This state lasts only while VIN is within some tens of microvolts of the
@@ -278,41 +281,39 @@ Outside CI, `make crossings` writes a configuration of the corner crossings into
 ## CPU time of the benches
 
 Each run is one single-threaded ngspice or tester process, so its wall time, taken by `tools/bench_times.tcl`
-from the run folders of the CI run above on 8 cores, stands for its CPU time. Two cores of the machine were busy
-with the datasheet runs during that CI run.
+from the run folders of the CI run above on 8 cores, stands for its CPU time.
 
 | Bench | Runs | Total (s) | Each (s) |
 |---|---|---|---|
-| offset | 33 | 320 | 9.7 |
-| gain | 6 | 43 | 7.2 |
-| delay | 9 | 142 | 15.8 |
-| supply | 1 | 24 | 24.2 |
-| settle | 3 | 129 | 43.1 |
-| trim | 60 | 2371 | 39.5 |
-| search | 24 | 2671 | 111.3 |
-| function | 3 | 291 | 96.8 |
-| model | 3 | 233 | 77.5 |
-| logic | 1 | 118 | 117.9 |
-| flow | 1 | 102 | 101.6 |
-| analog: supply | 1 | 17 | 17.1 |
-| analog: rules | 1 | 7 | 6.9 |
-| core: gain | 6 | 30 | 5.0 |
-| core: rules | 1 | 9 | 8.5 |
+| offset | 33 | 241 | 7.3 |
+| gain | 6 | 35 | 5.8 |
+| delay | 9 | 107 | 11.9 |
+| supply | 1 | 18 | 17.9 |
+| settle | 3 | 106 | 35.2 |
+| trim | 60 | 1812 | 30.2 |
+| search | 24 | 2148 | 89.5 |
+| function | 3 | 235 | 78.3 |
+| model | 3 | 204 | 68.1 |
+| logic | 1 | 107 | 106.5 |
+| flow | 1 | 79 | 79.2 |
+| analog: supply | 1 | 16 | 16.0 |
+| analog: rules | 1 | 7 | 6.7 |
+| core: gain | 6 | 24 | 4.0 |
+| core: rules | 1 | 7 | 7.0 |
 | bias: branch | 3 | 0.7 | 0.2 |
-| bias: rules | 1 | 1.6 | 1.6 |
-| ladder: taps | 3 | 1.4 | 0.5 |
-| ladder: rules | 1 | 0.1 | 0.1 |
-| outbuf: crowbar | 3 | 0.8 | 0.3 |
+| bias: rules | 1 | 1.5 | 1.5 |
+| ladder: taps | 3 | 1.2 | 0.4 |
+| ladder: rules | 1 | 0.2 | 0.2 |
+| outbuf: crowbar | 3 | 0.7 | 0.2 |
 | outbuf: rules | 1 | 0.0 | 0.0 |
 
 The device counts took under 0.1 s each. The flow runs OpenROAD with two threads, so its CPU time is somewhat above
-its wall time. The macro benches took longer than in the CI run of 98f1e2f (the search bench 111 s a run against
-85 s), with the whole macro now simulated as one flat extracted netlist and two cores busy beside the run. Times of
-different CI runs have differed by up to 85 % bench by bench on this machine, so the share of each cause is not
-known. In `luzar_analog.toml` the kit's
-DRC took 9 s, LVS 2 s and extraction 2 s (wall time, as signoff prints them). The sign-off of `luzar.toml` took
-1004 s of wall time, its three planted faults included (157 s), that of `luzar_analog.toml` 21 s, `luzar_core.toml`
-14 s, and each leaf's 6 s, and the whole of `.ci/run` 19 min 36 s (96 min of CPU time).
+its wall time. The search bench took 89.5 s a run against 84.8 s in the CI run of 98f1e2f, with the whole macro now
+simulated as one flat extracted netlist. Times of different CI runs have differed by up to 85 % bench by bench on
+this machine, so that difference is not taken as a measure of the cost. In `luzar_analog.toml` the kit's DRC took
+6 s, LVS 2 s and extraction 2 s (wall time, as signoff prints them). The sign-off of `luzar.toml` took 808 s of wall
+time, its three planted faults included (130 s), that of `luzar_analog.toml` 22 s with its planted fault,
+`luzar_core.toml` 13 s, and each leaf's 5 to 6 s, and the whole of `.ci/run` 16 min 18 s (93 min of CPU time).
 
 ## Documents
 
