@@ -415,8 +415,9 @@ Ladder strips without EXTBlock
 ------------------------------
 
 Magic writes no EXTBlock (111/0) over rppd, even after flattening, although the kit's output style has a rule for
-it, and without it Magic's own GDS reader does not see the strips as resistors. The ladder script adds one
-EXTBlock box over the array to the GDS after writing it. The kit's generator, called in a fresh cell, also printed
+it, and without it Magic's own GDS reader does not see the strips as resistors. The ladder script first patched one
+EXTBlock box into the written GDS. It now sets the box as a mask hint (``MASKHINTS_EXTBLOCK``), which Magic
+writes as 111/0 with the same shape. The kit's generator, called in a fresh cell, also printed
 "Box tool must be present" on stderr, which fails the build, so the script sets the box before loading the cell.
 
 Narrow switches of the ladder
@@ -441,4 +442,4 @@ Assembly vias without a cut
 The first assembled macro passed DRC but failed LVS: every strap to the ladder's pads was open. Magic places a
 0.19 um cut on a 10 nm grid inside a via area, and a 0.2 um area whose edges fall on odd 5 nm steps, as the ladder's
 flipped pad positions gave, gets no cut at all, so Metal3 and Metal4 only overlapped. The assembly draws its vias
-0.26 um across, which always holds a cut.
+0.26 um across (``wide_via`` of the shared procedures), which always holds a cut.

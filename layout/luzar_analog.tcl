@@ -1,13 +1,5 @@
 source [file join [file dirname [info script]] luzar_draw.tcl]
 
-# Magic puts a 0.19 um cut on a 10 nm grid inside a via area, so a 0.2 um area whose edges fall off that
-# grid, as a label's position may place it, gets no cut at all. The assembly's vias are 0.26 um across.
-proc via {level x y} {
-    rect via$level [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m$level [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
-    rect m[expr {$level + 1}] [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
-}
-
 # LEAVES
 # The leaves are read as they were written and kept read-only, so the kit's layers in them go out unchanged.
 gds readonly true
@@ -149,19 +141,19 @@ proc channel_link {net from to} {
     lassign $from x1 y1
     lassign $to x2 y2
     set y [expr {$::channel_y + $::origin_y + [lsearch $::channel_nets $net] * $::channel_pitch}]
-    via 3 $x1 $y1
+    wide_via 3 $x1 $y1
     metal4 $net $x1 $y1 $x1 $y
-    via 3 $x1 $y
+    wide_via 3 $x1 $y
     strap m3 $x1 $y $x2 $y
-    via 3 $x2 $y
+    wide_via 3 $x2 $y
     metal4 $net $x2 $y $x2 $y2
-    via 3 $x2 $y2
+    wide_via 3 $x2 $y2
 }
 
 set top_edge [expr {$height - 0.15}]
 proc edge_pin {net from} {
     lassign $from x y
-    via 3 $x $y
+    wide_via 3 $x $y
     metal4 $net $x $y $x $::top_edge
     lappend ::edge_pins $net $x
 }
@@ -172,17 +164,17 @@ channel_link tap [at xladder TAP] [at xcore INM]
 channel_link vbp2 [at xbias VBP2] [at xcore VBP2]
 lassign [at xbias VBP] x y
 lassign [at xcore VBP] x_core y_core
-via 3 $x $y
+wide_via 3 $x $y
 metal4 vbp $x $y $x $y_core
-via 3 $x_core $y_core
+wide_via 3 $x_core $y_core
 
 # o2 rises from the buffer's pad and turns west onto the top of the core's o2 track
 lassign [at xout O2] x y
 lassign [at xcore O2] x_core y_core
-via 3 $x $y
+wide_via 3 $x $y
 metal4 o2 $x $y $x $y_core
 metal4 o2 $x $y_core $x_core $y_core
-via 3 $x_core $y_core
+wide_via 3 $x_core $y_core
 
 # Ports to the north edge
 foreach port {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF} {
@@ -215,7 +207,7 @@ proc ring {net offset} {
         foreach y [list $y1 [expr {$y2 - $w}]] {
             for {set i 0} {$i < 3} {incr i} {
                 for {set j 0} {$j < 3} {incr j} {
-                    via 3 [expr {$x + 0.4 + 0.6 * $i}] [expr {$y + 0.4 + 0.6 * $j}]
+                    wide_via 3 [expr {$x + 0.4 + 0.6 * $i}] [expr {$y + 0.4 + 0.6 * $j}]
                 }
             }
         }
@@ -234,9 +226,9 @@ proc rail_to_ring {instance net side ring} {
     rect m2 [expr {$x - 0.45}] [expr {$y - 0.2}] [expr {$x + 0.45}] [expr {$y + 0.2}]
     rect m3 [expr {$x - 0.45}] [expr {$y - 0.2}] [expr {$x + 0.45}] [expr {$y + 0.2}]
     foreach dx {-0.25 0.25} {
-        via 1 [expr {$x + $dx}] $y
-        via 2 [expr {$x + $dx}] $y
-        via 3 [expr {$x + $dx}] $y
+        wide_via 1 [expr {$x + $dx}] $y
+        wide_via 2 [expr {$x + $dx}] $y
+        wide_via 3 [expr {$x + $dx}] $y
     }
 }
 

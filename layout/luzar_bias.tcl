@@ -85,12 +85,9 @@ foreach group {VBP VBP2} x [list $vbp_x $vbp2_x] prefix {MP MQ} dummy {MDP MDQ} 
 # TRACKS AND PORTS
 # Each track runs on to a Metal3 pad at the north edge.
 foreach net {IBIAS VBP VBP2} {
-    set ys [lsort -real $track_y($net)]
-    set x $track_x($net)
-    strap m3 $x [lindex $ys 0] $x [expr {$pad_top - 0.3}]
-    rect m3 [expr {$x - 0.3}] [expr {$pad_top - 0.6}] [expr {$x + 0.3}] $pad_top
-    pin $net m3 $x [expr {$pad_top - 0.3}]
+    track_pad $net $pad_top
 }
+draw_tracks
 
 # OUTPUT
 select top cell

@@ -288,10 +288,7 @@ track_pin VBP2
 track_pin o2 O2
 
 # TRACKS AND PORTS
-foreach net [array names track_y] {
-    set ys [lsort -real $track_y($net)]
-    strap m3 $track_x($net) [lindex $ys 0] $track_x($net) [lindex $ys end]
-}
+draw_tracks
 foreach {net x y} $track_pins {
     pin $net m3 $x $y
 }

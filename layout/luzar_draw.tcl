@@ -21,6 +21,14 @@ proc via {level x y} {
     rect m[expr {$level + 1}] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
+# Magic puts a 0.19 um cut on a grid inside a via area, and a 0.2 um area can miss that grid and get no
+# cut at all, which DRC does not see. Vias at positions read from labels are drawn 0.26 um across.
+proc wide_via {level x y} {
+    rect via$level [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m$level [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    rect m[expr {$level + 1}] [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+}
+
 proc pin {net layer x y} {
     box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     label $net c $layer
@@ -86,6 +94,22 @@ proc jumper {net x y} {
 
 proc gate_to_track {name net} {
     land $net [gate_y $name]
+}
+
+# A port's track ends in a 0.6 um Metal3 pad whose top is at the given height
+proc track_pad {net top} {
+    set x $::track_x($net)
+    set y [expr {$top - 0.3}]
+    lappend ::track_y($net) $y
+    rect m3 [expr {$x - 0.3}] [expr {$top - 0.6}] [expr {$x + 0.3}] $top
+    pin $net m3 $x $y
+}
+
+proc draw_tracks {} {
+    foreach net [array names ::track_y] {
+        set ys [lsort -real $::track_y($net)]
+        strap m3 $::track_x($net) [lindex $ys 0] $::track_x($net) [lindex $ys end]
+    }
 }
 
 proc track_pin {net {text ""}} {

@@ -220,67 +220,16 @@ foreach bus [list $n_bus $p_bus] {
 # TRACKS AND PORTS
 # Every port track runs to a 0.6 um Metal3 pad on the north edge
 foreach net {VREF VIN INP TAP CAL SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7} {
-    lappend track_y($net) $pad_y
-    rect m3 [expr {$track_x($net) - 0.3}] [expr {$pad_y - 0.3}] [expr {$track_x($net) + 0.3}] [expr {$pad_y + 0.3}]
-    pin $net m3 $track_x($net) $pad_y
+    track_pad $net [expr {$pad_y + 0.3}]
 }
-foreach net [array names track_y] {
-    set ys [lsort -real $track_y($net)]
-    strap m3 $track_x($net) [lindex $ys 0] $track_x($net) [lindex $ys end]
-}
+draw_tracks
 
 # OUTPUT
+# Magic writes the rppd strips without EXTBlock (111/0), which the kit's rules and the extraction
+# both need over the resistor bodies, so the array gets one box as a mask hint.
+property MASKHINTS_EXTBLOCK [format "%.3f %.3f %.3f %.3f" [expr {$array_x - 14.36}] [expr {$array_y - 0.43}] \
+    [expr {$array_x + 14.36}] [expr {$strip_y(22) + 0.43}]]
 select top cell
 file mkdir build/layout
-set gds build/layout/luzar_ladder.gds
-gds write $gds
-
-# EXTBLOCK
-# Magic writes the rppd strips without EXTBlock (111/0), which the kit's rules and the
-# extraction both need over the resistor bodies, so one box over the array is added to the GDS.
-proc gds_real8 {bytes} {
-    binary scan $bytes W word
-    set first [expr {($word >> 56) & 0xff}]
-    set mantissa [expr {($word & 0xffffffffffffff) / 72057594037927936.0}]
-    set value [expr {$mantissa * 16.0 ** (($first & 0x7f) - 64)}]
-    return [expr {$first & 0x80 ? -$value : $value}]
-}
-
-proc gds_box {layer datatype x1 y1 x2 y2} {
-    set points [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]
-    return [binary format SccSccSSccSSccI*Scc 4 0x08 0x00 6 0x0d 0x02 $layer 6 0x0e 0x02 $datatype \
-        44 0x10 0x03 $points 4 0x11 0x00]
-}
-
-proc add_extblock {path cell x1 y1 x2 y2} {
-    set channel [open $path rb]
-    set data [read $channel]
-    close $channel
-    set offset 0
-    set inside 0
-    set scale 0
-    while {$offset < [string length $data]} {
-        binary scan $data @${offset}Sucucu length type kind
-        if {$length < 4} {
-            break
-        }
-        set body [string range $data [expr {$offset + 4}] [expr {$offset + $length - 1}]]
-        if {$type == 0x03} {
-            set scale [expr {1e-6 / [gds_real8 [string range $body 8 15]]}]
-        } elseif {$type == 0x06} {
-            set inside [expr {[string trimright $body \0] eq $cell}]
-        } elseif {$type == 0x07 && $inside} {
-            set box [gds_box 111 0 {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * $scale)}}]]
-            set channel [open $path wb]
-            puts -nonewline $channel [string range $data 0 $offset-1]$box[string range $data $offset end]
-            close $channel
-            return
-        }
-        incr offset $length
-    }
-    error "add_extblock: no structure $cell in $path"
-}
-
-add_extblock $gds luzar_ladder [expr {$array_x - 14.36}] [expr {$array_y - 0.43}] \
-    [expr {$array_x + 14.36}] [expr {$strip_y(22) + 0.43}]
+gds write build/layout/luzar_ladder.gds
 quit -noprompt

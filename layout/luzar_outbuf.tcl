@@ -11,7 +11,6 @@ set pmos_y [expr {$nmos_y + 1.2}]
 set well_tie_y [expr {$pmos_y + 1.05}]        ;# lower edge of the 1 um well tie
 set top_y [expr {$well_tie_y + 1.3}]
 set width 6.0
-set pad 0.6
 
 track OUT [expr {$device_x - 0.4}]
 track O2 [expr {$device_x + 2.0}]
@@ -50,11 +49,9 @@ strap m2 $track_x(OUT) $nmos_y $track_x(OUT) $pmos_y
 
 # TRACKS AND PORTS
 foreach net {OUT O2} {
-    set x $track_x($net)
-    strap m3 $x [lindex [lsort -real $track_y($net)] 0] $x [expr {$top_y - $pad / 2.0}]
-    rect m3 [expr {$x - $pad / 2.0}] [expr {$top_y - $pad}] [expr {$x + $pad / 2.0}] $top_y
-    pin $net m3 $x [expr {$top_y - $pad / 2.0}]
+    track_pad $net $top_y
 }
+draw_tracks
 
 # OUTPUT
 select top cell
