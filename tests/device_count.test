@@ -80,6 +80,20 @@ test count-resistors {poly resistor units count as devices, and a lost one is mi
     list [device_count $path unit_pair [list $schematic_path]] [device_count [extracted no-resistor {}] unit_pair [list $schematic_path]]
 } -result {{5 6 1} {4 6 2}}
 
+# A diode dropped from the layout is a lost device, and one more in the layout is an extra one.
+test count-diodes {antenna diodes count as devices, lost or added} -body {
+    set schematic_path [file join $scratch diode_schematic.spice]
+    set channel [open $schematic_path w]
+    puts $channel ".subckt unit_pair A B VSS G\nXD1 VSS G dantenna l=0.45u w=0.45u"
+    puts $channel "XM1 A G VSS VSS sg13_lv_nmos w=1u l=40u\nXM2 A G VSS VSS sg13_lv_nmos w=1u l=40u\nXM3 B B VDD VDD sg13_lv_pmos w=2u l=8u"
+    puts $channel "XM4 B G VSS VSS sg13_lv_nmos w=1u l=40u\n.ends"
+    close $channel
+    set with [extracted diode [list "C0 A VSS 1.2f" "X5 VSS G dantenna l=0.45u w=0.45u\nC0 A VSS 1.2f"]]
+    set twice [extracted diodes [list "C0 A VSS 1.2f" "X5 VSS G dantenna l=0.45u w=0.45u\nX6 VSS A dantenna l=0.45u w=0.45u\nC0 A VSS 1.2f"]]
+    list [device_count $with unit_pair [list $schematic_path]] [device_count [extracted no-diode {}] unit_pair [list $schematic_path]] \
+        [device_count $twice unit_pair [list $schematic_path]]
+} -result {{5 5 0} {4 5 1} {6 5 1}}
+
 # The other subcircuit in the file holds a device too, and must not be counted.
 test count-named-cell {only the named subcircuit is counted} -body {
     lindex [device_count [extracted named {}] other [list $schematic]] 0

@@ -1,4 +1,4 @@
-# Counts the transistors and poly resistors of an extracted cell against its schematic.
+# Counts the transistors, poly resistors and antenna diodes of an extracted cell against its schematic.
 # Every unit, finger and dummy must stay its own device, because copies that the extraction
 # folds into one instance (m, nf or a summed width) would share one mismatch draw.
 
@@ -41,8 +41,8 @@ proc netlist_lines {text {cell ""}} {
 }
 
 # DEVICES
-# Returns the instance count and the unit count (m times fingers) of the MOS devices and
-# poly resistors. Other resistors and capacitors are wiring.
+# Returns the instance count and the unit count (m times fingers) of the MOS devices, poly
+# resistors and antenna diodes. Other resistors and capacitors are wiring.
 proc devices {lines} {
     set instances 0
     set units 0
@@ -50,9 +50,9 @@ proc devices {lines} {
         if {![regexp -nocase {^[xm]} $line]} {
             continue
         }
-        set model [lsearch -inline -regexp [string tolower $line] {^(sg13_(lv|hv)_(nmos|pmos)|rppd|rsil|rhigh)$}]
+        set model [lsearch -inline -regexp [string tolower $line] {^(sg13_(lv|hv)_(nmos|pmos)|rppd|rsil|rhigh|dantenna|dpantenna)$}]
         if {$model eq ""} {
-            error "device_count: not a MOS device or poly resistor: $line"
+            error "device_count: not a MOS device, poly resistor or antenna diode: $line"
         }
         set multiple 1
         foreach key {m nf ng} {
