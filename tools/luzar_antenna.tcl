@@ -131,14 +131,16 @@ proc antenna_ratios {gds top folder} {
 }
 
 # SUMMARY
-# Violations are the kit's items. The worst ratios are the cumulative ratios after TopMetal2, for
-# gates without a diode on their net (limit 200) and with one (limit 20000).
+# A violation is a shape that the kit reports, a gate or a diode, however many of its rules and
+# metal levels it fails. The worst ratios are the cumulative ratios after TopMetal2, for
+# gates without a diode on their net (limit 200) and with one (limit 20000), and the worst of
+# either class as a percentage of its own limit.
 proc antenna_summary {violations ratios} {
     set over {}
     foreach item $violations {
         lappend over [lindex $item 1]
     }
-    set result [dict create violations [llength $violations] gates_over [llength [lsort -unique $over]] \
+    set result [dict create violations [llength [lsort -unique $over]] items [llength $violations] \
         gates 0 unprotected 0]
     foreach item $ratios {
         lassign $item category polygon values
@@ -151,12 +153,16 @@ proc antenna_summary {violations ratios} {
             error "a gate in $category has no cumulative ratio"
         }
         set ratio [dict get $values sum_m1_tm2]
+        set percent [expr {100.0 * $ratio / ($class eq "unprotected" ? 200.0 : 20000.0)}]
         dict incr result gates
         if {$class eq "unprotected"} {
             dict incr result unprotected
         }
         if {![dict exists $result worst_$class] || $ratio > [dict get $result worst_$class]} {
             dict set result worst_$class $ratio
+        }
+        if {![dict exists $result worst_percent] || $percent > [dict get $result worst_percent]} {
+            dict set result worst_percent $percent
         }
     }
     if {[dict get $result gates] == 0} {
@@ -167,7 +173,7 @@ proc antenna_summary {violations ratios} {
 
 proc antenna_report {summary} {
     set lines [list "antenna_violations = [dict get $summary violations]" \
-        "antenna_gates_over = [dict get $summary gates_over]" \
+        "antenna_report_items = [dict get $summary items]" \
         "antenna_gates = [dict get $summary gates]" \
         "antenna_unprotected_gates = [dict get $summary unprotected]"]
     foreach class {unprotected protected} limit {200 20000} {
@@ -177,6 +183,7 @@ proc antenna_report {summary} {
             lappend lines "# no $class gate, so no worst $class ratio (limit $limit)"
         }
     }
+    lappend lines [format "antenna_worst_ratio_percent = %.2f" [dict get $summary worst_percent]]
     return [join $lines \n]
 }
 

@@ -1,0 +1,128 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests gds_writer.tcl]
+source [file join $root tools luzar_antenna.tcl]
+set scratch [makeDirectory antenna]
+set cases [file join $root tests cases]
+
+proc fails {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "no error"
+    }
+    if {![string match $pattern $message]} {
+        return "wrong error: $message"
+    }
+    return failed
+}
+
+# LAYOUT
+# One NMOS gate 0.13 x 0.5 um (0.065 um2), its poly pad contacted up to a Metal4 line of
+# 0.2 x 200 um, so Metal4 alone gives a ratio of 615.
+proc gate_on_line {} {
+    set shapes [list [gds_rect 1 0 0 0 1 0.5] [gds_rect 5 0 0.435 -0.3 0.565 1.0] \
+        [gds_rect 5 0 0.3 1.0 0.7 1.4] [gds_rect 6 0 0.42 1.12 0.58 1.28]]
+    foreach {metal via} {8 19 10 29 30 49} {
+        lappend shapes [gds_rect $metal 0 0.2 0.9 0.8 1.5] [gds_rect $via 0 0.405 1.105 0.595 1.295]
+    }
+    lappend shapes [gds_rect 50 0 0.4 0.9 0.6 200.9]
+    return $shapes
+}
+
+# An n+ diffusion of 2 um2 with its contact and Metal1 joined to the gate's pad
+proc diode {} {
+    return [list [gds_rect 1 0 3 0 5 1] [gds_rect 6 0 3.92 0.42 4.08 0.58] \
+        [gds_rect 8 0 3.7 0.3 4.3 0.7] [gds_rect 8 0 0.2 0.9 4.3 1.1] [gds_rect 8 0 4.0 0.3 4.3 1.1]]
+}
+
+proc antenna_run {name shapes} {
+    set gds [gds_write [file join $::scratch $name.gds] [list gate_line $shapes]]
+    set folder [file join $::scratch $name]
+    return [antenna_summary [antenna_check $gds gate_line [file join $folder check]] \
+        [antenna_ratios $gds gate_line [file join $folder ratios]]]
+}
+
+proc item {category ratio} {
+    return [list $category "0,0;0,1;1,1;1,0" [dict create sum_m1_tm2 $ratio has_diode 0]]
+}
+
+# KIT DECK
+test deck-gate-on-line {one gate on a long Metal4 line is one violation, at its ratio} -body {
+    set summary [antenna_run line [gate_on_line]]
+    list [dict get $summary violations] [dict get $summary gates] [dict get $summary unprotected] \
+        [expr {[dict get $summary worst_unprotected] > 615 && [dict get $summary worst_unprotected] < 640}] \
+        [expr {[dict get $summary worst_percent] > 307 && [dict get $summary worst_percent] < 320}]
+} -result {1 1 1 1 1}
+
+test deck-diode {the same gate with a diode on its line passes} -body {
+    set summary [antenna_run diode [concat [gate_on_line] [diode]]]
+    list [dict get $summary violations] [dict get $summary unprotected] [dict exists $summary worst_unprotected] \
+        [expr {[dict get $summary worst_protected] > 615}]
+} -result {0 0 0 1}
+
+test deck-no-layout {a missing layout fails} -body {
+    fails {antenna_check [file join $scratch none.gds] gate_line [file join $scratch none]} {*wrote no report*}
+} -result failed
+
+test command-no-layout {the command exits 1 on a missing layout} -body {
+    list [catch {exec tclsh [file join $root tools luzar_antenna.tcl] [file join $scratch none.gds]} message] \
+        [string match {*there is no layout*} $message]
+} -result {1 1}
+
+# REPORT FILES
+test report-two-gates {three report items on two gates are two violations} -body {
+    set items [antenna_items [file join $cases antenna_two_gates.lyrdb]]
+    set summary [antenna_summary $items [list [item Ant.b_TopMetal2 250.25]]]
+    list [llength $items] [dict get $summary violations] [dict get $summary items] \
+        [dict get [lindex $items 2 2] sum_m1_tm2]
+} -result {3 2 3 250.25}
+
+test report-cut {a report cut short fails} -body {
+    fails {antenna_items [file join $cases antenna_cut.lyrdb]} {*cut short*}
+} -result failed
+
+test report-garbled {a value that cannot be read fails} -body {
+    fails {antenna_items [file join $cases antenna_garbled.lyrdb]} {*cannot be read*}
+} -result failed
+
+test report-missing {a missing report fails} -body {
+    fails {antenna_items [file join $cases none.lyrdb]} {*is missing}
+} -result failed
+
+# WORST RATIOS
+test worst-rising {the worst ratio of each class is picked with the larger last} -body {
+    set summary [antenna_summary {} [list [item Ant.b_TopMetal2 12.5] [item Ant.b_TopMetal2 150.0] \
+        [item Ant.e_TopMetal2 300.0] [item Ant.e_TopMetal2 4000.0] [item Ant.b_Metal4 900.0]]]
+    list [dict get $summary worst_unprotected] [dict get $summary worst_protected] [dict get $summary gates] \
+        [dict get $summary unprotected]
+} -result {150.0 4000.0 4 2}
+
+test worst-falling {the worst ratio of each class is picked with the larger first} -body {
+    set summary [antenna_summary {} [list [item Ant.b_TopMetal2 150.0] [item Ant.b_TopMetal2 12.5] \
+        [item Ant.e_TopMetal2 4000.0] [item Ant.e_TopMetal2 300.0]]]
+    list [dict get $summary worst_unprotected] [dict get $summary worst_protected]
+} -result {150.0 4000.0}
+
+test worst-percent-rising {the worst share of a limit is picked with the larger last} -body {
+    dict get [antenna_summary {} [list [item Ant.b_TopMetal2 150.0] [item Ant.e_TopMetal2 19000.0]]] worst_percent
+} -result 95.0
+
+test worst-percent-falling {the worst share of a limit is picked with the larger first} -body {
+    dict get [antenna_summary {} [list [item Ant.e_TopMetal2 4000.0] [item Ant.b_TopMetal2 150.0]]] worst_percent
+} -result 75.0
+
+test worst-no-gate {a ratio run without a gate fails} -body {
+    fails {antenna_summary {} [list [item Ant.b_Metal4 900.0]]} {*found no gate}
+} -result failed
+
+test worst-no-ratio {a gate without its cumulative ratio fails} -body {
+    fails {antenna_summary {} [list [list Ant.b_TopMetal2 "0,0;0,1" {has_diode 0}]]} {*no cumulative ratio}
+} -result failed
+
+test report-lines {the printed lines carry both counts and one decimal} -body {
+    antenna_report [dict create violations 0 items 0 gates 3 unprotected 1 worst_unprotected 150.04 \
+        worst_protected 4000.0 worst_percent 75.02]
+} -result "antenna_violations = 0\nantenna_report_items = 0\nantenna_gates = 3\nantenna_unprotected_gates = 1\nantenna_worst_unprotected_ratio = 150.0\nantenna_worst_protected_ratio = 4000.0\nantenna_worst_ratio_percent = 75.02"
+
+cleanupTests
