@@ -269,6 +269,16 @@ foreach net [subckt_ports netlist/luzar_analog.spice luzar_analog] {
     }
 }
 
+# OBSTRUCTIONS
+# Metal5 and both top metals stay empty and obstructed over the whole macro, so that no top-level line
+# crosses the input pair, n1 or the DAC reference. The shapes also go out as each layer's nofill.
+# The kit locks its obstruction types, so they are unlocked first.
+box values 0 0 [snap $width]um [snap $height]um
+foreach type {obsm5 obsm6 obsm7} {
+    tech unlock $type
+    paint $type
+}
+
 # OUTPUT
 select top cell
 file mkdir build/layout
