@@ -84,10 +84,12 @@ datasheet-runs: all
 	tclsh tools/datasheet.tcl
 	git describe --always --dirty --abbrev=7 > build/datasheet/commit.txt
 	signoff run -j 2 build/datasheet/luzar_datasheet.toml --only spec
+	signoff run -j 2 build/datasheet/luzar_ladder_datasheet.toml --only spec
 
 datasheet-plots:
 	tclsh tools/datasheet_data.tcl $(DATASHEET_RUNS) build/datasheet $(DATASHEET_CLOCK_RUNS)
 	gnuplot -e "data='build/datasheet'; out='doc'" tools/datasheet.gp
+	tclsh tools/datasheet_data.tcl ladder build/signoff/luzar_ladder_datasheet/spec build/datasheet
 
 clean:
 	rm -rf build

@@ -60,6 +60,24 @@ else
       echo tap_error_mv = $&tap_error_mv
       let cal_shift_uv = vecmax(abs(v(TAP)[16,31] - v(TAP)[0,15]))*1e6
       echo cal_shift_uv = $&cal_shift_uv
+
+* Signed error of each tap with VIN at VSS and CAL low, for the spread over mismatch samples
+      let tap0_error_mv = error[0]*1e3
+      let tap1_error_mv = error[1]*1e3
+      let tap2_error_mv = error[2]*1e3
+      let tap3_error_mv = error[3]*1e3
+      let tap4_error_mv = error[4]*1e3
+      let tap5_error_mv = error[5]*1e3
+      let tap6_error_mv = error[6]*1e3
+      let tap7_error_mv = error[7]*1e3
+      echo tap0_error_mv = $&tap0_error_mv
+      echo tap1_error_mv = $&tap1_error_mv
+      echo tap2_error_mv = $&tap2_error_mv
+      echo tap3_error_mv = $&tap3_error_mv
+      echo tap4_error_mv = $&tap4_error_mv
+      echo tap5_error_mv = $&tap5_error_mv
+      echo tap6_error_mv = $&tap6_error_mv
+      echo tap7_error_mv = $&tap7_error_mv
     end
   end
 end

@@ -246,4 +246,40 @@ test sweep-short-line {a line with a field missing fails} -body {
         {*unreadable line*}
 } -result failed
 
+# LADDER TAPS
+# Three samples of tap 2 at 0.1, 0.3 and 0.5 mV give a mean of 0.3 and a sigma of 0.2 mV.
+proc tap_values {corner tap samples} {
+    set lines {}
+    set index 0
+    foreach value $samples {
+        lappend lines "tap${tap}_error,$corner sample [incr index],$value,mV,extracted"
+    }
+    return $lines
+}
+
+proc tap_file {name corner {taps {0 1 2 3 4 5 6 7}}} {
+    set lines {}
+    foreach tap $taps {
+        set samples [expr {$tap == 2 ? {0.1 0.5 0.3} : {-0.2 -0.2 -0.2}}]
+        if {$tap == 5} {
+            set samples {-0.5 -0.1 -0.3}
+        }
+        lappend lines {*}[tap_values $corner $tap $samples]
+    }
+    return [datasheet::read_values [write_file $name "$::header[join $lines \n]\n"]]
+}
+
+test taps-known {mean and three sigma keep their sign, tap by tap} -body {
+    set lines [datasheet::tap_spread [tap_file taps_known.csv slow] slow]
+    list [llength $lines] [lindex $lines 2] [lindex $lines 5] [lindex $lines 0]
+} -result {8 {tap_error slow 2 count 3 mean 0.3000 three_sigma 0.6000} {tap_error slow 5 count 3 mean -0.3000 three_sigma 0.6000} {tap_error slow 0 count 3 mean -0.2000 three_sigma 0.0000}}
+
+test taps-other-corner {a corner without samples fails} -body {
+    fails {datasheet::tap_spread [tap_file taps_corner.csv slow] {tt slow}} {*need two values or more*}
+} -result failed
+
+test taps-missing-tap {a tap without a row fails} -body {
+    fails {datasheet::tap_spread [tap_file taps_missing.csv tt {0 1 2 3 4 5 6}] tt} {row tap7_error has no values}
+} -result failed
+
 cleanupTests

@@ -1,4 +1,5 @@
-# Writes the configuration of the datasheet runs from signoff/luzar.toml and its limits.
+# Writes the configurations of the datasheet runs from signoff/luzar.toml, signoff/luzar_ladder.toml
+# and their limits.
 # The runs are made outside CI by `make datasheet`, and their rows only collect figures.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set output [file join $root build datasheet luzar_datasheet.toml]
@@ -107,3 +108,38 @@ set channel [open $output w]
 puts $channel [join $lines \n]
 close $channel
 puts "datasheet: [expr {[llength $rows] / 6}] rows at $corners corners in $output"
+
+# LADDER TAPS OVER MISMATCH
+# The extracted ladder alone, 30 samples at tt and slow, one row for each tap's signed error.
+set ladder_output [file join $root build datasheet luzar_ladder_datasheet.toml]
+set limits [read_text [file join $root signoff luzar_drawn.limits.toml]]
+set config [read_text [file join $root signoff luzar_ladder.toml]]
+set lines [list "name = \"luzar_ladder_datasheet\"" \
+    "kind = [value $limits kind]" "kit = [value $limits kit]" ""]
+set found 0
+foreach block [concat [blocks $limits] [blocks $config]] {
+    switch -- [header $block] {
+        {[library]} - {[spice]} - {[[corner]]} {
+            lappend lines $block ""
+        }
+        {[[bench]]} {
+            if {[string trim [value $block name] \"] eq "taps"} {
+                set names [lmap tap {0 1 2 3 4 5 6 7} {format {"tap%d_error_mv"} $tap}]
+                regsub -line {^as_printed = \[(.*)\]$} $block "as_printed = \[\\1, [join $names {, }]\]" block
+                lappend lines $block ""
+                incr found
+            }
+        }
+    }
+}
+if {$found != 1} {
+    error "bench taps is not in signoff/luzar_ladder.toml"
+}
+foreach tap {0 1 2 3 4 5 6 7} {
+    lappend lines {[[spec]]} "name = \"tap${tap}_error\"" "figure = \"taps.tap${tap}_error_mv\"" \
+        "min = -30" "max = 30" "unit = \"mV\"" "samples = 30" "corners = \[\"tt\", \"slow\"\]" ""
+}
+set channel [open $ladder_output w]
+puts $channel [join $lines \n]
+close $channel
+puts "datasheet: 8 tap rows at tt and slow in $ladder_output"

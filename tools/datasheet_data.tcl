@@ -466,7 +466,38 @@ proc datasheet::collect {runs output {clock_runs ""}} {
     puts [join $summary \n]
 }
 
+# LADDER TAPS OVER MISMATCH
+# Lines "tap_error CORNER TAP count N mean M three_sigma S" in mV, from the rows tapK_error.
+proc datasheet::tap_spread {values corners} {
+    set lines {}
+    foreach corner $corners {
+        foreach tap {0 1 2 3 4 5 6 7} {
+            set stats [datasheet::statistics [datasheet::numbers \
+                [datasheet::select [datasheet::row_values $values tap${tap}_error] corner $corner]]]
+            lappend lines [format "tap_error %s %d count %d mean %.4f three_sigma %.4f" $corner $tap \
+                [dict get $stats count] [dict get $stats mean] [expr {3 * [dict get $stats sigma]}]]
+        }
+    }
+    return $lines
+}
+
+proc datasheet::ladder {runs output} {
+    file mkdir $output
+    set lines [datasheet::tap_spread [datasheet::read_values [file join $runs values.csv]] {tt slow}]
+    set channel [open [file join $output ladder_summary.txt] w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts [join $lines \n]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 0] eq "ladder"} {
+        if {[llength $argv] != 3 || [catch {datasheet::ladder {*}[lrange $argv 1 end]} message]} {
+            puts stderr "datasheet: [expr {[info exists message] ? $message : "usage: tclsh tools/datasheet_data.tcl ladder RUNS OUTPUT"}]"
+            exit 1
+        }
+        exit 0
+    }
     if {[llength $argv] < 2 || [llength $argv] > 3} {
         puts stderr "usage: tclsh tools/datasheet_data.tcl RUNS OUTPUT ?CLOCK_RUNS?"
         exit 1
