@@ -7,7 +7,8 @@ the row or test that now covers it. Cases A1 and A2 came from a second reading o
 transistor runs, which changed the bias architecture and was reviewed the same way. Cases L1 to L5 came from the
 review of the plan for the layout, the model and the logic flow, and D1 to D6 are the layout decisions of the drawn
 core that a reviewer would question. M1 to M4 came from the review of the plan for the rest of the drawn macro and
-the two modes; a case whose cover comes with a mode not yet built is marked open. Severity is fatal (the macro misses its main figure), serious (a binding row
+the two modes; a case whose cover comes with a mode not yet built is marked open. P1 and P2 came from the kit's
+antenna deck run on the drawn macro of 0d248b5 and from a reading of its LEF. Severity is fatal (the macro misses its main figure), serious (a binding row
 fails or has no margin at some corner) or minor. Rows of the sign-off configuration are named as in
 ``signoff/luzar.limits.toml`` and ``signoff/luzar.toml``; a row that still stands in ``signoff/pending`` is marked
 open.
@@ -237,3 +238,21 @@ open.
      - LVS, DRC and the LEF check of ``signoff/luzar_analog.toml`` with its planted fault
        ``inputs_swapped``, the clash tests of ``tests/layout.test``, and every row of ``signoff/luzar.toml`` on
        the extracted macro, in each CI run.
+   * - P1
+     - Plasma damage on the trim lines. The kit's antenna deck finds 12 gates over Ant.b on the drawn macro: the
+       local inverters of six trim lines in the core reach a cumulative ratio of about 217 against 200, most of it
+       from the north-edge Metal4 pins and the channel straps. The integrator's routing adds more to every pin.
+     - serious
+     - A kit antenna diode (dantenna, 0.45 by 0.45 um) on each of TRIM[5:0], HALF, SEL[7:0] and CAL, beside the
+       gates that it protects and in the schematic alike, so that each of these pins carries a diffusion in the LEF.
+     - Row ``antenna`` (violations of the kit's antenna deck, held at 0) in the configuration of every drawn cell,
+       the planted fault ``trim_diode_missing`` of ``signoff/luzar_analog.toml``, and the test of
+       ``tests/lef.test`` that every input pin reaching a gate carries a diffusion.
+   * - P2
+     - Top metals open over the macro. The LEF obstructs Metal1 to Metal4 only, so a top-level router may run a
+       clock or a logic line on Metal5 or a top metal straight over the input pair, n1 and the DAC reference.
+     - serious
+     - Obstruction shapes of Metal5, TopMetal1 and TopMetal2 over the whole outline in ``layout/luzar_analog.tcl``,
+       so that Magic writes them into the LEF. No layer may cross the macro.
+     - The LEF check of ``signoff/luzar_analog.toml`` and the test of ``tests/lef.test`` that reads the
+       obstruction layers of the built LEF.
