@@ -154,9 +154,9 @@ proc column {x left gate inverted} {
         jumper $left $x [row_y $name]
         rect m2 [expr {$x + 0.41}] [expr {$bus - 0.15}] [expr {$x + 0.61}] [row_y $name]
     }
-    strap m2 [gate_x MN_$suffix] [expr {[gate_y MN_$suffix] + 0.03}] \
-        $::track_x($gate) [expr {[gate_y MN_$suffix] + 0.03}]
-    land $gate [expr {[gate_y MN_$suffix] + 0.03}]
+    set gate_level [expr {[gate_y MN_$suffix] + 0.03}]
+    strap m2 [gate_x MN_$suffix] $gate_level $::track_x($gate) $gate_level
+    land $gate $gate_level
     strap m2 [gate_x MP_$suffix] [expr {[gate_y MP_$suffix] + 0.03}] \
         $::track_x($inverted) [expr {[gate_y MP_$suffix] + 0.03}]
     land $inverted [expr {[gate_y MP_$suffix] + 0.03}]
@@ -175,6 +175,14 @@ proc column {x left gate inverted} {
     set source [east_contact_x MPI_$suffix]
     rect m1 [expr {$source - 0.05}] [expr {$p_y - 0.08}] [expr {$source + 0.75}] [expr {$p_y + 0.08}]
     rect m1 [expr {$source + 0.45}] [expr {$p_y - 0.08}] [expr {$source + 0.75}] [expr {$rail_y + 0.1}]
+
+    # Antenna diode
+    # Its substrate ring fits between the inverter and the next column with only 0.015 um to spare
+    # on Act.b and pSD.d, so x + 3.89 must not move. It also keeps the via cut on the 10 nm grid.
+    set diode_x [expr {$x + 3.89}]
+    antenna_diode DA_$suffix $diode_x $gate_level   ;# smallest kit diode, 0.2 um2, for Ant.b on every gate of the line
+    strap m2 $::track_x($gate) $gate_level $diode_x $gate_level
+    via 1 $diode_x $gate_level
 }
 
 for {set column 0} {$column < 8} {incr column} {
