@@ -443,3 +443,14 @@ The first assembled macro passed DRC but failed LVS: every strap to the ladder's
 0.19 um cut on a 10 nm grid inside a via area, and a 0.2 um area whose edges fall on odd 5 nm steps, as the ladder's
 flipped pad positions gave, gets no cut at all, so Metal3 and Metal4 only overlapped. The assembly draws its vias
 0.26 um across (``wide_via`` of the shared procedures), which always holds a cut.
+
+Ladder select lines without antenna diodes
+------------------------------------------
+
+SEL0 to SEL7 and CAL are macro inputs that reach only gates in the ladder (each column's NMOS switch and local
+inverter, and the run PMOS on CAL), so nothing discharged them while the metal above was etched. The kit's antenna
+deck passed on the ladder alone with 28 unprotected gates at cumulative ratios up to 30, but in the assembled macro
+these gates reach about 116 of the 200 that Ant.b allows, and the top-level wiring can only add to that. Each line
+now has the kit's smallest dantenna (DA_sel0 to DA_sel7 and DA_cal) between its inverter and the next column, with
+a via1 from the cathode to the line's gate strap. Every gate of the ladder now counts as protected, and the outline
+and pins are unchanged.
