@@ -235,6 +235,9 @@ follows:
   README).
 - DS: ``make datasheet-runs`` on commit 8601609 (configuration ``build/datasheet/luzar_datasheet.toml``, written by
   ``tools/datasheet.tcl``), outside CI.
+- RL: the ladder part of ``make datasheet-runs`` on commit cb3d182 (configuration
+  ``build/datasheet/luzar_ladder_datasheet.toml``, written by ``tools/datasheet.tcl``), outside CI. It runs the
+  tap bench ``bench/ladder_taps.sp`` on the extracted ladder alone, with VIN at VSS and CAL low.
 - X: ``make crossings`` on commit 8601609, at six crossings of process, supply, temperature and passives, outside CI.
 - Model: the real-number model (``model/luzar_comp.sv``) and its records under ``build/records/``.
 
@@ -256,6 +259,13 @@ follows:
      - 400
      - mV
      - design (ladder ratio)
+   * - Threshold error
+     - against VREF x (7 + TAP)/21, each tap, mean ± 3 sigma (table below)
+     - -1.11
+     - -0.01 to +0.05
+     - +1.17
+     - mV
+     - RL, 30 samples at tt and slow
    * - Input offset, untrimmed
      - code 0, mean ± 3 sigma, tap 0.2 V
      - -2.65
@@ -379,6 +389,61 @@ follows:
 The supply current limit of the specification (12 uA) applies at the typical corner; the crossings' figure is
 given for information.
 
+The threshold error of each tap over mismatch (run RL) is given below, in mV. The samples draw the kit's mismatch
+of the rppd strips and of the switch transistors. The kit's diode models have no mismatch term, so the antenna
+diodes on the select lines enter with their nominal leakage only. The trim pass measures the offset at the tap
+itself, so this error adds to the trimmed offset when a threshold is quoted against VREF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 15 15 15
+
+   * - TAP
+     - Mean, tt
+     - 3 sigma, tt
+     - Mean, slow
+     - 3 sigma, slow
+   * - 0
+     - -0.011
+     - 0.97
+     - -0.012
+     - 0.97
+   * - 1
+     - +0.025
+     - 1.07
+     - +0.025
+     - 1.07
+   * - 2
+     - +0.010
+     - 1.11
+     - +0.010
+     - 1.11
+   * - 3
+     - +0.027
+     - 1.14
+     - +0.027
+     - 1.14
+   * - 4
+     - -0.002
+     - 1.02
+     - -0.002
+     - 1.02
+   * - 5
+     - +0.034
+     - 0.96
+     - +0.035
+     - 0.96
+   * - 6
+     - +0.045
+     - 0.89
+     - +0.045
+     - 0.89
+   * - 7
+     - +0.024
+     - 0.85
+     - +0.025
+     - 0.85
+
 Curves
 ------
 
@@ -454,8 +519,9 @@ Layout
 .. image:: luzar_analog_layout.png
 
 The analog macro luzar_analog is 118.94 by 167.10 um (19,875 um2), with its lower-left corner at the origin, and
-uses Metal1 to Metal4. It is delivered as GDS and a LEF abstract (CLASS BLOCK, everything but the pins an
-obstruction), both written by Magic from ``layout/luzar_analog.tcl``. Two 2 um supply rings run around the
+draws on Metal1 to Metal4. It is delivered as GDS and a LEF abstract (CLASS BLOCK, everything but the pins an
+obstruction on Metal1 to Metal4, and Metal5, TopMetal1 and TopMetal2 obstructed over the whole outline), both
+written by Magic from ``layout/luzar_analog.tcl``. Two 2 um supply rings run around the
 cell, VDD outside VSS. The trim logic is a block of its own (below), which drives SEL[7:0], CAL, TRIM[5:0] and
 HALF of this macro and reads OUT. Every pin of the macro is on the north edge and reaches it on the layer given.
 
@@ -517,6 +583,19 @@ in the LEF as an obstruction. Inside, the core (comparator and trim DAC, 91.6 by
 ladder north-west of it, the bias mirror north of the core's tail row and the output inverter east of the core
 beside the o2 line. The plot shows Activ, GatPoly, the poly resistor bodies, pSD, NWell and Metal1 to Metal4,
 drawn from the GDS by ``layout/luzar_plot.tcl``.
+
+Integration
+~~~~~~~~~~~
+
+No layer may cross the macro. The input pair, n1 and the DAC reference line lie under Metal5 and the top metals,
+and a clock or logic line over them would couple straight into the first stage, so the LEF obstructs every routing
+layer over the whole outline, and the GDS carries the same areas as Metal5, TopMetal1 and TopMetal2 nofill, which
+keeps the chip's metal fill off the macro too. Pins are reached from the north on Metal4 (VDD on Metal3).
+
+Each input pin that reaches a gate carries a kit antenna diode beside its gates, so the router may add metal to
+it up to the kit's limit with a diode (Ant.e). The gate and diffusion areas that the router needs are the
+LEF's ANTENNAGATEAREA and ANTENNADIFFAREA, and are given in the pin table above. The kit's antenna deck finds no
+violation on the drawn macro (row ``antenna`` of ``signoff/luzar_analog.toml``, CI run).
 
 Trim logic
 ~~~~~~~~~~

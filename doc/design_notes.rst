@@ -454,3 +454,11 @@ these gates reach about 116 of the 200 that Ant.b allows, and the top-level wiri
 now has the kit's smallest dantenna (DA_sel0 to DA_sel7 and DA_cal) between its inverter and the next column, with
 a via1 from the cathode to the line's gate strap. Every gate of the ladder now counts as protected, and the outline
 and pins are unchanged.
+
+Top-metal obstructions that were never painted
+----------------------------------------------
+
+The first LEF with top-metal obstructions still obstructed Metal1 to Metal4 only. The assembly painted obsm5, obsm6
+and obsm7 over the outline, and Magic dropped the paint without a message, because the kit's technology file marks
+its obstruction types as locked. The assembly now unlocks each type before it paints it, and ``tests/lef.test``
+reads the built LEF and fails unless Metal5, TopMetal1 and TopMetal2 each hold one rectangle over the whole macro.
