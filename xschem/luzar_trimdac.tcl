@@ -33,6 +33,14 @@ proc mos {type name x y drain gate source body w l} {
     label [expr {$x + 20}] $y $body 1
 }
 
+# Cathode (pin 2) on top at (0, -30), anode (pin 1) at the bottom at (0, 30)
+proc antenna_diode {name x y cathode} {
+    global sch
+    puts $sch "C {sg13g2_pr/dantenna.sym} $x $y 0 0 {name=$name l=0.45u w=0.45u model=dantenna spiceprefix=X}"
+    label $x [expr {$y - 30}] $cathode 0
+    label $x [expr {$y + 30}] VSS 0
+}
+
 proc note {x y size body} {
     global sch
     puts $sch "T {$body} $x $y 0 0 $size $size {}"
@@ -107,6 +115,15 @@ foreach {input output} {TRIM0 trim0_b TRIM1 trim1_b TRIM2 trim2_b TRIM3 trim3_b 
     set suffix [string tolower $input]
     mos pmos MIP_$suffix $x 560 $output $input VDD VDD 0.5u 0.13u
     mos nmos MIN_$suffix $x 680 $output $input VSS VSS 0.3u 0.13u
+    incr x 150
+}
+
+# ANTENNA DIODES
+note -20 790 0.3 "ANTENNA DIODES"
+note 200 790 0.25 "The kit's smallest dantenna (0.2 um2) on each line covers Ant.b on the MIN and MIP gates,\nwhich the macro's TRIM and HALF pin metal takes past a ratio of 200."
+set x 0
+foreach input {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF} {
+    antenna_diode DA_[string tolower $input] $x 900 $input
     incr x 150
 }
 
