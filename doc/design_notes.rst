@@ -443,3 +443,17 @@ The first assembled macro passed DRC but failed LVS: every strap to the ladder's
 0.19 um cut on a 10 nm grid inside a via area, and a 0.2 um area whose edges fall on odd 5 nm steps, as the ladder's
 flipped pad positions gave, gets no cut at all, so Metal3 and Metal4 only overlapped. The assembly draws its vias
 0.26 um across (``wide_via`` of the shared procedures), which always holds a cut.
+
+Antenna ratio on the trim inverter gates
+----------------------------------------
+
+The kit's antenna deck (``tools/luzar_antenna.tcl``) flagged Ant.b on 12 of the 14 gates of the core's local
+inverters MIN_* and MIP_* in the assembled macro. Each TRIM and HALF line runs from these small gates through its
+Metal3 track, the channel strap and the Metal4 pin at the north edge, and the cumulative ratio reached 203 to 246
+against a limit of 200. The core alone gives at most 134 on these gates, so its own check passed.
+
+Each line now has the kit's smallest dantenna (0.45 um square) in the trim DAC's schematic and in the core layout,
+DA_trim0 to DA_trim5 and DA_half. The diodes sit under each line's NMOS gate strap east of the VDD rail, in two
+staggered columns, so the outline and the pins are unchanged. With a diode on the net the gates fall under Ant.e
+(limit 20000), and the macro gives no antenna violation. The planted fault ``tests/faults/trim_diode_missing.patch``
+leaves DA_trim3 out, which LVS accepts, and the antenna check then flags MIN_trim3 and MIP_trim3 (ratio 228.8).
