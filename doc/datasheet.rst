@@ -527,56 +527,89 @@ HALF of this macro and reads OUT. Every pin of the macro is on the north edge an
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 15 20 45
+   :widths: 18 10 20 24 14 14
 
    * - Pin
      - Layer
      - x (um)
      - Use
+     - Gate area (um2)
+     - Diffusion area (um2)
    * - VSS
      - Metal4
      - 3.00 to 5.00
      - ground, the VSS ring's west side
+     -
+     -
    * - SEL1, SEL3, SEL5, SEL7
      - Metal4
      - 14.905, 19.902, 24.905, 29.905
      - tap select
+     - 0.1885
+     - 0.2025
    * - SEL0, SEL2, SEL4, SEL6
      - Metal4
      - 34.905, 39.905, 44.905, 49.905
      - tap select
+     - 0.1885
+     - 0.2025
    * - CAL
      - Metal4
      - 56.405
      - both inputs on the tap
+     - 0.4485
+     - 0.2025
    * - VIN
      - Metal4
      - 58.605
      - signal
+     -
+     - 1.020
    * - VREF
      - Metal4
      - 63.905
      - ladder reference
-   * - TRIM0 to TRIM5
+     -
+     -
+   * - TRIM0 to TRIM4
      - Metal4
-     - 65.40 to 71.40, 1.2 um pitch
+     - 65.40 to 70.20, 1.2 um pitch
      - trim code
+     - 0.254
+     - 0.2025
+   * - TRIM5
+     - Metal4
+     - 71.40
+     - trim code, sign
+     - 0.404
+     - 0.2025
    * - HALF
      - Metal4
      - 72.60
      - half unit
+     - 0.254
+     - 0.2025
    * - IBIAS
      - Metal4
      - 91.04
      - bias current
+     - 48.0
+     - 0.340
    * - OUT
      - Metal4
      - 111.135
      - output
+     -
+     - 0.201
    * - VDD
      - Metal3
      - 1.73 to 117.21
      - supply, the VDD ring's north side
+     -
+     -
+
+The gate and diffusion areas are the LEF's ANTENNAGATEAREA and ANTENNADIFFAREA of each pin (``make layout`` on
+commit e81b598, read by ``tools/lef_pins.tcl``). Each diffusion of 0.2025 um2 is a kit antenna diode.
 
 Signal pins are 0.3 um wide. The VSS ring also reaches the north edge on its east side (x 113.94 to 115.94), held
 in the LEF as an obstruction. Inside, the core (comparator and trim DAC, 91.6 by 103.6 um) sits at the south, the
