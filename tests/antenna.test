@@ -70,6 +70,27 @@ test command-no-layout {the command exits 1 on a missing layout} -body {
         [string match {*there is no layout*} $message]
 } -result {1 1}
 
+test command-netlist {the command fails when the netlist holds other transistors than the deck's gates} -body {
+    set gds [gds_write [file join $scratch netlist.gds] [list top [gate_on_line]]]
+    list [catch {exec tclsh [file join $root tools luzar_antenna.tcl] $gds top [file join $scratch netlist] \
+        --netlist [file join $cases antenna_netlist.spice]} message] \
+        [string match {*found 1 gates where the extracted netlist has 6 transistors*} $message]
+} -result {1 1}
+
+# EXTRACTED NETLIST
+test netlist-gates {fingers and multiples count, resistors and diodes do not} -body {
+    list [netlist_gates [file join $cases antenna_netlist.spice] top] \
+        [netlist_gates [file join $cases antenna_netlist.spice] other]
+} -result {6 1}
+
+test netlist-no-cell {a netlist without the top cell fails} -body {
+    fails {netlist_gates [file join $cases antenna_netlist.spice] gate_line} {*has no subcircuit gate_line}
+} -result failed
+
+test netlist-missing {a missing netlist fails} -body {
+    fails {netlist_gates [file join $cases none.spice] top} {there is no netlist*}
+} -result failed
+
 # REPORT FILES
 test report-two-gates {three report items on two gates are two violations} -body {
     set items [antenna_items [file join $cases antenna_two_gates.lyrdb]]

@@ -318,4 +318,24 @@ test wake-out-of-range {a reference far above its working level gives no figure}
     deck::voided $result {error: reference final value out of range} wake_settle_us
 } -result void
 
+# INPUT LEAKAGE
+# Sixteen inputs at 1.2 V, each through 1 GOhm, draw 19.2 nA; at the slow corner's 1.08 V, 17.28 nA.
+proc leakage {name settings} {
+    run $name input_leakage [dict merge {replace {../netlist/luzar_analog.spice stub_leaky_analog.spice}
+        stub_pin_leak 1e9 stub_pin_sign 1} $settings]
+}
+
+test leakage-known {every input counts once} -body {
+    deck::expect [leakage leakage-known {}] {input_leakage_na 19.2} 0.01
+} -result ok
+
+test leakage-supply {the inputs sit at the corner's supply} -body {
+    deck::expect [leakage leakage-supply {vdd 1.08}] {input_leakage_na 17.28} 0.01
+} -result ok
+
+test leakage-reversed {current out of the inputs gives no figure} -body {
+    deck::voided [leakage leakage-reversed {stub_pin_sign -1}] {error: the logic inputs draw no current*} \
+        input_leakage_na
+} -result void
+
 cleanupTests

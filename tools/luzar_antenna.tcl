@@ -130,6 +130,41 @@ proc antenna_ratios {gds top folder} {
     return [antenna_items $report]
 }
 
+# EXTRACTED NETLIST
+# Transistors of the top cell, each finger and multiple counted, so that the deck's gate count can be
+# held against them: a gate that the deck does not see is a gate that it does not check.
+proc netlist_gates {path top} {
+    if {![file isfile $path]} {
+        error "there is no netlist $path"
+    }
+    set text [regsub -all {\n\+} [read_file $path] { }]
+    set inside 0
+    set found 0
+    set gates 0
+    foreach line [split $text \n] {
+        set words [string tolower [string trim $line]]
+        if {[string match ".subckt [string tolower $top] *" "$words "]} {
+            set inside 1
+            set found 1
+        } elseif {$inside && [string match .ends* $words]} {
+            set inside 0
+        } elseif {$inside && [regexp {^[xm]\S*\s} $words]
+                && [lsearch -regexp $words {^sg13_(lv|hv)_(nmos|pmos)$}] >= 0} {
+            set count 1
+            foreach key {m nf} {
+                if {[regexp "\\s$key=(\[0-9\]+)(\\s|\$)" $words -> value]} {
+                    set count [expr {$count * $value}]
+                }
+            }
+            incr gates $count
+        }
+    }
+    if {!$found} {
+        error "the netlist $path has no subcircuit $top"
+    }
+    return $gates
+}
+
 # SUMMARY
 # A violation is a shape that the kit reports, a gate or a diode, however many of its rules and
 # metal levels it fails. The worst ratios are the cumulative ratios after TopMetal2, for
@@ -188,8 +223,13 @@ proc antenna_report {summary} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    set netlist ""
+    if {[lindex $argv end-1] eq "--netlist"} {
+        set netlist [lindex $argv end]
+        set argv [lrange $argv 0 end-2]
+    }
     if {[llength $argv] < 1 || [llength $argv] > 3} {
-        puts stderr "usage: tclsh tools/luzar_antenna.tcl LAYOUT.gds ?TOP_CELL? ?FOLDER?"
+        puts stderr "usage: tclsh tools/luzar_antenna.tcl LAYOUT.gds ?TOP_CELL? ?FOLDER? ?--netlist EXTRACTED.spice?"
         exit 2
     }
     lassign $argv gds top folder
@@ -207,9 +247,18 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         }
         set summary [antenna_summary [antenna_check $gds $top [file join $folder check]] \
             [antenna_ratios $gds $top [file join $folder ratios]]]
+        if {$netlist ne ""} {
+            set transistors [netlist_gates $netlist $top]
+            if {$transistors != [dict get $summary gates]} {
+                error "the deck found [dict get $summary gates] gates where the extracted netlist has $transistors transistors"
+            }
+        }
     } message]} {
         puts stderr "luzar_antenna: $message"
         exit 1
     }
     puts [antenna_report $summary]
+    if {$netlist ne ""} {
+        puts "antenna_netlist_transistors = $transistors"
+    }
 }
