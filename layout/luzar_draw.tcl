@@ -59,15 +59,17 @@ proc device {name type w l x y} {
     set device($name) [list $x [expr {$x + $l + 0.38}] $y $w]
 }
 
-# The kit's smallest dantenna, 0.45 um square (0.2 um2 against the 0.16 um2 of Ant.g), centred at (x, y) in its own
-# substrate ring (pSD to 0.77 um from the centre). The kit draws the cathode's Metal1 short of M1.c1, so it gets
-# 0.05 um more on every side, enough for a via 1 at the centre.
+# The kit's smallest dpantenna, 0.45 um square (0.2 um2 against the 0.16 um2 of Ant.g), centred at (x, y): p+ anode
+# on the protected line, in an NWell of its own (to 1.045 um from the centre) with an n+ ring whose Metal1 (0.665 um
+# out, 0.13 wide) must reach VDD. The kit draws the anode's Metal1 short of M1.c1, so it gets 0.05 um more on every
+# side, enough for a via 1 at the centre. The kit's dantenna is not used because ngspice stalls on its model at a
+# fast edge.
 proc antenna_diode {name x y} {
     global cells
-    if {![info exists cells(dantenna)]} {
-        set cells(dantenna) [magic::gencell_makecell sg13g2::dantenna w 0.45 l 0.45 vias 0]
+    if {![info exists cells(dpantenna)]} {
+        set cells(dpantenna) [magic::gencell_makecell sg13g2::dpantenna w 0.45 l 0.45 vias 0]
     }
-    getcell $cells(dantenna) child 0 0 parent [snap $x]um [snap $y]um
+    getcell $cells(dpantenna) child 0 0 parent [snap $x]um [snap $y]um
     identify $name
     rect m1 [expr {$x - 0.255}] [expr {$y - 0.205}] [expr {$x + 0.255}] [expr {$y + 0.205}]
 }

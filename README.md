@@ -131,6 +131,13 @@ misses a wide-spacing violation between two lines that are both wide (two 0.5 um
 M2.e marker); the own script counts such a place. `tools/device_count.tcl` counts the extracted devices against the
 schematic, because units that the extraction folded into one instance would share one mismatch draw.
 
+Sign-off does not check antennas, so each drawn cell's configuration also runs `tools/luzar_antenna.tcl`, which
+runs the kit's KLayout antenna deck (its own runner, at the kit's limits) on the cell's GDS and counts the gates
+and diodes that fail a rule (row antenna, held at 0). A second run of the same deck with the Ant.b and Ant.e ratios
+set to 0 lists every gate with its cumulative ratio, so that the worst ratio against its limit is printed (stretch
+row antenna_ratio), and the deck's gates must equal the transistors of the extracted netlist. Every macro input
+that reaches a gate (TRIM[5:0], HALF, SEL[7:0] and CAL) carries a kit antenna diode beside its gates.
+
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit e739ba7, with the locked limits beside
@@ -186,8 +193,9 @@ signed off in the same run. Their rows:
 | luzar_outbuf | 0.80 um | 0 | 0 | 28.5 | 3.1 |
 
 signoff/pending is empty: every row of the specification is met, and every row is judged on extracted layout.
-Antenna rules are not run by sign-off, and the project has no check of its own for them. The LEF gives each pin's
-gate and diffusion area for the chip's own antenna check.
+Antenna rules are not run by sign-off, and the project's own row (above) stands in for them. The LEF gives each
+pin's gate and diffusion area for the chip's own antenna check, and obstructs Metal5, TopMetal1 and TopMetal2 over
+the whole macro, so that no top-level line crosses it.
 
 The one search run that ended 1 LSB off (tt, sample 3) decided on a residual 0.016 of a step from the half step:
 code 0 leaves -0.393 mV and code 1 +0.378 mV (step 0.761 mV). Against the CI run of 98f1e2f, with the bias, the
