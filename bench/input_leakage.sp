@@ -1,4 +1,4 @@
-LUZAR leakage current of the logic inputs with every line high
+LUZAR leakage current of the logic inputs, all high and all low
 .include ../netlist/luzar_analog.spice
 
 * MACRO
@@ -15,19 +15,32 @@ vin VIN 0 {vref*7/21 - 0.1}
 cload OUT 0 10f
 
 * LOGIC INPUTS
-* High is where each antenna diode is reverse biased and leaks most.
 vlogic logic 0 {vdd}
 
 .control
 save i(vlogic)
+
+* Sunk by the inputs while high, sourced by them while low, where each antenna diode's NWell on VDD leaks most
+* The first figure is kept in a variable, because the second operating point opens a new plot.
 op
-let leakage = -i(vlogic)
+let sunk = -i(vlogic)
+set sunk_value = $&sunk
+alter vlogic dc = 0
+op
+let sourced = i(vlogic)
 
 * FIGURES
-if leakage <= 0
-  echo error: the logic inputs draw no current, so they reach neither gate nor diode
+let high_na = $sunk_value*1e9
+let low_na = sourced*1e9
+let input_leakage_na = abs(high_na)
+if abs(low_na) > input_leakage_na
+  let input_leakage_na = abs(low_na)
+end
+if input_leakage_na = 0
+  echo error: the logic inputs draw no current at either level, so they reach neither gate nor diode
 else
-  let input_leakage_na = leakage*1e9
+  echo input_leakage_high_na = $&high_na
+  echo input_leakage_low_na = $&low_na
   echo input_leakage_na = $&input_leakage_na
 end
 .endc
