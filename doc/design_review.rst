@@ -243,8 +243,10 @@ open.
        local inverters of six trim lines in the core reach a cumulative ratio of about 217 against 200, most of it
        from the north-edge Metal4 pins and the channel straps. The integrator's routing adds more to every pin.
      - serious
-     - A kit antenna diode (dantenna, 0.45 by 0.45 um) on each of TRIM[5:0], HALF, SEL[7:0] and CAL, beside the
-       gates that it protects and in the schematic alike, so that each of these pins carries a diffusion in the LEF.
+     - A kit antenna diode (dpantenna, 0.45 by 0.45 um, in an NWell on VDD) on each of TRIM[5:0], HALF, SEL[7:0]
+       and CAL, beside the gates that it protects and in the schematic alike, so that each of these pins carries a
+       diffusion in the LEF. The kit's dantenna was drawn first, but ngspice stalls on its model at the first fast
+       edge of its line, so no mixed-signal run of the macro could finish.
      - Row ``antenna`` (violations of the kit's antenna deck, held at 0) in the configuration of every drawn cell,
        the planted fault ``trim_diode_missing`` of ``signoff/luzar_analog.toml``, and the test of
        ``tests/lef.test`` that every input pin reaching a gate carries a diffusion.
