@@ -476,3 +476,15 @@ DA_trim0 to DA_trim5 and DA_half. The diodes sit under each line's NMOS gate str
 staggered columns, so the outline and the pins are unchanged. With a diode on the net the gates fall under Ant.e
 (limit 20000), and the macro gives no antenna violation. The planted fault ``tests/faults/trim_diode_missing.patch``
 leaves DA_trim3 out, which LVS accepts, and the antenna check then flags MIN_trim3 and MIP_trim3 (ratio 228.8).
+
+Antenna diodes that stalled the simulator
+-----------------------------------------
+
+The first CI run with the kit's dantenna on the sixteen logic lines never finished the macro's mixed-signal benches:
+every trim pass and function run sat at its first few nanoseconds until sign-off ended it after 30 minutes. The
+stall follows the dantenna's area diode (model darea), whose series resistance, transit time and soft breakdown
+(nbv) together leave ngspice-45 cutting its time step without end once the line moves. A 10 kOhm source with a
+200 ps edge into one dantenna does not finish 5 ns in 20 s, and without any one of the three parameters it runs at
+once. The kit's dpantenna (p+ in an NWell on VDD) carries no transit time of note and runs the whole 55 us trim
+pass in 41 s against 38 s with no diodes, so every line now has a dpantenna. It leaks from VDD into a line that is
+low, which the supply row counts, and the input leakage row of the assembled macro reads both levels.
