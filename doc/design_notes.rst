@@ -450,10 +450,19 @@ Ladder select lines without antenna diodes
 SEL0 to SEL7 and CAL are macro inputs that reach only gates in the ladder (each column's NMOS switch and local
 inverter, and the run PMOS on CAL), so nothing discharged them while the metal above was etched. The kit's antenna
 deck passed on the ladder alone with 28 unprotected gates at cumulative ratios up to 30, but in the assembled macro
-these gates reach about 116 of the 200 that Ant.b allows, and the top-level wiring can only add to that. Each line
-now has the kit's smallest dantenna (DA_sel0 to DA_sel7 and DA_cal) between its inverter and the next column, with
-a via1 from the cathode to the line's gate strap. Every gate of the ladder now counts as protected, and the outline
-and pins are unchanged.
+these gates reach about 116 of the 200 that Ant.b allows, and the top-level wiring can only add to that.
+
+Each line now has the kit's smallest dpantenna (DA_sel0 to DA_sel7 and DA_cal, 0.45 um square), a p+ anode on the
+line in an NWell on VDD. The diode sits in its column just below the PMOS row, where its own NWell joins the PMOS
+well. The inverter's VDD source strap comes down onto the diode's n+ ring, and a via1 at the centre takes the line
+from its track. The run switch's CAL strap moved up 0.1 um to the diode's height and passes through DA_cal's via.
+Every gate of the ladder now counts as protected, and the outline and pins are unchanged.
+
+We first used the kit's dantenna, an n+ diode in the substrate with its anode on VSS. ngspice-45 stalls on its model
+at the first fast edge on the line. In the trim pass, 1 us did not finish in 100 s, where it takes about 1 s without
+the diodes. On the extracted ladder alone, a 1 us run with 50 ps edges on SEL0, SEL1 and CAL took 7 s with dpantenna
+and did not finish in 100 s with dantenna. With its cathode on VDD the dpantenna stays reverse biased over the whole
+swing of a select line, as the dantenna did.
 
 Top-metal obstructions that were never painted
 ----------------------------------------------

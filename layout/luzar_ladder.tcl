@@ -17,6 +17,7 @@ set east_spine 32.7
 set band_y 30.2                               ;# lowest tap route between array and switches
 set tie_y 35.2                                ;# switch row's substrate tie rail
 set n_y 37.5                                  ;# NMOS switch row
+set diode_y 39.4                              ;# antenna diodes, NWell joined to the PMOS well
 set p_y 42.0                                  ;# PMOS switch row
 set rail_y 44.2                               ;# VDD rail and n-well tie
 set pad_y 46.2
@@ -139,7 +140,7 @@ set n_bus [expr {$n_y - 1.0}]
 set p_bus [expr {$p_y - 1.4}]                 ;# clears the 2 um run PMOS
 
 proc column {x left gate inverted} {
-    global n_y p_y n_bus p_bus tie_y rail_y
+    global n_y p_y n_bus p_bus tie_y rail_y diode_y
     set suffix [string tolower $gate]
     track $left [expr {$x - 0.9}]
     track $inverted [expr {$x + 1.8}]
@@ -174,15 +175,17 @@ proc column {x left gate inverted} {
     rect m1 [expr {$source - 0.13}] [expr {$tie_y + 0.4}] [expr {$source + 0.13}] $n_y
     set source [east_contact_x MPI_$suffix]
     rect m1 [expr {$source - 0.05}] [expr {$p_y - 0.08}] [expr {$source + 0.75}] [expr {$p_y + 0.08}]
-    rect m1 [expr {$source + 0.45}] [expr {$p_y - 0.08}] [expr {$source + 0.75}] [expr {$rail_y + 0.1}]
+    rect m1 [expr {$source + 0.45}] [expr {$diode_y + 0.6}] [expr {$source + 0.75}] [expr {$rail_y + 0.1}]
 
     # Antenna diode
-    # Its substrate ring fits between the inverter and the next column with only 0.015 um to spare
-    # on Act.b and pSD.d, so x + 3.89 must not move. It also keeps the via cut on the 10 nm grid.
+    # The inverter's source strap above comes down onto the west side of the diode's ring, which ties
+    # the ring to VDD. The diode's NWell ends 0.045 um above NW.d to the next column's NMOS, so
+    # diode_y must not go lower. x + 3.89 keeps the via cut on the 10 nm grid.
     set diode_x [expr {$x + 3.89}]
-    antenna_diode DA_$suffix $diode_x $gate_level   ;# smallest kit diode, 0.2 um2, for Ant.b on every gate of the line
-    strap m2 $::track_x($gate) $gate_level $diode_x $gate_level
-    via 1 $diode_x $gate_level
+    antenna_diode DA_$suffix $diode_x $diode_y      ;# smallest kit diode, 0.2 um2, for Ant.b on every gate of the line
+    strap m2 $::track_x($gate) $diode_y $diode_x $diode_y
+    land $gate $diode_y
+    via 1 $diode_x $diode_y
 }
 
 for {set column 0} {$column < 8} {incr column} {
@@ -199,7 +202,8 @@ foreach bus [list $n_bus $p_bus] {
 }
 
 # RUN SWITCH
-# Its gates take CAL and cal_n from the CAL column on two straps between the rows
+# Its gates take CAL and cal_n from the CAL column on two straps between the rows. The CAL strap
+# runs at the height of the CAL column's diode and takes in the diode's own strap.
 track VIN [expr {$run_x - 0.9}]
 track run_cal [expr {$run_x + 1.2}]
 track run_cal_n [expr {$run_x + 1.8}]
@@ -215,7 +219,7 @@ foreach name {MNR MPR} net {run_cal_n run_cal} {
     strap m2 [gate_x $name] $y $track_x($net) $y
     land $net $y
 }
-foreach net {CAL cal_n} local {run_cal run_cal_n} y [list [expr {$n_y + 1.8}] [expr {$n_y + 2.4}]] {
+foreach net {CAL cal_n} local {run_cal run_cal_n} y [list $diode_y [expr {$diode_y + 0.6}]] {
     strap m2 $track_x($net) $y $track_x($local) $y
     land $net $y
     land $local $y

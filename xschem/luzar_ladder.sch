@@ -15,7 +15,9 @@ T {The NMOS carries the tap at 0.2 to 0.4 V. At 1 um and minimum
 length it is 1 to 2 kOhm at typical and 7 kOhm at tap 7 when slow
 and cold, against the 75 kOhm tap. The PMOS half is nearly off here. It is kept at the same size so that its
 gate charge cancels part of the NMOS charge on a SEL change.
-Local inverters are minimum size because SEL is static in use.} 380 500 0 0 0.3 0.3 {}
+Local inverters are minimum size because SEL is static in use.
+The antenna diodes on SEL and CAL are p+ in NWell (dpantenna) with the
+cathode on VDD, because ngspice stalls on the model of the kit's dantenna.} 380 500 0 0 0.3 0.3 {}
 T {CAL AND RUN SWITCHES} 2280 -320 0 0 0.4 0.4 {}
 T {The run switch passes VIN anywhere from 0 V to VDD, and its PMOS
 is twice the NMOS width for the upper half. During the trim pass
@@ -26,24 +28,33 @@ VDD it moves the tap by 2.5 uV at tt and 0.18 mV at the fast corner
 T {RD1 and RD2 are the dummy strips at the two ends of the
 drawn array. Both ends sit on VSS, so every active unit
 has a strip of the same kind on each side.} -560 840 0 0 0.3 0.3 {}
-T {Smallest kit diode (0.2 um2),
-for Ant.b on MN0, MNI0 and MPI0} 515 62 0 0 0.2 0.2 {}
-T {Smallest kit diode (0.2 um2),
-for Ant.b on MN1, MNI1 and MPI1} 735 62 0 0 0.2 0.2 {}
-T {Smallest kit diode (0.2 um2),
-for Ant.b on MN2, MNI2 and MPI2} 955 62 0 0 0.2 0.2 {}
-T {Smallest kit diode (0.2 um2),
-for Ant.b on MN3, MNI3 and MPI3} 1175 62 0 0 0.2 0.2 {}
-T {Smallest kit diode (0.2 um2),
-for Ant.b on MN4, MNI4 and MPI4} 1395 62 0 0 0.2 0.2 {}
-T {Smallest kit diode (0.2 um2),
-for Ant.b on MN5, MNI5 and MPI5} 1615 62 0 0 0.2 0.2 {}
-T {Smallest kit diode (0.2 um2),
-for Ant.b on MN6, MNI6 and MPI6} 1835 62 0 0 0.2 0.2 {}
-T {Smallest kit diode (0.2 um2),
-for Ant.b on MN7, MNI7 and MPI7} 2055 62 0 0 0.2 0.2 {}
-T {Smallest kit diode (0.2 um2),
-for Ant.b on MNC, MNIC, MPIC and MPR} 2415 62 0 0 0.2 0.2 {}
+T {Smallest kit diode (0.2 um2,
+Ant.g 0.16 um2), for Ant.b
+on MN0, MNI0 and MPI0} 515 112 0 0 0.2 0.2 {}
+T {Smallest kit diode (0.2 um2,
+Ant.g 0.16 um2), for Ant.b
+on MN1, MNI1 and MPI1} 735 112 0 0 0.2 0.2 {}
+T {Smallest kit diode (0.2 um2,
+Ant.g 0.16 um2), for Ant.b
+on MN2, MNI2 and MPI2} 955 112 0 0 0.2 0.2 {}
+T {Smallest kit diode (0.2 um2,
+Ant.g 0.16 um2), for Ant.b
+on MN3, MNI3 and MPI3} 1175 112 0 0 0.2 0.2 {}
+T {Smallest kit diode (0.2 um2,
+Ant.g 0.16 um2), for Ant.b
+on MN4, MNI4 and MPI4} 1395 112 0 0 0.2 0.2 {}
+T {Smallest kit diode (0.2 um2,
+Ant.g 0.16 um2), for Ant.b
+on MN5, MNI5 and MPI5} 1615 112 0 0 0.2 0.2 {}
+T {Smallest kit diode (0.2 um2,
+Ant.g 0.16 um2), for Ant.b
+on MN6, MNI6 and MPI6} 1835 112 0 0 0.2 0.2 {}
+T {Smallest kit diode (0.2 um2,
+Ant.g 0.16 um2), for Ant.b
+on MN7, MNI7 and MPI7} 2055 112 0 0 0.2 0.2 {}
+T {Smallest kit diode (0.2 um2,
+Ant.g 0.16 um2), for Ant.b
+on MNC, MNIC, MPIC and MPR} 2415 112 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -700 -900 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -700 -870 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -700 -840 0 0 {name=p3 lab=VREF}
@@ -298,30 +309,30 @@ C {devices/lab_pin.sym} -300 570 0 0 {name=l175 lab=VSS}
 C {devices/lab_pin.sym} -300 630 0 0 {name=l176 lab=VSS}
 C {devices/lab_pin.sym} -300 -630 0 0 {name=l177 lab=VSS}
 C {devices/lab_pin.sym} -300 -570 0 0 {name=l178 lab=VSS}
-C {sg13g2_pr/dantenna.sym} 500 80 0 0 {name=DA_sel0 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {devices/lab_pin.sym} 500 50 3 0 {name=l179 lab=SEL0}
-C {devices/lab_pin.sym} 500 110 1 0 {name=l180 lab=VSS}
-C {sg13g2_pr/dantenna.sym} 720 80 0 0 {name=DA_sel1 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {devices/lab_pin.sym} 720 50 3 0 {name=l181 lab=SEL1}
-C {devices/lab_pin.sym} 720 110 1 0 {name=l182 lab=VSS}
-C {sg13g2_pr/dantenna.sym} 940 80 0 0 {name=DA_sel2 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {devices/lab_pin.sym} 940 50 3 0 {name=l183 lab=SEL2}
-C {devices/lab_pin.sym} 940 110 1 0 {name=l184 lab=VSS}
-C {sg13g2_pr/dantenna.sym} 1160 80 0 0 {name=DA_sel3 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {devices/lab_pin.sym} 1160 50 3 0 {name=l185 lab=SEL3}
-C {devices/lab_pin.sym} 1160 110 1 0 {name=l186 lab=VSS}
-C {sg13g2_pr/dantenna.sym} 1380 80 0 0 {name=DA_sel4 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {devices/lab_pin.sym} 1380 50 3 0 {name=l187 lab=SEL4}
-C {devices/lab_pin.sym} 1380 110 1 0 {name=l188 lab=VSS}
-C {sg13g2_pr/dantenna.sym} 1600 80 0 0 {name=DA_sel5 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {devices/lab_pin.sym} 1600 50 3 0 {name=l189 lab=SEL5}
-C {devices/lab_pin.sym} 1600 110 1 0 {name=l190 lab=VSS}
-C {sg13g2_pr/dantenna.sym} 1820 80 0 0 {name=DA_sel6 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {devices/lab_pin.sym} 1820 50 3 0 {name=l191 lab=SEL6}
-C {devices/lab_pin.sym} 1820 110 1 0 {name=l192 lab=VSS}
-C {sg13g2_pr/dantenna.sym} 2040 80 0 0 {name=DA_sel7 model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {devices/lab_pin.sym} 2040 50 3 0 {name=l193 lab=SEL7}
-C {devices/lab_pin.sym} 2040 110 1 0 {name=l194 lab=VSS}
-C {sg13g2_pr/dantenna.sym} 2400 80 0 0 {name=DA_cal model=dantenna l=0.45u w=0.45u spiceprefix=X}
-C {devices/lab_pin.sym} 2400 50 3 0 {name=l195 lab=CAL}
-C {devices/lab_pin.sym} 2400 110 1 0 {name=l196 lab=VSS}
+C {sg13g2_pr/dpantenna.sym} 500 80 0 0 {name=DA_sel0 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {devices/lab_pin.sym} 500 50 3 0 {name=l179 lab=VDD}
+C {devices/lab_pin.sym} 500 110 1 0 {name=l180 lab=SEL0}
+C {sg13g2_pr/dpantenna.sym} 720 80 0 0 {name=DA_sel1 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {devices/lab_pin.sym} 720 50 3 0 {name=l181 lab=VDD}
+C {devices/lab_pin.sym} 720 110 1 0 {name=l182 lab=SEL1}
+C {sg13g2_pr/dpantenna.sym} 940 80 0 0 {name=DA_sel2 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {devices/lab_pin.sym} 940 50 3 0 {name=l183 lab=VDD}
+C {devices/lab_pin.sym} 940 110 1 0 {name=l184 lab=SEL2}
+C {sg13g2_pr/dpantenna.sym} 1160 80 0 0 {name=DA_sel3 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {devices/lab_pin.sym} 1160 50 3 0 {name=l185 lab=VDD}
+C {devices/lab_pin.sym} 1160 110 1 0 {name=l186 lab=SEL3}
+C {sg13g2_pr/dpantenna.sym} 1380 80 0 0 {name=DA_sel4 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {devices/lab_pin.sym} 1380 50 3 0 {name=l187 lab=VDD}
+C {devices/lab_pin.sym} 1380 110 1 0 {name=l188 lab=SEL4}
+C {sg13g2_pr/dpantenna.sym} 1600 80 0 0 {name=DA_sel5 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {devices/lab_pin.sym} 1600 50 3 0 {name=l189 lab=VDD}
+C {devices/lab_pin.sym} 1600 110 1 0 {name=l190 lab=SEL5}
+C {sg13g2_pr/dpantenna.sym} 1820 80 0 0 {name=DA_sel6 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {devices/lab_pin.sym} 1820 50 3 0 {name=l191 lab=VDD}
+C {devices/lab_pin.sym} 1820 110 1 0 {name=l192 lab=SEL6}
+C {sg13g2_pr/dpantenna.sym} 2040 80 0 0 {name=DA_sel7 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {devices/lab_pin.sym} 2040 50 3 0 {name=l193 lab=VDD}
+C {devices/lab_pin.sym} 2040 110 1 0 {name=l194 lab=SEL7}
+C {sg13g2_pr/dpantenna.sym} 2400 80 0 0 {name=DA_cal model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+C {devices/lab_pin.sym} 2400 50 3 0 {name=l195 lab=VDD}
+C {devices/lab_pin.sym} 2400 110 1 0 {name=l196 lab=CAL}
