@@ -466,13 +466,22 @@ reads the built LEF and fails unless Metal5, TopMetal1 and TopMetal2 each hold o
 Antenna ratio on the trim inverter gates
 ----------------------------------------
 
-The kit's antenna deck (``tools/luzar_antenna.tcl``) flagged Ant.b on 12 of the 14 gates of the core's local
-inverters MIN_* and MIP_* in the assembled macro. Each TRIM and HALF line runs from these small gates through its
-Metal3 track, the channel strap and the Metal4 pin at the north edge, and the cumulative ratio reached 203 to 246
-against a limit of 200. The core alone gives at most 134 on these gates, so its own check passed.
+In the assembled macro the kit's antenna deck (``tools/luzar_antenna.tcl``) flagged Ant.b on 12 of the 14 gates of
+the core's local inverters MIN_* and MIP_*. Each TRIM and HALF line runs from these small gates through its Metal3
+track, the channel strap and the Metal4 pin at the north edge, and the cumulative ratio reached 203 to 246 against
+a limit of 200. The core alone gives at most 134 on these gates, so its own antenna row passed.
 
-Each line now has the kit's smallest dantenna (0.45 um square) in the trim DAC's schematic and in the core layout,
-DA_trim0 to DA_trim5 and DA_half. The diodes sit under each line's NMOS gate strap east of the VDD rail, in two
-staggered columns, so the outline and the pins are unchanged. With a diode on the net the gates fall under Ant.e
-(limit 20000), and the macro gives no antenna violation. The planted fault ``tests/faults/trim_diode_missing.patch``
-leaves DA_trim3 out, which LVS accepts, and the antenna check then flags MIN_trim3 and MIP_trim3 (ratio 228.8).
+We put the kit's smallest dpantenna (0.45 um square, 0.2 um2 against the 0.16 um2 of Ant.g) on each line, DA_trim0
+to DA_trim5 and DA_half, in the trim DAC's schematic and in the core layout. The anode is on the line and the
+cathode, the diode's NWell, is on VDD. The diodes sit under the PMOS gate straps east of the VDD rail, in two
+staggered columns, and the PMOS inverters' well is stretched east over them. A via1 joins each anode to its gate
+strap, and a Metal1 stub ties each n+ ring to the VDD rail. The outline and the pins are unchanged. With a diode on
+the net the gates fall under Ant.e (limit 20000), and the macro gives no antenna violation.
+
+The first diodes were the kit's dantenna, n+ in the substrate. ngspice-45 stalled on that model in the trim pass.
+With the dantenna in the netlist, 1 us of the pass did not finish in 100 s, where it takes about 1 s without. The
+dpantenna protects the gates just as well, so we use it on every line.
+
+The planted fault ``tests/faults/trim_diode_missing.patch`` leaves DA_trim3 out of the generator, the schematic and
+the layout. LVS still matches, and the antenna row of ``luzar_analog`` then flags MIN_trim3 (ratio 228.8) and
+MIP_trim3 (204.3).

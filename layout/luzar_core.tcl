@@ -166,15 +166,17 @@ set stripe_x [expr {$switch_x - 1.15}]
 set y [expr {$y + 0.4}]
 tie p $stripe_x 0.35 [expr {$stripe_x + 0.3}] [expr {$y + 10.0}]
 
-# Each line's antenna diode sits under its NMOS gate strap, east of the VDD rail. Neighbouring rows are closer
-# than the diode's substrate ring, so the diodes alternate between two columns.
+# Each line's antenna diode sits under its PMOS gate strap, east of the VDD rail, in the PMOS well stretched
+# east over both diode columns. Neighbouring rows are closer than the diode's n+ ring, so the diodes alternate
+# between two columns.
 set diode_columns [list [expr {$vdd_switch + 1.5}] [expr {$vdd_switch + 3.22}]]
 foreach type {nmos pmos} w {0.3 0.5} prefix {MIN MIP} {
     if {$type eq "pmos"} {
         set y [expr {$y + 2.2}]
         tie n $stripe_x [expr {$y - 1.0}] [expr {$stripe_x + 0.3}] [expr {$y + 9.8}]
         rect m1 [expr {$stripe_x + 0.02}] [expr {$y + 9.5}] [expr {$stripe_x + 0.28}] $top_rail_y
-        rect nwell [expr {$stripe_x - 0.3}] [expr {$y - 1.7}] [expr {$switch_x + 1.27}] [expr {$y + 10.2}]
+        rect nwell [expr {$stripe_x - 0.3}] [expr {$y - 1.7}] [expr {[lindex $diode_columns 1] + 1.05}] \
+            [expr {$y + 10.75}]
     }
     foreach input {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF} {
         set name ${prefix}_[string tolower $input]
@@ -182,11 +184,13 @@ foreach type {nmos pmos} w {0.3 0.5} prefix {MIN MIP} {
         rect m1 [expr {$stripe_x + 0.02}] [expr {$y - 0.15}] [expr {[left $name] - 0.13}] [expr {$y + 0.15}]
         small_gate $name $input
         jumper [string tolower $input]_b [ear $name east] $y
-        if {$type eq "nmos"} {
+        if {$type eq "pmos"} {
             set diode_x [lindex $diode_columns 0]
             set diode_y [expr {$y + $w / 2.0 + 0.40}]
             antenna_diode DA_[string tolower $input] $diode_x $diode_y   ;# smallest kit diode, Ant.b on MIN and MIP
             via 1 $diode_x $diode_y
+            # Ring to the VDD rail
+            rect m1 [expr {$vdd_switch + 0.25}] [expr {$diode_y - 0.15}] [expr {$diode_x - 0.6}] [expr {$diode_y + 0.15}]
             set diode_columns [lreverse $diode_columns]
         }
         set y [expr {$y + 1.5}]

@@ -33,12 +33,12 @@ proc mos {type name x y drain gate source body w l} {
     label [expr {$x + 20}] $y $body 1
 }
 
-# Cathode (pin 2) on top at (0, -30), anode (pin 1) at the bottom at (0, 30)
-proc antenna_diode {name x y cathode} {
+# Cathode (pin 2, the NWell) on top at (0, -30), anode (pin 1, the p+) at the bottom at (0, 30)
+proc antenna_diode {name x y anode} {
     global sch
-    puts $sch "C {sg13g2_pr/dantenna.sym} $x $y 0 0 {name=$name l=0.45u w=0.45u model=dantenna spiceprefix=X}"
-    label $x [expr {$y - 30}] $cathode 0
-    label $x [expr {$y + 30}] VSS 0
+    puts $sch "C {sg13g2_pr/dpantenna.sym} $x $y 0 0 {name=$name l=0.45u w=0.45u model=dpantenna spiceprefix=X}"
+    label $x [expr {$y - 30}] VDD 0
+    label $x [expr {$y + 30}] $anode 0
 }
 
 proc note {x y size body} {
@@ -120,7 +120,7 @@ foreach {input output} {TRIM0 trim0_b TRIM1 trim1_b TRIM2 trim2_b TRIM3 trim3_b 
 
 # ANTENNA DIODES
 note -20 790 0.3 "ANTENNA DIODES"
-note 200 790 0.25 "The kit's smallest dantenna (0.2 um2) on each line covers Ant.b on the MIN and MIP gates,\nwhich the macro's TRIM and HALF pin metal takes past a ratio of 200."
+note 200 790 0.25 "The kit's smallest dpantenna (0.2 um2, above the 0.16 um2 of Ant.g) on each line covers Ant.b on the\nMIN and MIP gates, which the macro's TRIM and HALF pin metal takes past a ratio of 200. It is p+ in an\nNWell on VDD because ngspice stalls on the kit's dantenna model at the first fast edge of the line."
 set x 0
 foreach input {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF} {
     antenna_diode DA_[string tolower $input] $x 900 $input
