@@ -1,9 +1,10 @@
-LUZAR leakage current of the logic inputs, all high and all low
+LUZAR leakage current of the logic inputs, all high and all but SEL0 low
 .include ../netlist/luzar_analog.spice
 
 * MACRO
-* All sixteen logic inputs share one source, so its current is the leakage of their gates and diodes.
-xdut VDD 0 VIN VREF IBIAS logic logic logic logic logic logic logic logic logic
+* Fifteen logic inputs share one source, so its current is the leakage of their gates and diodes. SEL0 has a
+* source of its own and stays high, so that a tap drives TAP and INM while the others are low.
+xdut VDD 0 VIN VREF IBIAS sel0 logic logic logic logic logic logic logic logic
 + logic logic logic logic logic logic logic OUT luzar_analog
 
 * SUPPLY PINS
@@ -16,14 +17,15 @@ cload OUT 0 10f
 
 * LOGIC INPUTS
 vlogic logic 0 {vdd}
+vsel0 sel0 0 {vdd}
 
 .control
-save i(vlogic)
+save i(vlogic) i(vsel0)
 
-* Sunk by the inputs while high, sourced by them while low, where each antenna diode's NWell on VDD leaks most
-* The first figure is kept in a variable, because the second operating point opens a new plot.
+* Sunk by all sixteen inputs while high, sourced by the fifteen while low, where each antenna diode's NWell on
+* VDD leaks most. The first figure is kept in a variable, because the second operating point opens a new plot.
 op
-let sunk = -i(vlogic)
+let sunk = -i(vlogic) - i(vsel0)
 set sunk_value = $&sunk
 alter vlogic dc = 0
 op
