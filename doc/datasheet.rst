@@ -235,7 +235,7 @@ follows:
   README).
 - DS: ``make datasheet-runs`` on commit 8601609 (configuration ``build/datasheet/luzar_datasheet.toml``, written by
   ``tools/datasheet.tcl``), outside CI.
-- RL: the ladder part of ``make datasheet-runs`` on commit cb3d182 (configuration
+- RL: the ladder part of ``make datasheet-runs`` on commit 7210590 (configuration
   ``build/datasheet/luzar_ladder_datasheet.toml``, written by ``tools/datasheet.tcl``), outside CI. It runs the
   tap bench ``bench/ladder_taps.sp`` on the extracted ladder alone, with VIN at VSS and CAL low.
 - X: ``make crossings`` on commit 8601609, at six crossings of process, supply, temperature and passives, outside CI.
@@ -609,7 +609,7 @@ HALF of this macro and reads OUT. Every pin of the macro is on the north edge an
      -
 
 The gate and diffusion areas are the LEF's ANTENNAGATEAREA and ANTENNADIFFAREA of each pin (``make layout`` on
-commit e81b598, read by ``tools/lef_pins.tcl``). Each diffusion of 0.2025 um2 is a kit antenna diode.
+commit 7210590, read by ``tools/lef_pins.tcl``). Each diffusion of 0.2025 um2 is a kit antenna diode.
 
 Signal pins are 0.3 um wide. The VSS ring also reaches the north edge on its east side (x 113.94 to 115.94), held
 in the LEF as an obstruction. Inside, the core (comparator and trim DAC, 91.6 by 103.6 um) sits at the south, the
@@ -625,7 +625,8 @@ and a clock or logic line over them would couple straight into the first stage, 
 layer over the whole outline, and the GDS carries the same areas as Metal5, TopMetal1 and TopMetal2 nofill, which
 keeps the chip's metal fill off the macro too. Pins are reached from the north on Metal4 (VDD on Metal3).
 
-Each input pin that reaches a gate carries a kit antenna diode beside its gates, so the router may add metal to
+Each input pin that reaches a gate carries a kit antenna diode (dpantenna, p+ in an NWell on VDD) beside its gates,
+so the router may add metal to
 it up to the kit's limit with a diode (Ant.e). The gate and diffusion areas that the router needs are the
 LEF's ANTENNAGATEAREA and ANTENNADIFFAREA, and are given in the pin table above. The kit's antenna deck finds no
 violation on the drawn macro (row ``antenna`` of ``signoff/luzar_analog.toml``, CI run).
