@@ -626,9 +626,8 @@ layer over the whole outline, and the GDS carries the same areas as Metal5, TopM
 keeps the chip's metal fill off the macro too. Pins are reached from the north on Metal4 (VDD on Metal3).
 
 Each input pin that reaches a gate carries a kit antenna diode (dpantenna, p+ in an NWell on VDD) beside its gates,
-so the router may add metal to
-it up to the kit's limit with a diode (Ant.e). The gate and diffusion areas that the router needs are the
-LEF's ANTENNAGATEAREA and ANTENNADIFFAREA, and are given in the pin table above. The kit's antenna deck finds no
+so the router may add metal to it up to the kit's limit with a diode (Ant.e). The gate and diffusion areas that the
+router needs are the LEF's ANTENNAGATEAREA and ANTENNADIFFAREA, and are given in the pin table above. The kit's antenna deck finds no
 violation on the drawn macro (row ``antenna`` of ``signoff/luzar_analog.toml``, CI run).
 
 Trim logic
