@@ -9,7 +9,7 @@ wake-on-event path of a wearable ECG patch, where it runs continuously from abou
 The comparator is a continuous-time, two-stage open-loop design with a CMOS output inverter. Its input offset is
 trimmed once in production at 27 C by an on-chip successive-approximation pass with both inputs on the selected
 tap. The 6-bit signed code is kept in the trim register and can be read out and loaded again after a reset.
-The main figures of the sign-off run (CI run of commit e739ba7, extracted macro) are:
+The main figures of the sign-off run (CI runs of commits e739ba7 and 65186a5, extracted macro) are:
 
 - Offset after trim at 27 C: -0.39 to +0.39 mV over the three corners (extracted macro, mismatch samples).
 - Delay at 10 mV of overdrive: 207.6 ns at worst.
@@ -231,8 +231,8 @@ extracted layout of the whole analog macro luzar_analog (Magic, capacitance only
 included), and the kit cells around it are extracted from the kit's own layouts. The Source column names the run as
 follows:
 
-- CI: the sign-off run ``signoff run signoff/luzar.toml`` of the clean clone of commit e739ba7 (the figures of the
-  README).
+- CI: the sign-off run ``signoff run signoff/luzar.toml`` of the clean clone of commit e739ba7, and the CI run of
+  65186a5 with the antenna diodes, which gave the same figures (those of the README).
 - DS: ``make datasheet-runs`` on commit 8601609 (configuration ``build/datasheet/luzar_datasheet.toml``, written by
   ``tools/datasheet.tcl``), outside CI.
 - RL: the ladder part of ``make datasheet-runs`` on commit 7210590 (configuration
@@ -371,6 +371,13 @@ follows:
      -
      - uA
      - DS and CI (load_trip_ua)
+   * - Logic input leakage
+     - larger of all sixteen logic inputs high and fifteen low, each corner
+     - 0.06
+     - 0.46
+     - 4.54
+     - nA
+     - CI row input_leakage of ``luzar_analog.toml``, commit 65186a5
    * - CLK during a trim pass
      - slow corner
      -

@@ -140,9 +140,10 @@ that reaches a gate (TRIM[5:0], HALF, SEL[7:0] and CAL) carries a kit antenna di
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit e739ba7, with the locked limits beside
-it as CI has them. The run of da693a3, before the clash check took every Metal4 line and the assembly had its
-planted fault, gave the same figures. For the macro that is `signoff run signoff/luzar.toml` at the corners of the
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 65186a5, with the locked limits beside
+it as CI has them. The runs of e739ba7, before the antenna diodes, and of da693a3 gave the same figures, except for
+trim_range_mismatch (22.54 mV at e739ba7), whose samples draw their mismatch in another order now that the
+extracted macro holds the diodes. For the macro that is `signoff run signoff/luzar.toml` at the corners of the
 locked limits (tt: 1.2 V, 27 C; slow: ss, 1.08 V, 0 C, resistors and capacitors wcs; fast: ff, 1.32 V, 85 C, bcs),
 with its fixed-seed mismatch samples. In every run the whole analog macro is the extracted layout of luzar_analog (Magic,
 capacitance only, the straps between the leaves included, each unit, finger and dummy its own device with its own
@@ -155,7 +156,7 @@ schematic".
 | function_typical, function | 0 errors | 0 errors (trim at tap 5, steps of 10 and 3 mV, slow ramps, 0 V and VDD) | tt, slow, fast |
 | offset_untrimmed | within ±16 mV, 3 sigma | -2.27 to +2.87 mV (mean ± 3 sigma) | tt, 30 samples |
 | trim_range | at least 20 mV | 22.86 mV | slow at 27 C |
-| trim_range_mismatch (project) | at least 20 mV, mean less 3 sigma | 22.54 mV | tt, 30 samples |
+| trim_range_mismatch (project) | at least 20 mV, mean less 3 sigma | 22.77 mV | tt, 30 samples |
 | trim_step (project) | at least 0.68 mV | 0.750 mV (0.777 at fast) | slow at 27 C |
 | offset_trimmed | within ±2 mV | -0.39 to +0.39 mV | every corner at 27 C, taps 0.2 and 0.4 V, 10 samples each |
 | offset_trimmed_stretch | within ±0.5 mV (stretch) | -0.39 to +0.39 mV | as above |
@@ -179,18 +180,23 @@ signed off in the same run. Their rows:
 | Configuration | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | luzar_analog | supply_current (project) | at most 12 uA | 7.84 and 9.39 uA | | |
+| luzar_analog | input_leakage (project, stretch), larger of all sixteen logic inputs high and fifteen low | at most 50 nA | 0.46 nA | 0.06 nA | 4.54 nA |
 | luzar_bias | branch_error (project), worst of vbp and vbp2 against IBIAS | within ±5 % | +2.75 % | +0.96 % | +3.93 % |
 | luzar_ladder | tap_error (project), worst tap against VREF x ratio, switch included | at most 1 mV | 0.0033 mV | 0.0001 mV | 0.247 mV |
 | luzar_outbuf | crowbar (project), at the inverter's own trip level | at most 1 uA | 0.39 uA | 0.14 uA | 0.72 uA |
 | luzar_core | core_gain | at least 60 dB | 68.55 dB | 68.70 dB | 66.98 dB |
 
-| Cell | tie_distance (at most 20 um) | wide_spacing | own_devices | Area (um2) | Wiring (fF) |
-|---|---|---|---|---|---|
-| luzar_analog | 2.25 um | 0 | 0 | 19,875 | 1627 |
-| luzar_core | 1.68 um | 0 | 0 | 9492 | 1215 |
-| luzar_ladder | 2.25 um | 0 | 0 | 2697 | 161 |
-| luzar_bias | 1.29 um | 0 | 0 | 1136 | 78 |
-| luzar_outbuf | 0.80 um | 0 | 0 | 28.5 | 3.1 |
+| Cell | tie_distance (at most 20 um) | wide_spacing | own_devices | antenna | antenna_ratio | Area (um2) | Wiring (fF) |
+|---|---|---|---|---|---|---|---|
+| luzar_analog | 2.25 um | 0 | 0 | 0 | 1.23 % | 19,875 | 1633 |
+| luzar_core | 1.68 um | 0 | 0 | 0 | 0.67 % | 9492 | 1217 |
+| luzar_ladder | 2.25 um | 0 | 0 | 0 | 0.15 % | 2697 | 165 |
+| luzar_bias | 1.29 um | 0 | 0 | 0 | 0.02 % | 1136 | 78 |
+| luzar_outbuf | 0.80 um | 0 | 0 | 0 | 1.38 % | 28.5 | 3.1 |
+
+The antenna row counts the gates and diodes that fail a rule of the kit's antenna deck, and antenna_ratio gives the
+worst cumulative metal ratio after TopMetal2 as a share of its limit (Ant.e, 20000, for the macro's worst gate, a
+trim inverter at a ratio of 246 with its diode).
 
 signoff/pending is empty: every row of the specification is met, and every row is judged on extracted layout.
 Antenna rules are not run by sign-off, and the project's own row (above) stands in for them. The LEF gives each
@@ -293,35 +299,42 @@ from the run folders of the CI run above on 8 cores, stands for its CPU time.
 
 | Bench | Runs | Total (s) | Each (s) |
 |---|---|---|---|
-| offset | 33 | 241 | 7.3 |
-| gain | 6 | 35 | 5.8 |
-| delay | 9 | 107 | 11.9 |
-| supply | 1 | 18 | 17.9 |
-| settle | 3 | 106 | 35.2 |
-| trim | 60 | 1812 | 30.2 |
-| search | 24 | 2148 | 89.5 |
-| function | 3 | 235 | 78.3 |
-| model | 3 | 204 | 68.1 |
-| logic | 1 | 107 | 106.5 |
-| flow | 1 | 79 | 79.2 |
-| analog: supply | 1 | 16 | 16.0 |
-| analog: rules | 1 | 7 | 6.7 |
-| core: gain | 6 | 24 | 4.0 |
-| core: rules | 1 | 7 | 7.0 |
-| bias: branch | 3 | 0.7 | 0.2 |
-| bias: rules | 1 | 1.5 | 1.5 |
-| ladder: taps | 3 | 1.2 | 0.4 |
+| offset | 33 | 441 | 13.4 |
+| gain | 6 | 76 | 12.6 |
+| delay | 9 | 196 | 21.8 |
+| supply | 1 | 30 | 29.5 |
+| settle | 3 | 194 | 64.8 |
+| trim | 60 | 3687 | 61.4 |
+| search | 24 | 4313 | 179.7 |
+| function | 3 | 448 | 149.4 |
+| model | 3 | 344 | 114.6 |
+| logic | 1 | 200 | 199.9 |
+| flow | 1 | 124 | 124.3 |
+| analog: supply | 1 | 24 | 24.4 |
+| analog: leakage | 3 | 3.5 | 1.2 |
+| analog: rules | 1 | 15 | 14.5 |
+| analog: antenna | 1 | 15 | 14.9 |
+| core: gain | 6 | 41 | 6.8 |
+| core: rules | 1 | 13 | 13.2 |
+| core: antenna | 1 | 12 | 12.1 |
+| bias: branch | 3 | 0.9 | 0.3 |
+| bias: rules | 1 | 3.2 | 3.2 |
+| bias: antenna | 1 | 6.3 | 6.3 |
+| ladder: taps | 3 | 1.4 | 0.5 |
 | ladder: rules | 1 | 0.2 | 0.2 |
-| outbuf: crowbar | 3 | 0.7 | 0.2 |
+| ladder: antenna | 1 | 7.5 | 7.5 |
+| outbuf: crowbar | 3 | 1.0 | 0.3 |
 | outbuf: rules | 1 | 0.0 | 0.0 |
+| outbuf: antenna | 1 | 5.8 | 5.8 |
 
-The device counts took under 0.1 s each. The flow runs OpenROAD with two threads, so its CPU time is somewhat above
-its wall time. The search bench took 89.5 s a run against 84.8 s in the CI run of 98f1e2f, with the whole macro now
-simulated as one flat extracted netlist. Times of different CI runs have differed by up to 85 % bench by bench on
-this machine, so that difference is not taken as a measure of the cost. In `luzar_analog.toml` the kit's DRC took
-6 s, LVS 2 s and extraction 2 s (wall time, as signoff prints them). The sign-off of `luzar.toml` took 808 s of wall
-time, its three planted faults included (130 s), that of `luzar_analog.toml` 22 s with its planted fault,
-`luzar_core.toml` 13 s, and each leaf's 5 to 6 s, and the whole of `.ci/run` 16 min 18 s (93 min of CPU time).
+The device counts took under 0.2 s each. The flow runs OpenROAD with two threads, so its CPU time is somewhat above
+its wall time. Every mixed-signal bench took about twice its time in the CI run of e739ba7 (trim 61.4 against
+30.2 s a run, search 179.7 against 89.5 s). The antenna diodes account for little of that: one trim pass of the same
+extracted macro took 42 s with its sixteen dpantenna and 41 s with them taken out of the netlist, run side by side on
+this machine, so the rest is taken to be the machine's. The sign-off of `luzar.toml` took 1542 s of wall time, its
+three planted faults included (200 s), that of `luzar_analog.toml` 49 s with its two planted faults,
+`luzar_core.toml` 20 s, and each leaf's 8 to 9 s, and the whole of `.ci/run` 31 min 3 s, over the 30 minutes that
+CI aims at.
 
 ## Documents
 
