@@ -44,8 +44,7 @@ proc wanted {block benches} {
 # CONFIGURATION
 set limits [read_text [file join $root signoff luzar.limits.toml]]
 set config [read_text [file join $root signoff luzar.toml]]
-set lines [list "name = \"luzar_crossings\"" \
-    "kind = [value $limits kind]" "kit = [value $limits kit]" ""]
+set lines [config_head luzar_crossings $limits]
 
 set rows 0
 foreach block [concat [blocks $limits] [blocks $config]] {

@@ -61,8 +61,7 @@ set rows [list \
 # CONFIGURATION
 set limits [read_text [file join $root signoff luzar.limits.toml]]
 set config [read_text [file join $root signoff luzar.toml]]
-set lines [list "name = \"luzar_datasheet\"" \
-    "kind = [value $limits kind]" "kit = [value $limits kit]" ""]
+set lines [config_head luzar_datasheet $limits]
 
 set corners 0
 set found {}
@@ -114,8 +113,7 @@ puts "datasheet: [expr {[llength $rows] / 6}] rows at $corners corners in $outpu
 set ladder_output [file join $root build datasheet luzar_ladder_datasheet.toml]
 set limits [read_text [file join $root signoff luzar_drawn.limits.toml]]
 set config [read_text [file join $root signoff luzar_ladder.toml]]
-set lines [list "name = \"luzar_ladder_datasheet\"" \
-    "kind = [value $limits kind]" "kit = [value $limits kit]" ""]
+set lines [config_head luzar_ladder_datasheet $limits]
 set found 0
 foreach block [concat [blocks $limits] [blocks $config]] {
     switch -- [header $block] {

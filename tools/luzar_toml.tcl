@@ -38,3 +38,8 @@ proc value {block key} {
     }
     return ""
 }
+
+# Opening lines of a generated configuration, with the kind and kit of its limits
+proc config_head {name limits} {
+    return [list "name = \"$name\"" "kind = [value $limits kind]" "kit = [value $limits kit]" ""]
+}
