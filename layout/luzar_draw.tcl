@@ -60,8 +60,8 @@ proc device {name type w l x y} {
 }
 
 # The kit's smallest dpantenna, 0.45 um square (0.2 um2 against the 0.16 um2 of Ant.g), centred at (x, y): p+ anode
-# on the protected line, in an NWell of its own (to 1.045 um from the centre) with an n+ ring whose Metal1 (0.665 um
-# out, 0.13 wide) must reach VDD. The kit draws the anode's Metal1 short of M1.c1, so it gets 0.05 um more on every
+# on the protected line, in an NWell of its own (to 1.045 um from the centre) with an n+ ring whose Metal1 (0.505 to
+# 0.665 um out) must reach VDD. The kit draws the anode's Metal1 short of M1.c1, so it gets 0.05 um more on every
 # side, enough for a via 1 at the centre. The kit's dantenna is not used because ngspice stalls on its model at a
 # fast edge.
 proc antenna_diode {name x y} {

@@ -40,8 +40,11 @@ proc antenna_run {name shapes} {
     set gds [gds_write [file join $::scratch $name.gds] [list gate_line $shapes]]
     set folder [file join $::scratch $name]
     return [antenna_summary [antenna_check $gds gate_line [file join $folder check]] \
-        [antenna_ratios $gds gate_line [file join $folder ratios]]]
+        [antenna_ratios $gds gate_line [file join $folder ratios]] [antenna_limits]]
 }
+
+# The kit's limits, Ant.b without a diode and Ant.e with one
+set limits {unprotected 200.0 protected 20000.0}
 
 proc item {category ratio} {
     return [list $category "0,0;0,1;1,1;1,0" [dict create sum_m1_tm2 $ratio has_diode 0]]
@@ -94,7 +97,7 @@ test netlist-missing {a missing netlist fails} -body {
 # REPORT FILES
 test report-two-gates {three report items on two gates are two violations} -body {
     set items [antenna_items [file join $cases antenna_two_gates.lyrdb]]
-    set summary [antenna_summary $items [list [item Ant.b_TopMetal2 250.25]]]
+    set summary [antenna_summary $items [list [item Ant.b_TopMetal2 250.25]] $limits]
     list [llength $items] [dict get $summary violations] [dict get $summary items] \
         [dict get [lindex $items 2 2] sum_m1_tm2]
 } -result {3 2 3 250.25}
@@ -112,38 +115,51 @@ test report-missing {a missing report fails} -body {
 } -result failed
 
 # WORST RATIOS
+test kit-limits {the limits are the kit's own Ant.b and Ant.e} -body {
+    antenna_limits
+} -result {unprotected 200.0 protected 20000.0}
+
+test limits-scale {the share of a limit follows the limits given} -body {
+    dict get [antenna_summary {} [list [item Ant.b_TopMetal2 150.0]] {unprotected 300.0 protected 20000.0}] \
+        worst_percent
+} -result 50.0
+
+test report-no-gate-class {a class without a gate names its limit} -body {
+    lindex [split [antenna_report [antenna_summary {} [list [item Ant.e_TopMetal2 4000.0]] $limits]] \n] 4
+} -result "# no unprotected gate, so no worst unprotected ratio (limit 200.0)"
+
 test worst-rising {the worst ratio of each class is picked with the larger last} -body {
     set summary [antenna_summary {} [list [item Ant.b_TopMetal2 12.5] [item Ant.b_TopMetal2 150.0] \
-        [item Ant.e_TopMetal2 300.0] [item Ant.e_TopMetal2 4000.0] [item Ant.b_Metal4 900.0]]]
+        [item Ant.e_TopMetal2 300.0] [item Ant.e_TopMetal2 4000.0] [item Ant.b_Metal4 900.0]] $limits]
     list [dict get $summary worst_unprotected] [dict get $summary worst_protected] [dict get $summary gates] \
         [dict get $summary unprotected]
 } -result {150.0 4000.0 4 2}
 
 test worst-falling {the worst ratio of each class is picked with the larger first} -body {
     set summary [antenna_summary {} [list [item Ant.b_TopMetal2 150.0] [item Ant.b_TopMetal2 12.5] \
-        [item Ant.e_TopMetal2 4000.0] [item Ant.e_TopMetal2 300.0]]]
+        [item Ant.e_TopMetal2 4000.0] [item Ant.e_TopMetal2 300.0]] $limits]
     list [dict get $summary worst_unprotected] [dict get $summary worst_protected]
 } -result {150.0 4000.0}
 
 test worst-percent-rising {the worst share of a limit is picked with the larger last} -body {
-    dict get [antenna_summary {} [list [item Ant.b_TopMetal2 150.0] [item Ant.e_TopMetal2 19000.0]]] worst_percent
+    dict get [antenna_summary {} [list [item Ant.b_TopMetal2 150.0] [item Ant.e_TopMetal2 19000.0]] $limits] worst_percent
 } -result 95.0
 
 test worst-percent-falling {the worst share of a limit is picked with the larger first} -body {
-    dict get [antenna_summary {} [list [item Ant.e_TopMetal2 4000.0] [item Ant.b_TopMetal2 150.0]]] worst_percent
+    dict get [antenna_summary {} [list [item Ant.e_TopMetal2 4000.0] [item Ant.b_TopMetal2 150.0]] $limits] worst_percent
 } -result 75.0
 
 test worst-no-gate {a ratio run without a gate fails} -body {
-    fails {antenna_summary {} [list [item Ant.b_Metal4 900.0]]} {*found no gate}
+    fails {antenna_summary {} [list [item Ant.b_Metal4 900.0]] $limits} {*found no gate}
 } -result failed
 
 test worst-no-ratio {a gate without its cumulative ratio fails} -body {
-    fails {antenna_summary {} [list [list Ant.b_TopMetal2 "0,0;0,1" {has_diode 0}]]} {*no cumulative ratio}
+    fails {antenna_summary {} [list [list Ant.b_TopMetal2 "0,0;0,1" {has_diode 0}]] $limits} {*no cumulative ratio}
 } -result failed
 
 test report-lines {the printed lines carry both counts and one decimal} -body {
     antenna_report [dict create violations 0 items 0 gates 3 unprotected 1 worst_unprotected 150.04 \
-        worst_protected 4000.0 worst_percent 75.02]
+        worst_protected 4000.0 worst_percent 75.02 limits $limits]
 } -result "antenna_violations = 0\nantenna_report_items = 0\nantenna_gates = 3\nantenna_unprotected_gates = 1\nantenna_worst_unprotected_ratio = 150.0\nantenna_worst_protected_ratio = 4000.0\nantenna_worst_ratio_percent = 75.02"
 
 cleanupTests

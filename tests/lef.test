@@ -24,16 +24,55 @@ proc write_lef {name text} {
     return $path
 }
 
+# A macro of 20 by 10 um with an input and an output pin. Metal5 holds one obstruction over the whole
+# outline, TopMetal1 two halves that cover it only together, and Metal4 a partial one.
 proc small_lef {} {
-    set channel [open [file join $::cases lef_two_pins.lef] r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return {
+        VERSION 5.7 ;
+          NOWIREEXTENSIONATPIN ON ;
+          DIVIDERCHAR "/" ;
+          BUSBITCHARS "[]" ;
+        MACRO two_pins
+          CLASS BLOCK ;
+          FOREIGN two_pins ;
+          ORIGIN 0.000 0.000 ;
+          SIZE 20.000 BY 10.000 ;
+          PIN A
+            DIRECTION INPUT ;
+            USE SIGNAL ;
+            ANTENNAGATEAREA 0.254000 ;
+            ANTENNADIFFAREA 0.202500 ;
+            PORT
+              LAYER Metal4 ;
+                RECT 4.850 9.700 5.150 10.000 ;
+            END
+          END A
+          PIN Y
+            DIRECTION OUTPUT ;
+            USE SIGNAL ;
+            ANTENNADIFFAREA 0.340000 ;
+            PORT
+              LAYER Metal3 ;
+                RECT 14.850 9.700 15.150 10.000 ;
+            END
+          END Y
+          OBS
+              LAYER Metal4 ;
+                RECT 0.000 0.000 20.000 9.400 ;
+              LAYER Metal5 ;
+                RECT 0.000 0.000 20.000 10.000 ;
+              LAYER TopMetal1 ;
+                RECT 0.000 0.000 10.000 10.000 ;
+                RECT 10.000 0.000 20.000 10.000 ;
+          END
+        END two_pins
+        END LIBRARY
+    }
 }
 
 # READING
 test read-pins {pins keep their direction, layer and both antenna areas} -body {
-    set lef [lef_read [file join $cases lef_two_pins.lef]]
+    set lef [lef_read [write_lef two_pins [small_lef]]]
     set a [dict get $lef pins A]
     set y [dict get $lef pins Y]
     list [dict get $lef size] [dict get $a direction] [dict get $a layers] [dict get $a gate] [dict get $a diff] \
@@ -41,11 +80,11 @@ test read-pins {pins keep their direction, layer and both antenna areas} -body {
 } -result {{20.000 10.000} input Metal4 0.254 0.2025 output 0.0 0.34}
 
 test read-table {the table lists input pins only, with both areas} -body {
-    lef_input_table [lef_read [file join $cases lef_two_pins.lef]]
+    lef_input_table [lef_read [write_lef two_pins [small_lef]]]
 } -result "A      Metal4     gate   0.2540 um2  diffusion  0.2025 um2"
 
 test read-garbled {an area that is not a number fails} -body {
-    fails {lef_read [file join $cases lef_garbled.lef]} {*not a number*}
+    fails {lef_read [write_lef garbled [string map {0.254000 0,254} [small_lef]]]} {*not a number*}
 } -result failed
 
 test read-unknown {a line of an unknown kind fails} -body {
@@ -63,7 +102,7 @@ test read-missing {a missing file fails} -body {
 
 # OBSTRUCTIONS
 test covered-layers {only a single rectangle over the whole outline covers a layer} -body {
-    lef_covered_layers [lef_read [file join $cases lef_two_pins.lef]]
+    lef_covered_layers [lef_read [write_lef two_pins [small_lef]]]
 } -result Metal5
 
 test covered-order {the covering rectangle is found before or after a partial one} -body {

@@ -1,6 +1,8 @@
 # Runs the kit's KLayout antenna deck on a drawn cell and reports its violations and the worst
 # cumulative metal ratio of any gate. Sign-off does not check antennas, so this is the project's own row.
 
+package require fileutil
+
 # KIT FILES
 proc antenna_kit {} {
     if {![info exists ::env(PDK_ROOT)]} {
@@ -27,11 +29,18 @@ proc antenna_python {} {
     return python3
 }
 
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+# The kit's own Ant.b and Ant.e ratios, as its runs use them
+proc antenna_limits {} {
+    set text [fileutil::cat [dict get [antenna_kit] defaults]]
+    set limits {}
+    foreach rule {Ant_b Ant_e} class {unprotected protected} {
+        if {[llength [regexp -all -inline "\"$rule\"\\s*:" $text]] != 1
+                || ![regexp "\"$rule\"\\s*:\\s*(\[0-9.\]+)" $text -> value]} {
+            error "the kit's rule values have no single $rule"
+        }
+        dict set limits $class $value
+    }
+    return $limits
 }
 
 # REPORT
@@ -41,7 +50,7 @@ proc antenna_items {path} {
     if {![file isfile $path]} {
         error "the antenna report $path is missing"
     }
-    set text [read_file $path]
+    set text [fileutil::cat $path]
     if {![regexp {</report-database>\s*$} $text]} {
         error "the antenna report $path is cut short"
     }
@@ -111,7 +120,7 @@ proc antenna_ratios {gds top folder} {
     set kit [antenna_kit]
     file delete -force $folder
     file mkdir $folder
-    set text [read_file [dict get $kit defaults]]
+    set text [fileutil::cat [dict get $kit defaults]]
     foreach rule {Ant_b Ant_e} {
         if {[regsub "(\"$rule\"\\s*:\\s*)\[0-9.\]+" $text {\10.0} text] != 1} {
             error "the kit's rule values have no single $rule"
@@ -137,7 +146,7 @@ proc netlist_gates {path top} {
     if {![file isfile $path]} {
         error "there is no netlist $path"
     }
-    set text [regsub -all {\n\+} [read_file $path] { }]
+    set text [regsub -all {\n\+} [fileutil::cat $path] { }]
     set inside 0
     set found 0
     set gates 0
@@ -167,16 +176,16 @@ proc netlist_gates {path top} {
 
 # SUMMARY
 # A violation is a shape that the kit reports, a gate or a diode, however many of its rules and
-# metal levels it fails. The worst ratios are the cumulative ratios after TopMetal2, for
-# gates without a diode on their net (limit 200) and with one (limit 20000), and the worst of
-# either class as a percentage of its own limit.
-proc antenna_summary {violations ratios} {
+# metal levels it fails. The worst ratios are the cumulative ratios after TopMetal2, for gates
+# without a diode on their net (limit Ant.b) and with one (limit Ant.e), and the worst of either
+# class as a percentage of its own limit.
+proc antenna_summary {violations ratios limits} {
     set over {}
     foreach item $violations {
         lappend over [lindex $item 1]
     }
     set result [dict create violations [llength [lsort -unique $over]] items [llength $violations] \
-        gates 0 unprotected 0]
+        gates 0 unprotected 0 limits $limits]
     foreach item $ratios {
         lassign $item category polygon values
         switch -- $category {
@@ -188,7 +197,7 @@ proc antenna_summary {violations ratios} {
             error "a gate in $category has no cumulative ratio"
         }
         set ratio [dict get $values sum_m1_tm2]
-        set percent [expr {100.0 * $ratio / ($class eq "unprotected" ? 200.0 : 20000.0)}]
+        set percent [expr {100.0 * $ratio / [dict get $limits $class]}]
         dict incr result gates
         if {$class eq "unprotected"} {
             dict incr result unprotected
@@ -211,11 +220,11 @@ proc antenna_report {summary} {
         "antenna_report_items = [dict get $summary items]" \
         "antenna_gates = [dict get $summary gates]" \
         "antenna_unprotected_gates = [dict get $summary unprotected]"]
-    foreach class {unprotected protected} limit {200 20000} {
+    foreach class {unprotected protected} {
         if {[dict exists $summary worst_$class]} {
             lappend lines [format "antenna_worst_%s_ratio = %.1f" $class [dict get $summary worst_$class]]
         } else {
-            lappend lines "# no $class gate, so no worst $class ratio (limit $limit)"
+            lappend lines "# no $class gate, so no worst $class ratio (limit [dict get $summary limits $class])"
         }
     }
     lappend lines [format "antenna_worst_ratio_percent = %.2f" [dict get $summary worst_percent]]
@@ -246,7 +255,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
             error "there is no layout $gds"
         }
         set summary [antenna_summary [antenna_check $gds $top [file join $folder check]] \
-            [antenna_ratios $gds $top [file join $folder ratios]]]
+            [antenna_ratios $gds $top [file join $folder ratios]] [antenna_limits]]
         if {$netlist ne ""} {
             set transistors [netlist_gates $netlist $top]
             if {$transistors != [dict get $summary gates]} {
