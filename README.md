@@ -143,7 +143,8 @@ that reaches a gate (TRIM[5:0], HALF, SEL[7:0] and CAL) carries a kit antenna di
 Every figure below comes from one run of `.ci/run` on a clean clone of commit 65186a5, with the locked limits beside
 it as CI has them. The runs of e739ba7, before the antenna diodes, and of da693a3 gave the same figures, except for
 trim_range_mismatch (22.54 mV at e739ba7), whose samples draw their mismatch in another order now that the
-extracted macro holds the diodes. For the macro that is `signoff run signoff/luzar.toml` at the corners of the
+extracted macro holds the diodes. The run of 4a9604b, whose antenna tool takes its limits from the kit's rule
+values, gave the same figures in 30 min 38 s. For the macro that is `signoff run signoff/luzar.toml` at the corners of the
 locked limits (tt: 1.2 V, 27 C; slow: ss, 1.08 V, 0 C, resistors and capacitors wcs; fast: ff, 1.32 V, 85 C, bcs),
 with its fixed-seed mismatch samples. In every run the whole analog macro is the extracted layout of luzar_analog (Magic,
 capacitance only, the straps between the leaves included, each unit, finger and dummy its own device with its own
