@@ -3,8 +3,9 @@ LUZAR drawn core alone, DC gain from the inputs to o2 at the trip point
 .include ../build/xschem/luzar_outbuf.spice
 
 * CORE
-* Trim code 0 with the half unit off: TRIM and HALF are tied low, as a tie cell would.
-xdut VDD 0 inp inm vbp vbp2 0 0 0 0 0 0 0 o2 luzar_core
+* Trim code 0 with the half unit off and the hysteresis off: TRIM, HALF and HYS are tied low, as a tie cell
+* would. OUT returns from the inverter to the sign pair, as in the macro.
+xdut VDD 0 inp inm vbp vbp2 0 0 0 0 0 0 0 0 0 0 out o2 luzar_core
 
 * BIAS AND LOAD
 xbias VDD 0 IBIAS vbp vbp2 luzar_bias

@@ -16,7 +16,7 @@ LUZAR delay against overdrive about the trip point, both edges
 
 * MACRO
 xdut VDD 0 VIN VREF IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 CAL
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF OUT luzar_analog
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF HYS0 HYS1 HYS2 OUT luzar_analog
 
 * SUPPLY PINS
 vdd VDD 0 {vdd}
@@ -34,7 +34,7 @@ rsource signal VIN 10k
 
 * CONTROLS AND LOAD
 xcontrol VDD 0 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 CAL
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF luzar_controls tap={floor((vcm-0.2)*35+0.5)} code=0 cal=0 half=0
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF HYS0 HYS1 HYS2 luzar_controls tap={floor((vcm-0.2)*35+0.5)} code=0 cal=0 half=0
 xload load_out OUT VDD 0 sg13g2_inv_1
 cload OUT 0 10f
 

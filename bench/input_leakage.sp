@@ -2,10 +2,10 @@ LUZAR leakage current of the logic inputs, all high and all but SEL0 low
 .include ../netlist/luzar_analog.spice
 
 * MACRO
-* Fifteen logic inputs share one source, so its current is the leakage of their gates and diodes. SEL0 has a
+* Eighteen logic inputs share one source, so its current is the leakage of their gates and diodes. SEL0 has a
 * source of its own and stays high, so that a tap drives TAP and INM while the others are low.
 xdut VDD 0 VIN VREF IBIAS sel0 logic logic logic logic logic logic logic logic
-+ logic logic logic logic logic logic logic OUT luzar_analog
++ logic logic logic logic logic logic logic logic logic logic OUT luzar_analog
 
 * SUPPLY PINS
 vdd VDD 0 {vdd}
@@ -22,7 +22,7 @@ vsel0 sel0 0 {vdd}
 .control
 save i(vlogic) i(vsel0)
 
-* Sunk by all sixteen inputs while high, sourced by the fifteen while low, where each antenna diode's NWell on
+* Sunk by all nineteen inputs while high, sourced by the eighteen while low, where each antenna diode's NWell on
 * VDD leaks most. The first figure is kept in a variable, because the second operating point opens a new plot.
 op
 let sunk = -i(vlogic) - i(vsel0)

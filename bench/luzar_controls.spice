@@ -1,5 +1,5 @@
 .subckt luzar_controls VDD VSS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 CAL
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF params: tap=0 code=0 cal=0 half=0
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF HYS0 HYS1 HYS2 params: tap=0 code=0 cal=0 half=0 hyst=0
 * The code is signed, from -31 to +31. A positive code steers the units to n2 and raises the trip point.
 
 * SELECT
@@ -22,6 +22,12 @@ vtrim3 ltrim3 VSS {(floor(abs(code)/8)-2*floor(abs(code)/16))*vdd}
 vtrim4 ltrim4 VSS {(floor(abs(code)/16)-2*floor(abs(code)/32))*vdd}
 vtrim5 ltrim5 VSS {(code>0)*vdd}
 
+* HYSTERESIS
+* hyst is the setting of HYST[1:0], 0 to 3, decoded as the logic decodes it: thermometer lines of 2, 2 and 4 units.
+vhys0 lhys0 VSS {(hyst>=1)*vdd}
+vhys1 lhys1 VSS {(hyst>=2)*vdd}
+vhys2 lhys2 VSS {(hyst>=3)*vdd}
+
 * BUFFERS
 xbsel0 SEL0 lsel0 VDD VSS sg13g2_buf_1
 xbsel1 SEL1 lsel1 VDD VSS sg13g2_buf_1
@@ -39,4 +45,7 @@ xbtrim2 TRIM2 ltrim2 VDD VSS sg13g2_buf_1
 xbtrim3 TRIM3 ltrim3 VDD VSS sg13g2_buf_1
 xbtrim4 TRIM4 ltrim4 VDD VSS sg13g2_buf_1
 xbtrim5 TRIM5 ltrim5 VDD VSS sg13g2_buf_1
+xbhys0 HYS0 lhys0 VDD VSS sg13g2_buf_1
+xbhys1 HYS1 lhys1 VDD VSS sg13g2_buf_1
+xbhys2 HYS2 lhys2 VDD VSS sg13g2_buf_1
 .ends luzar_controls

@@ -8,7 +8,7 @@ LUZAR settling of o2 with VIN held just off the trip point
 .param hold=8u
 
 xdut VDD 0 VIN VREF IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 CAL
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF OUT luzar_analog
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF HYS0 HYS1 HYS2 OUT luzar_analog
 
 vdd VDD 0 {vdd}
 vref VREF 0 {vref}
@@ -26,7 +26,7 @@ vsig signal 0 pwl(0 {vtrip-0.05} 2u {vtrip-0.05} 2.005u {vtrip-1m}
 rsource signal VIN 10k
 
 xcontrol VDD 0 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 CAL
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF luzar_controls tap=0 code=0 cal=0 half=0
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF HYS0 HYS1 HYS2 luzar_controls tap=0 code=0 cal=0 half=0
 xload load_out OUT VDD 0 sg13g2_inv_1
 cload OUT 0 10f
 

@@ -8,7 +8,7 @@ LUZAR DAC reference settling after a supply ramp
 .param vtap={vref*7/21}
 
 xdut VDD 0 VIN VREF IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 CAL
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF OUT luzar_analog
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF HYS0 HYS1 HYS2 OUT luzar_analog
 
 * SUPPLY PINS
 vdd VDD 0 pwl(0 0 {ramp} {vdd})
@@ -18,7 +18,7 @@ ibias VDD IBIAS pwl(0 0 {ramp} {ibias})
 * INPUT, CONTROLS AND LOAD
 vsig VIN 0 pwl(0 0 {ramp} {vtap-10m})
 xcontrol VDD 0 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 CAL
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF luzar_controls tap=0 code=0 cal=0 half=0
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF HYS0 HYS1 HYS2 luzar_controls tap=0 code=0 cal=0 half=0
 xload load_out OUT VDD 0 sg13g2_inv_1
 cload OUT 0 10f
 

@@ -9,11 +9,13 @@ module luzar_trim (
     input  logic       load,
     input  logic [5:0] code,
     input  logic [2:0] tap,
+    input  logic [1:0] hyst,
     input  logic       out,
     output logic [7:0] sel,
     output logic       cal,
     output logic [5:0] trim,
     output logic       half,
+    output logic [2:0] hys,
     output logic       done
 );
 
@@ -28,6 +30,12 @@ module luzar_trim (
 
     // TAP DECODER
     assign sel = 8'b1 << (cal ? held_tap : tap);
+
+    // HYSTERESIS
+    // HYST selects 0, 2, 4 or 8 units, in groups of 2, 2 and 4 on thermometer
+    // lines. They are forced off while CAL is high, so a pass measures the
+    // offset alone, and follow HYST again from DONE.
+    assign hys = cal ? 3'b000 : {hyst == 2'd3, hyst[1], hyst != 2'd0};
 
     // DECISION TIMING
     // A decision is taken every eight clocks, at counts 7, 15 ... 47. OUT is

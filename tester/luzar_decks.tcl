@@ -105,22 +105,24 @@ proc luzar::logic_pins {tap} {
         lappend lines [format "vtap%d tap%d 0 %s" $k $k \
             [expr {($tap >> $k) & 1 ? "{vdd}" : "0"}]]
     }
+    # HYST 0: the rows of the specification are taken without hysteresis
+    lappend lines "vhyst0 hyst0 0 0" "vhyst1 hyst1 0 0"
     return [join $lines \n]
 }
 
 proc luzar::macro_instance {} {
     return [join {
         {xdut vdd 0 vin vref ibias clk rst_n start load code0 code1 code2 code3 code4 code5}
-        {+ tap0 tap1 tap2 out trim0 trim1 trim2 trim3 trim4 trim5 done luzar}
+        {+ tap0 tap1 tap2 hyst0 hyst1 out trim0 trim1 trim2 trim3 trim4 trim5 done luzar}
     } \n]
 }
 
 proc luzar::analog_instance {tap} {
     return [join [list \
         {xdut vdd 0 vin vref ibias sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 cal} \
-        {+ trim0 trim1 trim2 trim3 trim4 trim5 half out luzar_analog} \
+        {+ trim0 trim1 trim2 trim3 trim4 trim5 half hys0 hys1 hys2 out luzar_analog} \
         {xcontrols vdd 0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 cal} \
-        "+ trim0 trim1 trim2 trim3 trim4 trim5 half luzar_controls tap=$tap code=0 cal=0 half=0"] \n]
+        "+ trim0 trim1 trim2 trim3 trim4 trim5 half hys0 hys1 hys2 luzar_controls tap=$tap code=0 cal=0 half=0"] \n]
 }
 
 # Code readout after DONE, the sign bit just after the first decision, and

@@ -319,8 +319,8 @@ test wake-out-of-range {a reference far above its working level gives no figure}
 } -result void
 
 # INPUT LEAKAGE
-# Each input leaks through 1 GOhm to VSS and 2 GOhm to VDD: all sixteen high at 1.2 V sink 19.2 nA, and the
-# fifteen low beside SEL0 source 9.0 nA; at the slow corner's 1.08 V, 17.28 and 8.1 nA.
+# Each input leaks through 1 GOhm to VSS and 2 GOhm to VDD: all nineteen high at 1.2 V sink 22.8 nA, and the
+# eighteen low beside SEL0 source 10.8 nA; at the slow corner's 1.08 V, 20.52 and 9.72 nA.
 proc leakage {name settings} {
     run $name input_leakage [dict merge {replace {../netlist/luzar_analog.spice stub_leaky_analog.spice}
         stub_to_vss 1e9 stub_to_vdd 2e9 stub_pin_sign 1} $settings]
@@ -328,17 +328,17 @@ proc leakage {name settings} {
 
 test leakage-high-worst {the level that leaks more sets the figure, high here} -body {
     deck::expect [leakage leakage-high-worst {}] \
-        {input_leakage_high_na 19.2 input_leakage_low_na 9.0 input_leakage_na 19.2} 0.01
+        {input_leakage_high_na 22.8 input_leakage_low_na 10.8 input_leakage_na 22.8} 0.01
 } -result ok
 
 test leakage-low-worst {the level that leaks more sets the figure, low here} -body {
     deck::expect [leakage leakage-low-worst {stub_to_vss 2e9 stub_to_vdd 1e9}] \
-        {input_leakage_high_na 9.6 input_leakage_low_na 18.0 input_leakage_na 18.0} 0.01
+        {input_leakage_high_na 11.4 input_leakage_low_na 21.6 input_leakage_na 21.6} 0.01
 } -result ok
 
 test leakage-supply {the inputs swing to the corner's supply} -body {
     deck::expect [leakage leakage-supply {vdd 1.08}] \
-        {input_leakage_high_na 17.28 input_leakage_low_na 8.1 input_leakage_na 17.28} 0.01
+        {input_leakage_high_na 20.52 input_leakage_low_na 9.72 input_leakage_na 20.52} 0.01
 } -result ok
 
 test leakage-none {inputs that draw nothing at either level give no figure} -body {

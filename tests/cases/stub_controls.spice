@@ -1,5 +1,5 @@
 .subckt luzar_controls VDD VSS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 CAL
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF params: tap=0 code=0 cal=0 half=0
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF HYS0 HYS1 HYS2 params: tap=0 code=0 cal=0 half=0 hyst=0
 
 * SELECT
 vsel0 SEL0 VSS {(tap==0)*vdd}
@@ -20,4 +20,10 @@ vtrim2 TRIM2 VSS {(floor(abs(code)/4)-2*floor(abs(code)/8))*vdd}
 vtrim3 TRIM3 VSS {(floor(abs(code)/8)-2*floor(abs(code)/16))*vdd}
 vtrim4 TRIM4 VSS {(floor(abs(code)/16)-2*floor(abs(code)/32))*vdd}
 vtrim5 TRIM5 VSS {(code>0)*vdd}
+
+* HYSTERESIS
+* hyst is the setting of HYST[1:0], 0 to 3, decoded as the logic decodes it: thermometer lines of 2, 2 and 4 units.
+vhys0 HYS0 VSS {(hyst>=1)*vdd}
+vhys1 HYS1 VSS {(hyst>=2)*vdd}
+vhys2 HYS2 VSS {(hyst>=3)*vdd}
 .ends luzar_controls
