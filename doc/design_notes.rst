@@ -506,3 +506,23 @@ stall follows the dantenna's area diode (model darea), whose series resistance, 
 once. The kit's dpantenna (p+ in an NWell on VDD) carries no transit time of note and runs the whole 55 us trim
 pass in 41 s against 38 s with no diodes, so every line now has a dpantenna. It leaks from VDD into a line that is
 low, which the supply row counts, and the input leakage row of the assembled macro reads both levels.
+
+Tap kick and vbp2 swing at an input step
+----------------------------------------
+
+A transient of the delay deck at the slow corner, tap 0.4 V, on the extracted macro of 4a9604b showed the tap line
+kicked by +7.1 mV at the VIN edge and held about 1 mV high for the next 150 ns, so the pair saw about 9 mV of the
+10 mV step. The edge couples through the pair's gate capacitance into the common source and back out through M2
+into the ladder's source resistance. The same run showed vbp2 moving by -23 mV and +19 mV at the o2 edges through
+M7's gate-drain capacitance, which throttles M7 on both edges. The delays in that run were 192 ns (rising) and
+208 ns (falling).
+
+We tried both fixes as ideal capacitors in scratch runs of the same deck and corner:
+
+- 1 pF from vbp2 to VDD gave 190 ns and 208 ns, and 3 pF halved the swing (-11 and +10 mV) for 189 ns and 208 ns.
+  The second stage is slewed by n2, not by M7, so the swing costs under 2 %.
+- 10 pF from the tap line to VSS held the kick to 0.5 mV and gave 176 ns and 186 ns. That is some 6700 um2 of MIM,
+  more than the whole core, and it puts a 0.75 us time constant on every tap change.
+
+Neither is built. The delay rows stay below half their 400 ns limit without them, and the kick is part of what
+the delay bench measures.
