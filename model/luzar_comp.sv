@@ -7,6 +7,7 @@ module luzar_comp (
     input  real        vtap,   // selected tap, V
     input  logic [5:0] trim,
     input  logic       half,
+    input  logic [2:0] hys,    // hysteresis groups of 2, 2 and 4 units
     output logic       out
 );
 
@@ -40,6 +41,7 @@ module luzar_comp (
     real fall_slope = 0.05;
     real offset     = 0.0;        // V, trip point less tap at code 0
     real step       = 0.75e-3;    // V, one trim unit
+    real hys_step   = 0.75e-3;    // V, one hysteresis unit
     real dt_ns      = 1.0;        // integration step
 
     initial begin
@@ -70,11 +72,14 @@ module luzar_comp (
         void'($value$plusargs("fall_slope=%f", fall_slope));
         void'($value$plusargs("offset=%f", offset));
         void'($value$plusargs("step=%f", step));
+        void'($value$plusargs("hys_step=%f", hys_step));
         void'($value$plusargs("dt_ns=%f", dt_ns));
     end
 
     // STATE
     real vtrim;          // trim correction of the trip point
+    real units;          // hysteresis units switched in
+    real vhys;           // hysteresis shift of the trip point
     real idiff;          // current that M2 carries above M1
     real i1, i2;         // pair drains
     real i4;             // mirror output
@@ -115,8 +120,13 @@ module luzar_comp (
         // works against the magnitude units.
         vtrim = (trim[5] ? 1.0 : -1.0) * (real'(trim[4:0]) - (half ? 0.5 : 0.0)) * step;
 
+        // Hysteresis: OUT high lowers the trip point by the units switched
+        // in, OUT low raises it.
+        units = 2.0 * hys[0] + 2.0 * hys[1] + 4.0 * hys[2];
+        vhys = (out ? -1.0 : 1.0) * units * hys_step;
+
         // First stage: slew-limited pair into the mirror, n2 between its limits.
-        idiff = itail * $tanh(gm1 * (vin - vtap - offset - vtrim) / itail);
+        idiff = itail * $tanh(gm1 * (vin - vtap - offset - vtrim - vhys) / itail);
         i1 = 0.5 * (itail - idiff);
         i2 = 0.5 * (itail + idiff);
         i4 = i4 + (i1 - i4) * (1.0 - $exp(-dt_ns * 1.0e-9 / tau_mirror));

@@ -13,7 +13,7 @@ module luzar_comp_delay_tb;
     real fall_at = -1.0;
     logic before_rise, before_fall, at_end;
 
-    luzar_comp dut (.vin(vin), .vtap(vtap), .trim(6'd0), .half(1'b0), .out(out));
+    luzar_comp dut (.vin(vin), .vtap(vtap), .trim(6'd0), .half(1'b0), .hys(3'b000), .out(out));
 
     // STIMULUS
     // Edges of 5 ns at 2 us and 5 us, each crossing the tap at its middle.

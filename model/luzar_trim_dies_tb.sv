@@ -23,11 +23,14 @@ module luzar_trim_dies_tb #(parameter int DIES = 100);
     for (genvar k = 0; k < DIES; k++) begin : die
         logic [7:0] sel;
         logic       cal;
+        logic [2:0] hys;
 
-        luzar_comp comparator (.vin(vtap), .vtap(vtap), .trim(trim[k]), .half(half[k]), .out(out[k]));
+        luzar_comp comparator (.vin(vtap), .vtap(vtap), .trim(trim[k]), .half(half[k]), .hys(hys),
+                               .out(out[k]));
         luzar_trim logic_block (
             .clk(clk), .rst_n(rst_n), .start(start), .load(1'b0), .code(6'd0), .tap(3'd0),
-            .out(out[k]), .sel(sel), .cal(cal), .trim(trim[k]), .half(half[k]), .done(done[k]));
+            .hyst(2'd0), .out(out[k]), .sel(sel), .cal(cal), .trim(trim[k]), .half(half[k]),
+            .hys(hys), .done(done[k]));
 
         initial begin
             #1;

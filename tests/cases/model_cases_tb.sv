@@ -1,4 +1,4 @@
-// Short known cases of the comparator model: trim correction, OUT polarity and n2's limits.
+// Short known cases of the comparator model: trim correction, OUT polarity, hysteresis and n2's limits.
 
 `timescale 1ns / 1ps
 
@@ -8,6 +8,7 @@ module model_cases_tb;
     real vtap = 0.2;
     logic [5:0] trim = 6'd0;
     logic half = 1'b0;
+    logic [2:0] hys = 3'b000;
     logic out;
 
     real n2_min, n2_max;
@@ -15,7 +16,7 @@ module model_cases_tb;
     logic watching = 1'b0;
     logic knee_below, knee_above;
 
-    luzar_comp dut (.vin(vin), .vtap(vtap), .trim(trim), .half(half), .out(out));
+    luzar_comp dut (.vin(vin), .vtap(vtap), .trim(trim), .half(half), .hys(hys), .out(out));
 
     always @(dut.n2) begin
         if (watching) begin
@@ -41,9 +42,31 @@ module model_cases_tb;
         $display("%s_vtrim_mv = %.4f", name, 1.0e3 * dut.vtrim);
     endtask
 
+    // OUT held on either side of both trip points, from the far low side.
+    // The unit is half a trim step, so a model using the trim step fails.
+    // The holds take steps of 10 ns to keep the run short.
+    task automatic hysteresis(input string name, input logic [2:0] lines, input real units);
+        logic held_low, rose, held_high, fell;
+        dut.dt_ns = 10.0;
+        hys = lines;
+        vin = vtap - 0.05;
+        #3000;
+        hold(2.0 + 0.5 * units - 0.2, held_low);
+        hold(2.0 + 0.5 * units + 0.2, rose);
+        hold(2.0 - 0.5 * units + 0.2, held_high);
+        hold(2.0 - 0.5 * units - 0.2, fell);
+        $display("%s_held_low = %0d", name, held_low);
+        $display("%s_rose = %0d", name, rose);
+        $display("%s_held_high = %0d", name, held_high);
+        $display("%s_fell = %0d", name, fell);
+        hys = 3'b000;
+        dut.dt_ns = 1.0;
+    endtask
+
     initial begin
         dut.offset = 2.0e-3;
         dut.step = 1.0e-3;
+        dut.hys_step = 0.5e-3;
         vin = vtap - 0.05;
 
         // TRIM CORRECTION
@@ -56,6 +79,13 @@ module model_cases_tb;
         straddle("minus5_half", -2.5);
         half = 1'b0;
         straddle("minus5", -3.0);
+
+        // HYSTERESIS
+        // 2, 4 and 8 units on the thermometer lines, at trim code 0.
+        trim = 6'd0;
+        hysteresis("hys1", 3'b001, 2.0);
+        hysteresis("hys2", 3'b011, 4.0);
+        hysteresis("hys3", 3'b111, 8.0);
 
         // N2 LIMITS
         // A 2 us hold from the far side of the tap, at taps 0.2 and 0.4 V.
