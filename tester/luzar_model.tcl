@@ -10,6 +10,13 @@ namespace eval luzar {
     variable frequencies {1e4 1e5 1e6 3e6 1e7}
     variable c1_frequency 1e6       ;# where n2's admittance gives C1 and its coupling into n1
     variable c2_frequency 1e7
+    variable width_settings {1 2 3}
+    variable width_margin_mv 1.5    ;# beyond the expected trip points, where one state only is left
+    variable width_step_uv 50
+    variable width_dt_ns 100
+    # The model's delay on its ramps widens its band at HYST 1 by about 1 %
+    # at this rate, and by 2 % at four times the rate.
+    variable width_rate 5.0         ;# V/s
 }
 
 # DECK PARTS
@@ -226,6 +233,109 @@ proc luzar::delay_deck {setup} {
     return [join $kept \n]
 }
 
+# HYSTERESIS WIDTH
+# HYST settings 1 to 3 switch in 2, 4 and 8 units on thermometer lines.
+proc luzar::hysteresis_units {setting} {
+    if {$setting ni {0 1 2 3}} {
+        error "HYST setting $setting is not 0 to 3"
+    }
+    return [lindex {0 2 4 8} $setting]
+}
+
+proc luzar::set_hyst_lines {setting vdd} {
+    set lines {}
+    foreach k {0 1 2} {
+        lappend lines [format "alter v.xcontrols.vhys%d dc=%g" $k [expr {($setting > $k) * $vdd}]]
+    }
+    return $lines
+}
+
+# Ends of the sweeps at one setting (V): k steps past the trip point at
+# code 0 and HYST 0 on either side, and a margin beyond.
+proc luzar::width_span {trip step setting} {
+    variable width_margin_mv
+    set half [expr {[luzar::hysteresis_units $setting] * $step + $width_margin_mv * 1e-3}]
+    return [list [expr {$trip - $half}] [expr {$trip + $half}]]
+}
+
+# A DC sweep up and one down at each setting, as in the width deck of the
+# benches. Each starts where the macro has one state only and continues
+# from the point before, so OUT holds its state up to the trip point. OUT
+# is read one step inside either end of each sweep.
+proc luzar::width_deck {setup trip step} {
+    variable width_settings
+    variable width_step_uv
+    set vdd [dict get $setup vdd]
+    set level [format %g [expr {$vdd / 2.0}]]
+    set inside [expr {$width_step_uv * 1e-6}]
+    set lines [list \
+        [luzar::model_head $setup "* luzar hysteresis widths, tap [dict get $setup tap]"] \
+        [format "vsig sig 0 dc %.7f" $trip] \
+        {} .control]
+    foreach setting $width_settings {
+        lassign [luzar::width_span $trip $step $setting] low high
+        set name hyst$setting
+        lappend lines {*}[luzar::set_hyst_lines $setting $vdd] \
+            [format "dc vsig %.7f %.7f %gu" $low $high $width_step_uv] \
+            [format "meas dc ${name}_up_start find v(out) at=%.7f" [expr {$low + $inside}]] \
+            [format "meas dc ${name}_up_end find v(out) at=%.7f" [expr {$high - $inside}]] \
+            "meas dc ${name}_rise find v(vin) when v(out)=$level rise=1" \
+            [format "dc vsig %.7f %.7f -%gu" $high $low $width_step_uv] \
+            [format "meas dc ${name}_down_start find v(out) at=%.7f" [expr {$high - $inside}]] \
+            [format "meas dc ${name}_down_end find v(out) at=%.7f" [expr {$low + $inside}]] \
+            "meas dc ${name}_fall find v(vin) when v(out)=$level fall=1"
+    }
+    lappend lines {echo "deck_end = 1"} .endc .end {}
+    return [join $lines \n]
+}
+
+# Widths in mV at each setting, rising less falling trip point. OUT must
+# start and end each sweep at its rails, so a sweep that missed a trip point
+# or started between two states fails.
+proc luzar::transistor_widths {figures vdd} {
+    variable width_settings
+    set widths {}
+    foreach setting $width_settings {
+        set name hyst$setting
+        set ends {}
+        foreach end {up_start up_end down_start down_end} {
+            if {[catch {luzar::level [luzar::figure $figures ${name}_$end] $vdd} state]} {
+                error "HYST $setting, sweep end $end: $state"
+            }
+            lappend ends $state
+        }
+        if {$ends ne {0 1 1 0}} {
+            error "OUT is not low, high, high, low at the ends of the sweeps at HYST $setting ($ends)"
+        }
+        set width [expr {1e3 * ([luzar::figure $figures ${name}_rise] - [luzar::figure $figures ${name}_fall])}]
+        if {$width <= 0} {
+            error [format "HYST %d: rising trip point %.3f mV below the falling one" $setting [expr {-$width}]]
+        }
+        lappend widths $width
+    }
+    return $widths
+}
+
+# One hysteresis unit (V), the least-squares fit of the widths (mV) at
+# settings 1 to 3 to 2k units.
+proc luzar::hysteresis_step {widths} {
+    variable width_settings
+    if {[llength $widths] != [llength $width_settings]} {
+        error "[llength $widths] widths for [llength $width_settings] settings"
+    }
+    set products 0.0
+    set squares 0.0
+    foreach setting $width_settings width $widths {
+        if {![string is double -strict $width] || $width <= 0} {
+            error "width '$width' at HYST $setting is not a positive number"
+        }
+        set span [expr {2 * [luzar::hysteresis_units $setting]}]
+        set products [expr {$products + $span * $width}]
+        set squares [expr {$squares + $span * $span}]
+    }
+    return [expr {1e-3 * $products / $squares}]
+}
+
 # PARAMETERS
 proc luzar::complex_ratio {a_re a_im b_re b_im} {
     set size [expr {double($b_re) * $b_re + double($b_im) * $b_im}]
@@ -440,11 +550,12 @@ proc luzar::tap_parameters {setup free forced inverter millivolts} {
 }
 
 # MODEL RUN
-proc luzar::compile_model {dir} {
-    set compiled [file join $dir luzar_comp_delay.vvp]
-    exec iverilog -g2012 -Wall -s luzar_comp_delay_tb -o $compiled \
+# Bench delay or hysteresis around the model.
+proc luzar::compile_model {dir {bench delay}} {
+    set compiled [file join $dir luzar_comp_$bench.vvp]
+    exec iverilog -g2012 -Wall -s luzar_comp_${bench}_tb -o $compiled \
         [file join $luzar::root model luzar_comp.sv] \
-        [file join $luzar::root model luzar_comp_delay_tb.sv] 2>@1
+        [file join $luzar::root model luzar_comp_${bench}_tb.sv] 2>@1
     return $compiled
 }
 
@@ -476,6 +587,32 @@ proc luzar::model_result {text} {
     return [list [luzar::figure $figures tpd_rise_ns] [luzar::figure $figures tpd_fall_ns]]
 }
 
+# Width of the model in mV at one setting, on ramps between low and high (V).
+proc luzar::model_width {compiled parameters vtap setting low high} {
+    variable width_rate
+    variable width_dt_ns
+    set text [exec vvp -n $compiled {*}[luzar::plusargs $parameters] \
+        +vtap=[format %.7f $vtap] +hyst=$setting +low=[format %.7f $low] +high=[format %.7f $high] \
+        +rate=$width_rate +dt_ns=$width_dt_ns]
+    return [luzar::model_width_result $text]
+}
+
+proc luzar::model_width_result {text} {
+    foreach line [split $text \n] {
+        if {[string match error* $line]} {
+            error "model: $line"
+        }
+    }
+    if {![string match "*\$finish called*" $text]} {
+        error "model run did not finish"
+    }
+    set width [luzar::figure [luzar::figures $text] width_mv]
+    if {$width <= 0} {
+        error "model width $width mV is not positive"
+    }
+    return $width
+}
+
 # Rising and falling delay of the transistors in ns, in the order the deck
 # prints them.
 proc luzar::transistor_delays {figures} {
@@ -489,16 +626,24 @@ proc luzar::transistor_delays {figures} {
     return $values
 }
 
-proc luzar::delay_error_pct {model transistor} {
+proc luzar::error_pct {quantity unit model transistor} {
     foreach value [list $model $transistor] {
         if {![string is double -strict $value]} {
-            error "delay '$value' is not a number"
+            error "$quantity '$value' is not a number"
         }
     }
     if {$transistor <= 0} {
-        error "transistor delay $transistor ns is not positive"
+        error "transistor $quantity $transistor $unit is not positive"
     }
     return [expr {100.0 * ($model - $transistor) / $transistor}]
+}
+
+proc luzar::delay_error_pct {model transistor} {
+    return [luzar::error_pct delay ns $model $transistor]
+}
+
+proc luzar::width_error_pct {model transistor} {
+    return [luzar::error_pct width mV $model $transistor]
 }
 
 # BENCH
@@ -507,13 +652,16 @@ proc luzar::bench_model {} {
     variable model_taps
     variable bench_overdrive_mv
     variable record_overdrives_mv
+    variable width_settings
     set setup [luzar::setup 0]
     set dir [dict get $setup dir]
     set compiled [luzar::compile_model $dir]
+    set hysteresis [luzar::compile_model $dir hysteresis]
     set inverter [luzar::inverter_parameters \
         [luzar::simulate $setup model_inverter [luzar::inverter_deck $setup]]]
 
     set lines {}
+    set width_lines {}
     foreach tap $model_taps {
         dict set setup tap $tap
         set free [luzar::simulate $setup model_free_tap$tap [luzar::free_deck $setup]]
@@ -529,6 +677,13 @@ proc luzar::bench_model {} {
         set forced [luzar::simulate $setup model_forced_tap$tap [luzar::forced_deck $setup $values]]
         set parameters [luzar::tap_parameters $setup $free $forced $inverter $bench_overdrive_mv]
         set vtap [luzar::figure $free tap_z0]
+
+        # Hysteresis unit from the transistors' widths
+        set trip [luzar::figure $free trip_z0]
+        set step [dict get $parameters step]
+        set widths [luzar::transistor_widths [luzar::simulate $setup model_width_tap$tap \
+            [luzar::width_deck $setup $trip $step]] [dict get $setup vdd]]
+        dict set parameters hys_step [luzar::hysteresis_step $widths]
 
         dict for {name value} $parameters {
             puts [format "tap%d_%s = %.6g" $tap $name $value]
@@ -550,6 +705,14 @@ proc luzar::bench_model {} {
         foreach edge {rise fall} modelled $model measured $transistor {
             lappend lines [list $tap $edge $modelled $measured [luzar::delay_error_pct $modelled $measured]]
         }
+
+        set started [clock milliseconds]
+        foreach setting $width_settings measured $widths {
+            lassign [luzar::width_span $trip $step $setting] low high
+            set modelled [luzar::model_width $hysteresis $parameters $vtap $setting $low $high]
+            lappend width_lines [list $tap $setting $modelled $measured [luzar::width_error_pct $modelled $measured]]
+        }
+        puts [format "model_ramps_tap%d_seconds = %.1f" $tap [expr {([clock milliseconds] - $started) / 1000.0}]]
     }
 
     foreach line $lines {
@@ -566,6 +729,22 @@ proc luzar::bench_model {} {
     }
     foreach line $lines {
         puts [format "delay_error_pct = %.2f" [lindex $line 4]]
+    }
+
+    foreach line $width_lines {
+        lassign $line tap setting modelled measured error
+        puts [format "tap%d_hyst%d_model_width_mv = %.3f" $tap $setting $modelled]
+        puts [format "tap%d_hyst%d_transistor_width_mv = %.3f" $tap $setting $measured]
+        puts [format "tap%d_hyst%d_width_error_pct = %.2f" $tap $setting $error]
+    }
+    foreach line $width_lines {
+        puts [format "model_width_mv = %.3f" [lindex $line 2]]
+    }
+    foreach line $width_lines {
+        puts [format "transistor_width_mv = %.3f" [lindex $line 3]]
+    }
+    foreach line $width_lines {
+        puts [format "width_error_pct = %.2f" [lindex $line 4]]
     }
 }
 

@@ -159,6 +159,102 @@ test delay-deck-changed {a delay deck without its two includes fails} -setup {
     fails {luzar::delay_deck [dict create root $fake header h netlist n vref 0.6 tap 0]} {*two includes*}
 } -result failed
 
+# WIDTH ERROR
+test width-error-known {model against transistor width, both signs, not swapped} -body {
+    rounded [list [luzar::width_error_pct 3.3 3.0] [luzar::width_error_pct 2.7 3.0] \
+        [luzar::width_error_pct 3.0 3.3]] 2
+} -result {10.00 -10.00 -9.09}
+
+test width-error-garbled {a width that is not a number fails} -body {
+    fails {luzar::width_error_pct 3.0 6.2x} {*width '6.2x' is not a number*}
+} -result failed
+
+test width-error-zero {a transistor width of zero fails} -body {
+    fails {luzar::width_error_pct 3.0 0} {*transistor width 0 mV is not positive*}
+} -result failed
+
+# TRANSISTOR WIDTHS
+# Rising less falling trip point at HYST 1 to 3, in mV.
+proc width_log {{map {}}} {
+    luzar::check_log [string map $map [case model_width_ok.log]] deck_end
+}
+
+test widths-known {widths in order of the setting} -body {
+    rounded [luzar::transistor_widths [width_log] 1.2] 3
+} -result {3.000 6.200 12.000}
+
+test widths-mid-rail {OUT between the rails at the end of a sweep fails} -body {
+    fails {luzar::transistor_widths [width_log {"hyst2_up_end        =  1.199959e+00" "hyst2_up_end = 0.55"}] 1.2} \
+        {*HYST 2, sweep end up_end*neither rail*}
+} -result failed
+
+test widths-wrong-state {an up sweep that starts with OUT high fails} -body {
+    fails {luzar::transistor_widths [width_log {"hyst3_up_start      =  1.417352e-05" "hyst3_up_start = 1.19"}] 1.2} \
+        {*not low, high, high, low*HYST 3 (1 1 1 0)*}
+} -result failed
+
+test widths-swapped {trip points in the wrong order fail} -body {
+    fails {luzar::transistor_widths [width_log {2.015000e-01 1.985000e-01 1.985000e-01 2.015000e-01}] 1.2} \
+        {*HYST 1: rising trip point 3.000 mV below the falling one*}
+} -result failed
+
+test widths-missing {a failed measure of a trip point fails} -body {
+    fails {luzar::transistor_widths [width_log {"hyst2_fall          =  1.969000e-01" ""}] 1.2} \
+        {*figure hyst2_fall is missing*}
+} -result failed
+
+# HYSTERESIS UNIT
+test unit-known {least-squares unit of the three widths, 2k units each} -body {
+    list [format %.4f [expr {1e3 * [luzar::hysteresis_step {4.0 8.0 16.0}]}]] \
+        [format %.4f [expr {1e3 * [luzar::hysteresis_step {3.0 6.22 12.09}]}]]
+} -result {1.0000 0.7595}
+
+test unit-count {two widths for three settings fail} -body {
+    fails {luzar::hysteresis_step {4.0 8.0}} {*2 widths for 3 settings*}
+} -result failed
+
+test unit-garbled {a width that is not a positive number fails} -body {
+    list [fails {luzar::hysteresis_step {4.0 8x 16.0}} {*width '8x' at HYST 2*}] \
+        [fails {luzar::hysteresis_step {4.0 8.0 -16.0}} {*at HYST 3 is not a positive number*}]
+} -result {failed failed}
+
+# WIDTH DECK
+test width-span {k units of one step and the margin either side of the trip point} -body {
+    list [rounded [luzar::width_span 0.2 1e-3 1]] [rounded [luzar::width_span 0.2 1e-3 3]]
+} -result {{0.1965 0.2035} {0.1905 0.2095}}
+
+test width-span-setting {a setting outside 0 to 3 fails} -body {
+    fails {luzar::width_span 0.2 1e-3 4} {*HYST setting 4 is not 0 to 3*}
+} -result failed
+
+test width-lines {HYST 2 drives the first two thermometer lines} -body {
+    luzar::set_hyst_lines 2 1.2
+} -result {{alter v.xcontrols.vhys0 dc=1.2} {alter v.xcontrols.vhys1 dc=1.2} {alter v.xcontrols.vhys2 dc=0}}
+
+test width-deck {each setting sweeps up, then down, between its own ends} -body {
+    set setup [dict create root $root header /run/header.spice netlist /run/cells.spice vdd 1.2 vref 0.6 tap 0]
+    set text [luzar::width_deck $setup 0.2 1e-3]
+    list [regexp -all {alter v\.xcontrols\.vhys2 dc=1\.2} $text] \
+        [regexp {dc vsig 0\.1965000 0\.2035000 50u\n} $text] \
+        [regexp {dc vsig 0\.2035000 0\.1965000 -50u\n} $text] \
+        [regexp {dc vsig 0\.1905000 0\.2095000 50u\n[^\n]*up_start find v\(out\) at=0\.1905500\n} $text] \
+        [regexp -all {rise=1} $text] [regexp -all {fall=1} $text] \
+        [regexp {echo "deck_end = 1"\n\.endc} $text]
+} -result {1 1 1 1 3 3 1}
+
+# MODEL WIDTH OUTPUT
+test model-width-result {the width of a model run} -body {
+    luzar::model_width_result [case model_width_run_ok.txt]
+} -result 3.025
+
+test model-width-stuck {a model run that printed an error fails} -body {
+    fails {luzar::model_width_result [case model_width_run_stuck.txt]} {*not low, high, low*}
+} -result failed
+
+test model-width-cut {a model run that did not finish fails} -body {
+    fails {luzar::model_width_result [case model_width_run_cut.txt]} {*did not finish*}
+} -result failed
+
 # MODEL IN ICARUS
 proc model_cases {} {
     set compiled [file join [temporaryDirectory] model_cases.vvp]
@@ -203,6 +299,31 @@ test model-n2-hold {n2 stays within its limits in a 2 us hold, at taps 0.2 and 0
 test model-knee-trip {a knee near the trip level leaves the trip point within 20 uV} -body {
     list [expr {int([luzar::figure $cases knee_below])}] [expr {int([luzar::figure $cases knee_above])}]
 } -result {0 1}
+
+test model-hysteresis {OUT held inside and switched outside 2, 4 and 8 units of half a step} -body {
+    set result {}
+    foreach name {hys1 hys2 hys3} {
+        foreach check {held_low rose held_high fell} {
+            lappend result [expr {int([luzar::figure $cases ${name}_$check])}]
+        }
+    }
+    set result
+} -result {0 1 1 0 0 1 1 0 0 1 1 0}
+
+# Widths of the hysteresis bench at an offset of 2 mV and a unit of 0.5 mV.
+set hysteresis [luzar::compile_model [temporaryDirectory] hysteresis]
+set known [dict create offset 2e-3 hys_step 0.5e-3]
+
+test model-width-known {2 and 8 units either side of the offset, on ramps past both trip points} -body {
+    list [format %.1f [luzar::model_width $hysteresis $known 0.2 1 0.1975 0.2065]] \
+        [format %.1f [luzar::model_width $hysteresis $known 0.2 3 0.1945 0.2095]]
+} -result {2.0 8.0}
+
+test model-width-short {a ramp that stops below the rising trip point fails} -body {
+    fails {luzar::model_width $hysteresis $known 0.2 3 0.1945 0.2055} {*not low, high, low*}
+} -result failed
+
+file delete $hysteresis
 
 # RECORDS
 test records-worst {largest magnitude, in both orders and signs} -body {
