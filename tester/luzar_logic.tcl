@@ -5,8 +5,12 @@ set luzar::root [file dirname $here]
 # BENCH SOURCES
 # Benches run the RTL against the behavioural comparator of tests/logic,
 # except the sign-off bench, which runs it against the real-number model.
-proc luzar::logic_sources {name} {
-    set sources [list [file join $luzar::root rtl luzar_trim.sv]]
+# A test may give another copy of the RTL.
+proc luzar::logic_sources {name {rtl ""}} {
+    if {$rtl eq ""} {
+        set rtl [file join $luzar::root rtl luzar_trim.sv]
+    }
+    set sources [list $rtl]
     if {$name eq "luzar_trim_model_tb"} {
         lappend sources [file join $luzar::root model luzar_comp.sv]
     } else {
@@ -39,16 +43,16 @@ proc luzar::logic_misses {text} {
 
 # Compiles one bench in the given folder and runs it. Returns its figures
 # and the lines of its failed checks.
-proc luzar::logic_run {dir name} {
+proc luzar::logic_run {dir name {rtl ""}} {
     set compiled [file join $dir $name.vvp]
-    exec iverilog -g2012 -Wall -s $name -o $compiled {*}[luzar::logic_sources $name] 2>@1
+    exec iverilog -g2012 -Wall -s $name -o $compiled {*}[luzar::logic_sources $name $rtl] 2>@1
     set text [exec vvp -n $compiled]
     file delete $compiled
     return [list [luzar::logic_output $name $text] [luzar::logic_misses $text]]
 }
 
-proc luzar::logic_bench {dir name} {
-    return [lindex [luzar::logic_run $dir $name] 0]
+proc luzar::logic_bench {dir name {rtl ""}} {
+    return [lindex [luzar::logic_run $dir $name $rtl] 0]
 }
 
 # SIGN-OFF

@@ -4,8 +4,17 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tester luzar_logic.tcl]
 
-proc logic_bench {name} {
-    luzar::logic_bench [temporaryDirectory] $name
+proc logic_bench {name {rtl ""}} {
+    luzar::logic_bench [temporaryDirectory] $name $rtl
+}
+
+# A copy of the RTL with a deliberate test bug from tests/cases applied.
+proc planted_rtl {patch} {
+    set copy [makeDirectory planted]
+    file mkdir [file join $copy rtl]
+    file copy -force [file join $::root rtl luzar_trim.sv] [file join $copy rtl]
+    exec patch -s -p1 -d $copy -i [file join $::root tests cases $patch] 2>@1
+    return [file join $copy rtl luzar_trim.sv]
 }
 
 test logic-reset {no output is unknown after reset, also in a pass} -body {
@@ -13,11 +22,36 @@ test logic-reset {no output is unknown after reset, also in a pass} -body {
     list [luzar::figure $figures reset_unknowns] [luzar::figure $figures failures]
 } -result {0.0 0.0}
 
-test logic-pass {the pass ends at the rounded code for every offset} -body {
+test logic-pass {the pass ends at the rounded code for every offset, whatever HYST does} -body {
     set figures [logic_bench luzar_trim_pass_tb]
     list [luzar::figure $figures passes] [luzar::figure $figures failures] \
         [expr {[luzar::figure $figures late_misses] > 0}]
-} -result {28.0 0.0 1}
+} -result {46.0 0.0 1}
+
+test logic-hys-in-pass {hysteresis left on in a pass is reported by the pass and reset benches} -body {
+    set rtl [planted_rtl hys_on_in_pass.patch]
+    list [expr {[luzar::figure [logic_bench luzar_trim_pass_tb $rtl] failures] > 0}] \
+        [expr {[luzar::figure [logic_bench luzar_trim_reset_tb $rtl] failures] > 0}]
+} -cleanup {
+    removeDirectory planted
+} -result {1 1}
+
+test logic-hys-reversed {thermometer lines in reverse order are reported by every bench that reads them} -body {
+    set rtl [planted_rtl hys_lines_reversed.patch]
+    set result {}
+    foreach name {luzar_trim_pass_tb luzar_trim_reset_tb luzar_trim_load_tb} {
+        lappend result [expr {[luzar::figure [logic_bench $name $rtl] failures] > 0}]
+    }
+    set result
+} -cleanup {
+    removeDirectory planted
+} -result {1 1 1}
+
+test logic-planted-missing {a planted bug that does not apply fails} -body {
+    catch {planted_rtl hys_missing.patch}
+} -cleanup {
+    removeDirectory planted
+} -result 1
 
 test logic-load {a loaded code stays while TAP moves the threshold} -body {
     luzar::figure [logic_bench luzar_trim_load_tb] failures

@@ -1,4 +1,4 @@
-// A code restored by LOAD stays in use while TAP alone moves the threshold.
+// A code restored by LOAD stays in use while TAP and HYST alone move the threshold.
 
 `timescale 1ns / 1ns
 
@@ -10,12 +10,16 @@ module luzar_trim_load_tb;
     logic       load = 1'b0;
     logic [5:0] code = 6'd0;
     logic [2:0] tap = 3'd0;
+    logic [1:0] hyst = 2'd0;
     logic       out = 1'b0;
     logic [7:0] sel;
     logic       cal;
     logic [5:0] trim;
     logic       half;
+    logic [2:0] hys;
     logic       done;
+
+    logic [2:0] hys_lines [4] = '{3'b000, 3'b001, 3'b011, 3'b111};   // of each HYST setting
 
     int failures = 0;
 
@@ -39,10 +43,15 @@ module luzar_trim_load_tb;
     task automatic sweep_tap(input logic [5:0] value);
         for (int t = 7; t >= 0; t--) begin
             tap = t[2:0];
+            hyst = t[1:0];
             #10;
             if (sel !== (8'b1 << t)) begin
                 failures++;
                 $display("TAP %0d gave SEL %b", t, sel);
+            end
+            if (hys !== hys_lines[t % 4]) begin
+                failures++;
+                $display("HYST %0d gave HYS %b", t % 4, hys);
             end
             repeat (3) @(negedge clk);
             if (trim !== value || cal !== 1'b0 || half !== 1'b0 || done !== 1'b0) begin

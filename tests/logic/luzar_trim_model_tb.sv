@@ -10,12 +10,16 @@ module luzar_trim_model_tb;
     logic       load = 1'b0;
     logic [5:0] code = 6'd0;
     logic [2:0] tap = 3'd0;
+    logic [1:0] hyst = 2'd0;
     logic       out;
     logic [7:0] sel;
     logic       cal;
     logic [5:0] trim;
     logic       half;
+    logic [2:0] hys;
     logic       done;
+
+    logic [2:0] hys_lines [4] = '{3'b000, 3'b001, 3'b011, 3'b111};   // of each HYST setting
 
     real vin;
     real vtap;
@@ -27,7 +31,7 @@ module luzar_trim_model_tb;
     int seed = 20240611;
 
     luzar_trim dut (.*);
-    luzar_comp comparator (.vin(vin), .vtap(vtap), .trim(trim), .half(half), .out(out));
+    luzar_comp comparator (.vin(vin), .vtap(vtap), .trim(trim), .half(half), .hys(hys), .out(out));
 
     always #500 clk = ~clk;
 
@@ -55,10 +59,22 @@ module luzar_trim_model_tb;
     endtask
 
     task automatic check_known(input string name);
-        if ((^{sel, cal, trim, half, done, out}) === 1'bx) begin
+        if ((^{sel, cal, trim, half, hys, done, out}) === 1'bx) begin
             unknowns++;
-            $display("FAIL %s: unknown output sel=%b cal=%b trim=%b half=%b done=%b out=%b",
-                     name, sel, cal, trim, half, done, out);
+            $display("FAIL %s: unknown output sel=%b cal=%b trim=%b half=%b hys=%b done=%b out=%b",
+                     name, sel, cal, trim, half, hys, done, out);
+        end
+    endtask
+
+    // HYS follows HYST while idle, through every setting back to the one given.
+    task automatic check_idle_hys(input string name);
+        if (hys !== hys_lines[hyst]) fail(name, $sformatf("HYS %b at HYST %0d while idle", hys, hyst));
+    endtask
+
+    task automatic step_hyst_idle(input string name, input logic [1:0] last);
+        for (int k = 1; k <= 4; k++) begin
+            hyst = last + 2'(k);
+            #1 check_idle_hys(name);
         end
     endtask
 
@@ -98,16 +114,18 @@ module luzar_trim_model_tb;
     endtask
 
     // ONE PASS
-    // Disturbances at clock 20 of the pass, in the third decision.
+    // Disturbances at clock 20 of the pass, in the third decision. HYST is
+    // held at the setting given, or stepped at every clock of the pass.
     localparam int QUIET = 0, START_AGAIN = 1, LOAD_IN_PASS = 2, TAP_IN_PASS = 3, LOAD_WITH_START = 4;
 
     task automatic run_pass(input string name, input real offset_steps, input int disturbance,
-                            output int found);
+                            output int found, input logic [1:0] setting = 2'd0, input bit stepped = 1'b0);
         int clocks = 0;
         logic [7:0] held_sel;
 
         comparator.offset = offset_steps * comparator.step;
         @(negedge clk);
+        step_hyst_idle(name, setting);
         start = 1'b1;
         if (disturbance == LOAD_WITH_START) begin
             load = 1'b1;
@@ -122,6 +140,12 @@ module luzar_trim_model_tb;
         while (done !== 1'b1 && clocks < 60) begin
             if (cal !== 1'b1) fail(name, $sformatf("CAL low at clock %0d", clocks));
             if (sel !== held_sel) fail(name, $sformatf("SEL moved to %b at clock %0d", sel, clocks));
+            if (stepped) begin
+                hyst = hyst + 2'd1;
+                #1;
+            end
+            if (hys !== 3'b000) fail(name, $sformatf("HYS %b at HYST %0d with CAL high, clock %0d",
+                                                     hys, hyst, clocks));
             if (clocks == 20) begin
                 case (disturbance)
                     START_AGAIN: start = 1'b1;
@@ -144,17 +168,31 @@ module luzar_trim_model_tb;
         if (cal !== 1'b0 || half !== 1'b0) fail(name, $sformatf("after DONE CAL=%b HALF=%b", cal, half));
         found = signed_code(trim);
         passes++;
+        check_idle_hys(name);
 
-        // The code stays while idle, and SEL follows TAP again.
+        // The code stays while idle, and SEL and HYS follow TAP and HYST again.
         repeat (4) @(negedge clk);
         if (signed_code(trim) != found || done !== 1'b1) fail(name, "code not held after DONE");
         if (sel !== (8'b1 << tap)) fail(name, $sformatf("SEL %b does not follow TAP %0d", sel, tap));
+        step_hyst_idle(name, 2'd0);
     endtask
 
     task automatic check_pass(input string name, input real offset_steps, input int disturbance = QUIET);
         int found;
         run_pass(name, offset_steps, disturbance, found);
         check_code(name, offset_steps, found);
+    endtask
+
+    // The pass finds the same code with HYST 3 held at the pins, or stepped
+    // at every clock, as the pass at HYST 0 found before.
+    task automatic check_hyst_pass(input string name, input real offset_steps, input int plain);
+        int held, stepped;
+        run_pass(name, offset_steps, QUIET, held, 2'd3, 1'b0);
+        run_pass(name, offset_steps, QUIET, stepped, 2'd3, 1'b1);
+        if (held != plain || stepped != plain) begin
+            fail(name, $sformatf("offset %0.3f steps: code %0d at HYST 0, %0d at HYST 3, %0d with HYST stepped",
+                                 offset_steps, plain, held, stepped));
+        end
     endtask
 
     // OUT AGAINST THE THRESHOLD
@@ -170,12 +208,38 @@ module luzar_trim_model_tb;
         vtest = vtap;
     endtask
 
+    // HYSTERESIS AFTER THE PASS
+    // At HYST 3 the model holds OUT for 8 units past the trimmed threshold
+    // on either side, the units being of one trim step here.
+    task automatic check_hysteresis(input string name, input real offset_steps);
+        real trip = vtap + (offset_steps + signed_code(trim)) * comparator.step;
+        real held = 8.0 * comparator.hys_step;
+        hyst = 2'd3;
+        vtest = trip - held - 2.0 * comparator.step;
+        repeat (3) @(negedge clk);
+        vtest = trip + held - 0.67 * comparator.step;
+        repeat (3) @(negedge clk);
+        if (out !== 1'b0) fail(name, "OUT not held low below the rising trip point");
+        vtest = trip + held + 0.67 * comparator.step;
+        repeat (3) @(negedge clk);
+        if (out !== 1'b1) fail(name, "OUT low above the rising trip point");
+        vtest = trip - held + 0.67 * comparator.step;
+        repeat (3) @(negedge clk);
+        if (out !== 1'b1) fail(name, "OUT not held high above the falling trip point");
+        vtest = trip - held - 0.67 * comparator.step;
+        repeat (3) @(negedge clk);
+        if (out !== 1'b0) fail(name, "OUT high below the falling trip point");
+        vtest = vtap;
+        hyst = 2'd0;
+    endtask
+
     task automatic reset_pulse(input string name);
         #130 rst_n = 1'b0;
         #1 check_known(name);
-        if (cal !== 1'b0 || done !== 1'b0 || half !== 1'b0 || trim !== 6'd0 || sel !== (8'b1 << tap)) begin
-            fail(name, $sformatf("reset state sel=%b cal=%b trim=%b half=%b done=%b",
-                                 sel, cal, trim, half, done));
+        if (cal !== 1'b0 || done !== 1'b0 || half !== 1'b0 || trim !== 6'd0 || sel !== (8'b1 << tap)
+                || hys !== hys_lines[hyst]) begin
+            fail(name, $sformatf("reset state sel=%b cal=%b trim=%b half=%b hys=%b done=%b",
+                                 sel, cal, trim, half, hys, done));
         end
         repeat (2) @(posedge clk);
         #270 rst_n = 1'b1;
@@ -188,6 +252,8 @@ module luzar_trim_model_tb;
     real carry [] = '{15.2, 15.35, 15.65, 15.8, 16.2, 16.35, 16.65, 16.8,
                       -15.2, -15.35, -15.65, -15.8, -16.2, -16.35, -16.65, -16.8};
     real beyond [] = '{31.7, 32.5, 36.0, 45.0, -31.7, -32.5, -36.0, -45.0};
+    int rounding_codes [19];
+    int held [] = '{0, 5, 11, 15};   // of the rounding offsets
 
     initial begin
         int found;
@@ -200,7 +266,11 @@ module luzar_trim_model_tb;
         check_known("reset_at_start");
 
         // ROUNDING
-        foreach (rounding[i]) check_pass($sformatf("rounding_%0d", i), rounding[i]);
+        foreach (rounding[i]) begin
+            run_pass($sformatf("rounding_%0d", i), rounding[i], QUIET, found);
+            check_code($sformatf("rounding_%0d", i), rounding[i], found);
+            rounding_codes[i] = found;
+        end
 
         // SEEDED OVER THE RANGE
         for (int i = 0; i < 24; i++) begin
@@ -228,13 +298,22 @@ module luzar_trim_model_tb;
         check_pass("tap_in_pass", -3.6, TAP_IN_PASS);
         check_threshold("tap_in_pass", -3.6);
 
+        // HYSTERESIS HELD OR STEPPED IN A PASS, THEN IN USE
+        foreach (held[i]) begin
+            check_hyst_pass($sformatf("hyst_pass_%0d", i), rounding[held[i]], rounding_codes[held[i]]);
+        end
+        check_hysteresis("hyst_after_pass", rounding[held[held.size() - 1]]);
+
         // RESET IN A PASS
+        // HYST 2 is held, so HYS must go from off to its setting.
         comparator.offset = -19.3 * comparator.step;
+        hyst = 2'd2;
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
         repeat (25) @(negedge clk);
         if (cal !== 1'b1 || trim === 6'd0) fail("reset_in_pass", "the pass was not under way");
         reset_pulse("reset_in_pass");
+        hyst = 2'd0;
         check_pass("pass_after_reset", -19.3);
 
         // CODE LOADED AFTER RESET, THEN TAP

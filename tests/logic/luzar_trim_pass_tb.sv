@@ -10,18 +10,22 @@ module luzar_trim_pass_tb;
     logic       load = 1'b0;
     logic [5:0] code = 6'd0;
     logic [2:0] tap = 3'd0;
+    logic [1:0] hyst = 2'd0;
     logic       out;
     logic [7:0] sel;
     logic       cal;
     logic [5:0] trim;
     logic       half;
+    logic [2:0] hys;
     logic       done;
+
+    logic [2:0] hys_lines [4] = '{3'b000, 3'b001, 3'b011, 3'b111};   // of each HYST setting
 
     int failures = 0;
     int passes = 0;
 
     luzar_trim dut (.*);
-    luzar_comparator_model comparator (.trim(trim), .half(half), .out(out));
+    luzar_comparator_model comparator (.trim(trim), .half(half), .hys(hys), .out(out));
 
     always #500 clk = ~clk;
 
@@ -45,16 +49,34 @@ module luzar_trim_pass_tb;
         return best;
     endfunction
 
+    // HYS follows HYST while idle.
+    task automatic check_idle_hys(input string where);
+        if (hys !== hys_lines[hyst]) begin
+            failures++;
+            $display("HYS=%b at HYST %0d %s", hys, hyst, where);
+        end
+    endtask
+
+    task automatic step_hyst_idle(input string where, input logic [1:0] last);
+        for (int k = 1; k <= 4; k++) begin
+            hyst = last + 2'(k);
+            #1 check_idle_hys(where);
+        end
+    endtask
+
     // One pass from START to DONE, with optional disturbances on START,
-    // LOAD and TAP while it runs. Returns the signed code found.
+    // LOAD and TAP while it runs, at a HYST setting that is held or stepped
+    // at every clock. Returns the signed code found.
     task automatic run_pass(input real offset_lsb, input real delay_ns,
-                            input int disturb, output int found);
+                            input int disturb, output int found,
+                            input logic [1:0] setting = 2'd0, input bit stepped = 1'b0);
         int clocks;
         logic [7:0] held_sel;
 
         comparator.offset_lsb = offset_lsb;
         comparator.delay_ns = delay_ns;
         @(negedge clk);
+        step_hyst_idle("before START", setting);
         tap = 3'd2;
         start = 1'b1;
         @(negedge clk);
@@ -66,6 +88,14 @@ module luzar_trim_pass_tb;
             if (cal !== 1'b1) begin
                 failures++;
                 $display("CAL low before DONE at clock %0d", clocks);
+            end
+            if (stepped) begin
+                hyst = hyst + 2'd1;
+                #1;
+            end
+            if (hys !== 3'b000) begin
+                failures++;
+                $display("HYS=%b at HYST %0d with CAL high, clock %0d", hys, hyst, clocks);
             end
             if (half !== (clocks >= 8 && clocks < 48)) begin
                 failures++;
@@ -97,6 +127,7 @@ module luzar_trim_pass_tb;
             $display("after the pass CAL=%b HALF=%b", cal, half);
         end
         found = signed_code(trim);
+        check_idle_hys("at DONE");
 
         // The register must hold its code while idle.
         repeat (5) @(negedge clk);
@@ -104,6 +135,7 @@ module luzar_trim_pass_tb;
             failures++;
             $display("code not held after DONE");
         end
+        step_hyst_idle("after DONE", hyst);
         tap = 3'd0;
     endtask
 
@@ -121,9 +153,25 @@ module luzar_trim_pass_tb;
         end
     endtask
 
+    // The pass must find the same code with HYST 3 held at the pins, or
+    // stepped at every clock, as with HYST 0.
+    task automatic check_hyst_pass(input real offset_lsb);
+        int plain, held, stepped;
+        run_pass(offset_lsb, 1000.0, 0, plain, 2'd0, 1'b0);
+        run_pass(offset_lsb, 1000.0, 0, held, 2'd3, 1'b0);
+        run_pass(offset_lsb, 1000.0, 0, stepped, 2'd3, 1'b1);
+        passes += 3;
+        if (held != plain || stepped != plain || plain != best_code(offset_lsb)) begin
+            failures++;
+            $display("offset %0.2f LSB: code %0d at HYST 0, %0d at HYST 3, %0d with HYST stepped",
+                     offset_lsb, plain, held, stepped);
+        end
+    endtask
+
     real offsets [] = '{10.7, -10.7, 0.3, -0.3, 0.7, -0.7, 0.45, -0.45,
                         0.55, -0.55, 7.48, 7.52, -7.48, -7.52, 15.51, -16.49,
                         23.2, -19.9, 30.6, -30.4, 31.4, -36.0, 0.05, -0.05};
+    real hyst_offsets [] = '{10.7, -0.3, 0.45, -7.52, 23.2, -30.4};
     int late_misses = 0;
     int found;
 
@@ -153,6 +201,11 @@ module luzar_trim_pass_tb;
         // START, LOAD AND TAP IGNORED IN A PASS
         check_pass(12.3, 1000.0, 1);
         check_pass(-3.6, 1000.0, 1);
+
+        // HYSTERESIS OFF IN A PASS
+        foreach (hyst_offsets[i]) begin
+            check_hyst_pass(hyst_offsets[i]);
+        end
 
         $display("passes = %0d", passes);
         $display("late_misses = %0d", late_misses);
