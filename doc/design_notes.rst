@@ -506,3 +506,25 @@ stall follows the dantenna's area diode (model darea), whose series resistance, 
 once. The kit's dpantenna (p+ in an NWell on VDD) carries no transit time of note and runs the whole 55 us trim
 pass in 41 s against 38 s with no diodes, so every line now has a dpantenna. It leaks from VDD into a line that is
 low, which the supply row counts, and the input leakage row of the assembled macro reads both levels.
+
+OUT held near mid-supply by the hysteresis sign pair
+----------------------------------------------------
+
+The first model bench with the hysteresis units stopped in its first deck on the schematic at tt, tap 0: the fine
+sweep (5 uV steps) about the trip point at code +31 and HYST 0 never saw OUT pass 0.6 V, and ended 250 uV past the
+coarse trip point with OUT at 0.52 V. A sweep in 50 uV steps jumps from 0.12 V to 1.06 V at the same place. In a
+scratch transient at HYST 0 and code +31, with VIN ramped at 15 uV/us, OUT left 0 V and then chattered between 0.1
+and 0.6 V for more than 50 us and 0.7 mV of input, with hsum following n2.
+
+The same state appears with the units switched in. At HYST 2 an up sweep in 50 uV steps held OUT at 0.51 to
+0.58 V for 200 uV before it snapped high, where a sweep on a grid 5 uV away snapped at once. The width at HYST 2
+from DC sweeps therefore moves with the grid of the sweep, 6.196 mV on one grid and 6.027 mV on another (scratch
+runs of the model bench's width deck on the schematic at tt, tap 0).
+
+The cause is the sign pair MYSIGNN and MYSIGNP. While OUT sits near the threshold of the local inverter both
+switches conduct, so n2 is joined to n1 through hsum. The two nodes differ there (by 22 mV at code +31), and the
+conductance that grows with OUT pulls n2 back, which closes a negative loop around the second stage and the
+output inverter. The fix belongs to the trim DAC's schematic, so that no path joins n1 and n2 while OUT is between
+its rails (for example a sign pair switched by break-before-make levels, or hsum tied off while every HYS line is
+low), and is not part of this branch. Until it lands the model bench can't give figures on the schematic, and the
+transistor widths carry an uncertainty of about 3 %.
