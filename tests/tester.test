@@ -211,7 +211,7 @@ test decks-macro {the macro keeps its pin order and its analog instance first} -
     }
     list [join $pins { }] $first
 } -result [list [join {VDD VSS VIN VREF IBIAS CLK RST_N START LOAD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
-    TAP0 TAP1 TAP2 OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DONE} { }] xanalog]
+    TAP0 TAP1 TAP2 HYST0 HYST1 OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DONE} { }] xanalog]
 
 test decks-extracted-macro {a netlist that holds the drawn macro drops its hand-written one} -setup {
     set folder [makeDirectory extracted-macro]
