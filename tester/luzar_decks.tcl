@@ -39,7 +39,7 @@ proc luzar::node_name {code} {
 # DECK PARTS
 # Once sign-off supplies the drawn macro, its hand-written netlist is left out and the core's
 # inner nets carry the flat names of the extraction (xcore_n2 for xcore.n2).
-proc luzar::macro_extracted {setup} {
+proc luzar::netlist_has {setup cell} {
     set path [dict get $setup netlist]
     if {![file readable $path]} {
         return 0
@@ -47,11 +47,16 @@ proc luzar::macro_extracted {setup} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    return [regexp -nocase -line {^\.subckt\s+luzar_analog\s} $text]
+    return [regexp -nocase -line "^\\.subckt\\s+$cell\\s" $text]
 }
 
+proc luzar::macro_extracted {setup} {
+    return [luzar::netlist_has $setup luzar_analog]
+}
+
+# A schematic run's netlist holds the core as a subcircuit of its own, so its nets keep their hierarchy.
 proc luzar::core_net {setup net} {
-    if {[luzar::macro_extracted $setup]} {
+    if {[luzar::macro_extracted $setup] && ![luzar::netlist_has $setup luzar_core]} {
         return xdut.xcore_$net
     }
     return xdut.xcore.$net

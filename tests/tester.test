@@ -211,9 +211,9 @@ test decks-macro {the macro keeps its pin order and its analog instance first} -
     }
     list [join $pins { }] $first
 } -result [list [join {VDD VSS VIN VREF IBIAS CLK RST_N START LOAD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
-    TAP0 TAP1 TAP2 OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DONE} { }] xanalog]
+    TAP0 TAP1 TAP2 HYST0 HYST1 OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DONE} { }] xanalog]
 
-test decks-extracted-macro {a netlist that holds the drawn macro drops its hand-written one} -setup {
+test decks-extracted-macro {a netlist that holds the macro drops its hand-written one, and keeps the core's hierarchy when it holds the core} -setup {
     set folder [makeDirectory extracted-macro]
     set extracted [file join $folder extracted.spice]
     set leaves [file join $folder leaves.spice]
@@ -223,15 +223,19 @@ test decks-extracted-macro {a netlist that holds the drawn macro drops its hand-
     set channel [open $leaves w]
     puts $channel ".subckt luzar_core VDD VSS O2\n.ends\n* no luzar_analog here"
     close $channel
+    set schematic [file join $folder schematic.spice]
+    set channel [open $schematic w]
+    puts $channel ".subckt luzar_core VDD VSS O2\n.ends\n.subckt luzar_analog VDD VSS OUT\nxcore VDD VSS o2 luzar_core\n.ends"
+    close $channel
 } -body {
     set result {}
-    foreach netlist [list $extracted $leaves /no/such/netlist.spice] {
+    foreach netlist [list $extracted $leaves $schematic /no/such/netlist.spice] {
         set setup [dict create root /r header /h.spice netlist $netlist]
         set text [luzar::includes $setup {netlist/luzar_analog.spice netlist/luzar.spice}]
         lappend result [llength [split $text \n]] [luzar::core_net $setup n2]
     }
     set result
-} -result {3 xdut.xcore_n2 4 xdut.xcore.n2 4 xdut.xcore.n2}
+} -result {3 xdut.xcore_n2 4 xdut.xcore.n2 3 xdut.xcore.n2 4 xdut.xcore.n2}
 
 test decks-code-lines {a code is set on the six control sources} -body {
     luzar::set_code_lines -5 1.2
