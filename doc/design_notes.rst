@@ -544,7 +544,12 @@ runs of the model bench's width deck on the schematic at tt, tap 0).
 The cause is the sign pair MYSIGNN and MYSIGNP. While OUT sits near the threshold of the local inverter both
 switches conduct, so n2 is joined to n1 through hsum. The two nodes differ there (by 22 mV at code +31), and the
 conductance that grows with OUT pulls n2 back, which closes a negative loop around the second stage and the
-output inverter. The fix belongs to the trim DAC's schematic, so that no path joins n1 and n2 while OUT is between
-its rails (for example a sign pair switched by break-before-make levels, or hsum tied off while every HYS line is
-low), and is not part of this branch. Until it lands the model bench can't give figures on the schematic, and the
-transistor widths carry an uncertainty of about 3 %.
+output inverter.
+
+The sign pair is now driven from two levels of OUT with skewed thresholds instead of OUT and its complement.
+out_low (a wide short NMOS against a long narrow PMOS) is high only while OUT is below about 0.45 V, and
+out_high (a long narrow NMOS against a wide PMOS, then a plain inverter) only while OUT is above about 0.59 V at
+the slow corner, 0.75 V at tt and 0.95 V at fast (scratch DC sweeps of the three inverters at the five process
+corners). Both switches are open in between, so nothing joins n1 and n2. On the schematic the model bench then
+ran at tt (model_width 0.14 to 0.97 %), and the width deck at slow, tap 0.4 V gave 2.747, 5.498 and 10.997 mV
+against 2k steps of 0.687 mV, within 0.1 %.

@@ -144,24 +144,33 @@ foreach {group size} {0 2 1 2 2 4} {
 }
 
 note 5000 150 0.3 "GROUP SWITCHES AND SIGN PAIR FROM OUT"
-note 5000 180 0.25 "An idle group is dumped to VDD like the DAC's, so the first stage sees the same load in every setting.\nOUT high takes the sum to N1, which lowers the trip point; OUT low takes it to N2, which raises it:\nthe units always hold the present decision. Switches as the DAC's, W 0.5 um, L 0.3 um."
+note 5000 180 0.25 "An idle group is dumped to VDD like the DAC's, so the first stage sees the same load in every setting.\nOUT high takes the sum to N1, which lowers the trip point; OUT low takes it to N2, which raises it:\nthe units always hold the present decision. Switches as the DAC's, W 0.5 um, L 0.3 um.\nBoth switches are open while OUT is between its rails, because two switches half on would join N1 to N2\nand hold OUT near mid-supply at HYST 0."
 set x 5000
 foreach group {0 1 2} {
     mos nmos MYON$group $x 330 hgroup$group HYS$group hsum VSS $switch_w $switch_l
     mos nmos MYOFF$group [expr {$x + 100}] 330 VDD hys${group}_b hgroup$group VSS $switch_w $switch_l
     incr x 200
 }
-mos nmos MYSIGNN $x 330 N1 OUT hsum VSS $switch_w $switch_l
-mos nmos MYSIGNP [expr {$x + 100}] 330 N2 out_b hsum VSS $switch_w $switch_l
+mos nmos MYSIGNN $x 330 N1 out_high hsum VSS $switch_w $switch_l
+mos nmos MYSIGNP [expr {$x + 100}] 330 N2 out_low hsum VSS $switch_w $switch_l
 
-note 5000 460 0.3 "LOCAL INVERTERS OF THE HYSTERESIS LINES AND OUT"
+note 5000 460 0.3 "LOCAL INVERTERS OF THE HYSTERESIS LINES, BREAK-BEFORE-MAKE LEVELS FROM OUT"
+note 5000 490 0.25 "out_low is high only below about 0.45 V of OUT (long weak PMOS), out_high only above about 0.6 V at\nthe slow corner and 0.75 V at tt (long weak NMOS, then a plain inverter), so the sign switches never\nconduct together. About 1 um2 of gate on OUT."
 set x 5000
-foreach {input output} {HYS0 hys0_b HYS1 hys1_b HYS2 hys2_b OUT out_b} {
+foreach {input output} {HYS0 hys0_b HYS1 hys1_b HYS2 hys2_b} {
     set suffix [string tolower $input]
     mos pmos MIP_$suffix $x 560 $output $input VDD VDD 0.5u 0.13u
     mos nmos MIN_$suffix $x 680 $output $input VSS VSS 0.3u 0.13u
     incr x 150
 }
+mos pmos MIP_out_low $x 560 out_low OUT VDD VDD 0.15u 2u
+mos nmos MIN_out_low $x 680 out_low OUT VSS VSS 1u 0.13u
+incr x 150
+mos pmos MIP_out_high_b $x 560 out_high_b OUT VDD VDD 2u 0.13u
+mos nmos MIN_out_high_b $x 680 out_high_b OUT VSS VSS 0.15u 2u
+incr x 150
+mos pmos MIP_out_high $x 560 out_high out_high_b VDD VDD 0.5u 0.13u
+mos nmos MIN_out_high $x 680 out_high out_high_b VSS VSS 0.3u 0.13u
 
 note 5000 790 0.3 "ANTENNA DIODES OF THE HYSTERESIS LINES"
 note 5000 820 0.25 "As on the trim lines. OUT needs none: the output inverter's drains are on its net."
