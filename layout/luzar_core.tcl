@@ -3,15 +3,26 @@ source [file join [file dirname [info script]] luzar_draw.tcl]
 load luzar_core -silent
 
 # FLOORPLAN
-# Columns, west to east: DAC units, switches and inverters, pair over mirror, tail row over M7.
+# Columns, west to east: DAC units, switches and inverters, track bank, sign switches, n1 and n2,
+# pair over mirror, tail row over M7.
 # The unit pitch of 2.2 um keeps each tie stripe's pSD 0.3 um from the next gate (pSD.j).
 set array_x 2.35                              ;# left contacts of the DAC units, so the cell starts at x = 0
 set array_right [expr {$array_x + 40.38}]
 set array_y 2.2
 set array_pitch 2.2
-set array_top [expr {$array_y + 44 * $array_pitch}]
+set array_top [expr {$array_y + 54 * $array_pitch}]
 set switch_x [expr {$array_right + 7.0}]
-set comparator_x [expr {$switch_x + 15.5}]    ;# keeps n1 and n2 over 3 um from inp and inm
+set switch_y [expr {$array_y + 4.5 * $array_pitch}]   ;# lowest switch row, above the sign switches
+set bank_x [expr {$switch_x + 2.65}]
+# sum, half_sum and hsum reach n1 or n2 through the sign switches, so each keeps a free slot on both sides.
+# OUT has no antenna diode, so it sits near the switch column, where the gate jumpers of MIN_out and MIP_out
+# stay short enough for Ant.b. TRIM5 and trim5_b come last, next to the sign switches.
+set bank_nets {sum - half_sum - hsum - TRIM0 trim0_b OUT out_b TRIM1 trim1_b TRIM2 trim2_b TRIM3 trim3_b
+    TRIM4 trim4_b HALF half_b HYS0 hys0_b HYS1 hys1_b HYS2 hys2_b TRIM5 trim5_b}
+set sign_x [expr {$bank_x + 0.6 * [llength $bank_nets] + 0.9}]
+set n1_x [expr {$sign_x + 2.5}]
+set n2_x [expr {$n1_x + 3.0}]                 ;# 2.7 um apart, so n1 and n2 share little sidewall
+set comparator_x [expr {$n2_x + 2.65}]        ;# keeps n1 and n2 over 3 um from inp and inm
 set tail_x [expr {$comparator_x + 6.8}]
 set load_x [expr {$comparator_x + 15.96}]
 set mirror_l 12                               ;# mirror finger length, as in luzar_comp
@@ -24,27 +35,31 @@ set top_route_y [expr {$array_top + 2.8}]
 set top_rail_y [expr {$array_top + 3.6}]
 
 set x [expr {$array_right + 1.2}]
-foreach net {group0 group1 group2 group3 group4 half_drain sum_west half_sum_west} {
+foreach net {group0 group1 group2 group3 group4 half_drain hgroup0 hgroup1 hgroup2} {
     track $net $x
     set x [expr {$x + 0.6}]
 }
 track half_tail [expr {$array_x - 2.2}]
 track reference_gate [expr {$array_x + 20.19}]
 
-# n2 sits innermost, so M6's gate reaches it on Metal3 without crossing n1
-set x [expr {$switch_x + 2.65}]
-foreach net {sum half_sum TRIM0 trim0_b TRIM1 trim1_b TRIM2 trim2_b TRIM3 trim3_b TRIM4 trim4_b
-        TRIM5 trim5_b HALF half_b n1 n2} {
-    track $net $x
+set x $bank_x
+foreach net $bank_nets {
+    if {$net ne "-"} {
+        track $net $x
+    }
     set x [expr {$x + 0.6}]
 }
-set n_outer [expr {$track_x(n1) - 0.15}]
-set n_inner [expr {$track_x(n2) + 0.15}]
 
-# inp and inm keep to the source half of the gate, away from the drains' Metal2
+# n2 sits innermost, so M6's gate reaches it on Metal3 without crossing n1
+track n1 $n1_x
+track n2 $n2_x
+set n_outer [expr {$track_x(n1) - 0.15}]
+
+# inp and inm keep to the source half of the gate, away from the drains
 track INP [expr {$comparator_x + 1.24}]
 track INM [expr {$comparator_x + 1.94}]
-track mirror_gate [expr {$comparator_x + 0.19 + $mirror_l / 2.0}]
+set mirror_tab 0.9                            ;# mirror gate contacts, east of the drain contacts
+track mirror_gate [expr {$comparator_x + $mirror_tab}]
 track cs [expr {$comparator_x + 4.6}]
 track reference [expr {$comparator_x + 5.8}]
 track o2 [expr {$comparator_x + 14.5}]
@@ -67,7 +82,7 @@ tie p [expr {$mirror_rail + 0.25}] 0.35 [expr {$mirror_rail + 0.55}] [expr {$mir
 pin VSS m1 [expr {$vss_west + 0.15}] 50.0
 
 rect m1 [expr {$switch_x - 1.13}] $top_rail_y [expr {$vdd_east + 1.0}] [expr {$top_rail_y + 1.0}]
-rect m1 $vdd_switch 2.6 [expr {$vdd_switch + 0.5}] [expr {$top_rail_y + 1.0}]
+rect m1 $vdd_switch [expr {$switch_y - 1.0}] [expr {$vdd_switch + 0.5}] [expr {$top_rail_y + 1.0}]
 rect m1 $vdd_east [expr {$load_top + 3.3}] [expr {$vdd_east + 1.0}] [expr {$top_rail_y + 1.0}]
 rect m1 $load_rail [expr {$load_top - 34.0}] [expr {$load_rail + 1.0}] [expr {$load_top + 3.9}]
 rect m1 $vdd_east [expr {$load_top + 3.3}] [expr {$load_rail + 1.0}] [expr {$load_top + 3.9}]
@@ -75,10 +90,14 @@ pin VDD m1 [expr {$vdd_east + 0.5}] [expr {$top_rail_y + 0.5}]
 
 # DAC UNIT ARRAY
 # Common-centroid sequence, bottom to top, symmetric about the single MU0 unit:
-#   X X H 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 D D D D 0 D D D D 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 H X X
-# (digit: unit of that MU group, D: reference diode MD, H: one half of the half unit, X: dummy MX)
-set sequence {X X H 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 D D D D 0 D D D D 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 H X X}
-array set count {X 0 D 0 H 0 0 0 1 0 2 0 3 0 4 0}
+#   X X X H 4 3 c 4 2 4 3 a 4 1 4 3 b 4 2 4 3 c 4 D D D D 0 D D D D 4 c 3 4 2 4 b 3 4 1 4 a 3 4 2 4 c 3 4 H X X X
+# (digit: unit of that MU group, a b c: unit of hysteresis group MY0, MY1, MY2, D: reference diode MD,
+# H: one half of the half unit, X: dummy MX)
+# Every hysteresis unit sits next to a group 3 unit, on the centre side. The hysteresis groups are then about as
+# far from the centre as group 3, whose codes set the step that the width is measured in.
+set sequence {X X X H 4 3 c 4 2 4 3 a 4 1 4 3 b 4 2 4 3 c 4 D D D D 0 D D D D 4 c 3 4 2 4 b 3 4 1 4 a 3 4 2 4 c 3 4 H X X X}
+array set count {X 0 D 0 H 0 0 0 1 0 2 0 3 0 4 0 a 0 b 0 c 0}
+array set hysteresis_group {a 0 b 1 c 2}
 set y $array_y
 foreach symbol $sequence {
     set number [incr count($symbol)]
@@ -86,6 +105,7 @@ foreach symbol $sequence {
         X { set name MX$number }
         D { set name MD$number }
         H { set name MH$number }
+        a - b - c { set name MY$hysteresis_group($symbol)_$number }
         default { set name MU${symbol}_$number }
     }
     device $name nmos 1 40 $array_x $y
@@ -115,6 +135,7 @@ foreach symbol $sequence {
                 jumper half_drain $array_right $y
             }
         }
+        a - b - c { jumper hgroup$hysteresis_group($symbol) $array_right $y }
         default { jumper group$symbol $array_right $y }
     }
 
@@ -124,67 +145,72 @@ foreach symbol $sequence {
 }
 lappend track_y(reference_gate) $top_route_y
 
-# BIT AND SIGN SWITCHES
+# GROUP SWITCHES
 # These rows sit halfway between unit rows, so their jumpers into the array's channel
-# never meet a unit's jumper.
-set y [expr {$array_y + $array_pitch / 2.0}]
+# never meet a unit's jumper. The switches to sum, half_sum and hsum come first, next to the sign switches,
+# to keep those three lines short.
+set y $switch_y
 foreach {name west east gate} {
-        MOFF0 group0 VDD trim0_b  MON0 group0 sum TRIM0
-        MOFF1 group1 VDD trim1_b  MON1 group1 sum TRIM1
-        MOFF2 group2 VDD trim2_b  MON2 group2 sum TRIM2
-        MOFF3 group3 VDD trim3_b  MON3 group3 sum TRIM3
-        MOFF4 group4 VDD trim4_b  MON4 group4 sum TRIM4
-        MHOFF half_drain VDD half_b  MHON half_drain half_sum HALF
-        - sum_west sum -
-        MSIGNP sum_west n2 TRIM5  MSIGNN sum_west n1 trim5_b
-        - half_sum_west half_sum -
-        MHSIGNN half_sum_west n2 trim5_b  MHSIGNP half_sum_west n1 TRIM5} {
-    if {$name eq "-"} {
-        strap m2 $track_x($west) $y $track_x($east) $y
-        land $west $y
-        land $east $y
+        MON0 group0 sum TRIM0  MON1 group1 sum TRIM1  MON2 group2 sum TRIM2  MON3 group3 sum TRIM3
+        MON4 group4 sum TRIM4  MHON half_drain half_sum HALF
+        MYON0 hgroup0 hsum HYS0  MYON1 hgroup1 hsum HYS1  MYON2 hgroup2 hsum HYS2
+        MOFF0 group0 VDD trim0_b  MOFF1 group1 VDD trim1_b  MOFF2 group2 VDD trim2_b  MOFF3 group3 VDD trim3_b
+        MOFF4 group4 VDD trim4_b  MHOFF half_drain VDD half_b
+        MYOFF0 hgroup0 VDD hys0_b  MYOFF1 hgroup1 VDD hys1_b  MYOFF2 hgroup2 VDD hys2_b} {
+    device $name nmos 0.5 0.3 $switch_x $y
+    jumper $west [ear $name west] $y
+    small_gate $name $gate
+    if {$east eq "VDD"} {
+        rail_stub $name [expr {$vdd_switch + 0.05}]
     } else {
-        device $name nmos 0.5 0.3 $switch_x $y
-        jumper $west [ear $name west] $y
-        small_gate $name $gate
-        if {$east eq "VDD"} {
-            rail_stub $name [expr {$vdd_switch + 0.05}]
-        } elseif {$east in {n1 n2}} {
-            # Both sign outputs run on to the far side of n2, so n1 and n2 get the same Metal2
-            rect m2 [expr {[ear $name east] - 0.15}] [expr {$y - 0.15}] $n_inner [expr {$y + 0.15}]
-            land $east $y
-        } else {
-            jumper $east [ear $name east] $y
-        }
+        jumper $east [ear $name east] $y
     }
     set y [expr {$y + $array_pitch}]
+}
+set inverter_y $y
+
+# SIGN SWITCHES
+# Right beside n1 and n2, so that their straps to n1 and n2 stay short. They sit below the lowest switch row,
+# where their jumpers west into the bank meet no switch or inverter jumper. The two switches on one source
+# sit together, so that the jumpers of different sources run beside each other only twice.
+set y [expr {$array_y - 0.2}]
+foreach {name source drain gate} {
+        MYSIGNP hsum n2 out_b  MYSIGNN hsum n1 OUT  MSIGNP sum n2 TRIM5  MSIGNN sum n1 trim5_b
+        MHSIGNN half_sum n2 trim5_b  MHSIGNP half_sum n1 TRIM5} {
+    device $name nmos 0.5 0.3 $sign_x $y
+    jumper $source [ear $name west] $y
+    small_gate $name $gate
+    jumper $drain [ear $name east] $y
+    set y [expr {$y + 1.5}]
 }
 
 # LOCAL INVERTERS
 # NMOS halves beside a substrate tie stripe, PMOS halves in a well of their own above them
+set inputs {OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF HYS0 HYS1 HYS2}   ;# OUT lowest, for a short track
+set rows_height [expr {1.5 * ([llength $inputs] - 1)}]
 set stripe_x [expr {$switch_x - 1.15}]
-set y [expr {$y + 0.4}]
-tie p $stripe_x 0.35 [expr {$stripe_x + 0.3}] [expr {$y + 10.0}]
+set y [expr {$inverter_y + 0.4}]
+tie p $stripe_x 0.35 [expr {$stripe_x + 0.3}] [expr {$y + $rows_height + 1.0}]
 
 # Each line's antenna diode sits under its PMOS gate strap, east of the VDD rail, in the PMOS well stretched
 # east over both diode columns. Neighbouring rows are closer than the diode's n+ ring, so the diodes alternate
-# between two columns.
+# between two columns. OUT gets none, since the output inverter's drains are on it in the macro.
 set diode_columns [list [expr {$vdd_switch + 1.5}] [expr {$vdd_switch + 3.22}]]
 foreach type {nmos pmos} w {0.3 0.5} prefix {MIN MIP} {
     if {$type eq "pmos"} {
         set y [expr {$y + 2.2}]
-        tie n $stripe_x [expr {$y - 1.0}] [expr {$stripe_x + 0.3}] [expr {$y + 9.8}]
-        rect m1 [expr {$stripe_x + 0.02}] [expr {$y + 9.5}] [expr {$stripe_x + 0.28}] $top_rail_y
+        tie n $stripe_x [expr {$y - 1.0}] [expr {$stripe_x + 0.3}] [expr {$y + $rows_height + 0.8}]
+        rect m1 [expr {$stripe_x + 0.02}] [expr {$y + $rows_height + 0.5}] [expr {$stripe_x + 0.28}] $top_rail_y
         rect nwell [expr {$stripe_x - 0.3}] [expr {$y - 1.7}] [expr {[lindex $diode_columns 1] + 1.05}] \
-            [expr {$y + 10.75}]
+            [expr {$y + $rows_height + 1.75}]
     }
-    foreach input {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF} {
+    foreach input $inputs {
         set name ${prefix}_[string tolower $input]
         device $name $type $w 0.13 $switch_x $y
         rect m1 [expr {$stripe_x + 0.02}] [expr {$y - 0.15}] [expr {[left $name] - 0.13}] [expr {$y + 0.15}]
         small_gate $name $input
         jumper [string tolower $input]_b [ear $name east] $y
-        if {$type eq "pmos"} {
+        if {$type eq "pmos" && $input ne "OUT"} {
             set diode_x [lindex $diode_columns 0]
             set diode_y [expr {$y + $w / 2.0 + 0.40}]
             antenna_diode DA_[string tolower $input] $diode_x $diode_y   ;# smallest kit diode, Ant.b on MIN and MIP
@@ -196,7 +222,7 @@ foreach type {nmos pmos} w {0.3 0.5} prefix {MIN MIP} {
         set y [expr {$y + 1.5}]
     }
 }
-foreach net {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF} {
+foreach net $inputs {
     track_pin $net
 }
 
@@ -208,13 +234,16 @@ tie n [expr {$comparator_x + 3.18}] [expr {$pair_y - 3.5}] [expr {$comparator_x 
 rect m1 $pair_rail [expr {$pair_y - 3.5}] [expr {$pair_rail + 0.8}] [expr {$pair_y + 43.5}]
 set y $pair_y
 foreach {name drain gate} {MDP2 - - M1_2 n1 INP M2_2 n2 INM M2_1 n2 INM M1_1 n1 INP MDP1 - -} {
-    device $name pmos 7 2 $comparator_x $y
+    device $name pmos 7 2 $comparator_x $y drain bare
     rail_stub $name $pair_rail
     if {$drain eq "-"} {
         dummy_plate $name
     } else {
-        rect m2 $n_outer [expr {$y - 0.15}] [expr {[left $name] + 0.1}] [expr {$y + 0.15}]
-        land $drain $y
+        # Strap near the finger's lower end, so that n1 and n2 stop short of the top fingers' middles
+        set strap_y [expr {$y - 2.8}]
+        rect m2 $n_outer [expr {$strap_y - 0.15}] [expr {[left $name] + 0.1}] [expr {$strap_y + 0.15}]
+        via 1 [left $name] $strap_y
+        land $drain $strap_y
         gate_to_track $name $gate
     }
     set y [expr {$y + 8.0}]
@@ -231,8 +260,9 @@ foreach net {INP INM} {
 }
 
 # MIRROR AND SECOND STAGE
-# Bottom to top: M6, MDN2 M3_2 M4_2 M4_1 M3_1 MDN1 (dummy A B B A dummy), a tie stripe above each row.
-# The mirror pitch of 3.2 um is set by pSD.j, as in the array.
+# Bottom to top: M6, MDN2 M3_2 M4_2 M4_1 M3_1 MDN1 (dummy A B B A dummy). The mirror rows are tied by the
+# stripe along their sources and by stripes below MDN2 and above MDN1. A stripe between two rows would sit
+# beside the poly of both gates and add about 3 fF to n1.
 device M6 nmos 1.6 2 $comparator_x $m6_y
 rect m1 [expr {$comparator_x - 0.15}] 1.0 [expr {$comparator_x + 0.15}] $m6_y
 jumper o2 [right M6] $m6_y
@@ -241,29 +271,32 @@ strap m3 [gate_x M6] [gate_y M6] $track_x(n2) [gate_y M6]
 lappend track_y(n2) [gate_y M6]
 tie p [expr {$comparator_x - 0.3}] [expr {$m6_y + 1.33}] [expr {$mirror_rail + 0.55}] [expr {$m6_y + 1.63}]
 
+# Each gate has one contact near its drain end, under the mirror's gate track, instead of a full-length strip.
+# The dummies get the same contact under their plates.
 set y $mirror_y
 foreach {name drain} {MDN2 - M3_2 n1 M4_2 n2 M4_1 n2 M3_1 n1 MDN1 -} {
-    device $name nmos 2 $mirror_l $comparator_x $y
+    device $name nmos 2 $mirror_l $comparator_x $y gate tab drain bare
     rail_stub $name $mirror_rail
     if {$drain eq "-"} {
+        gate_tab $name $mirror_tab 0
         dummy_plate $name
     } else {
+        gate_tab $name $mirror_tab
         rect m2 $n_outer [expr {$y - 0.15}] [expr {[left $name] + 0.1}] [expr {$y + 0.15}]
+        via 1 [left $name] $y
         land $drain $y
         gate_to_track $name mirror_gate
         if {$drain eq "n1"} {
-            # Diode: drain to its own gate strip
-            rect m2 [expr {[left $name] - 0.1}] [expr {$y + 0.7}] [expr {[left $name] + 0.5}] [expr {$y + 1.365}]
+            # Diode: drain to its own gate contact
+            rect m2 [expr {[left $name] - 0.15}] $y [expr {[left $name] + 0.15}] [expr {[gate_y $name] + 0.15}]
+            rect m2 [expr {[left $name] - 0.15}] [expr {[gate_y $name] - 0.15}] [expr {$track_x(mirror_gate) + 0.15}] \
+                [expr {[gate_y $name] + 0.15}]
         }
     }
-    tie p [expr {$comparator_x - 0.3}] [expr {$y + 1.53}] [expr {$mirror_rail + 0.55}] [expr {$y + 1.83}]
     set y [expr {$y + 3.2}]
 }
-
-# n1 and n2 tracks share one span, from M6's gate to the top pair finger
-set n_span [concat $track_y(n1) $track_y(n2)]
-set track_y(n1) $n_span
-set track_y(n2) $n_span
+set y [row_y MDN1]
+tie p [expr {$comparator_x - 0.3}] [expr {$y + 1.53}] [expr {$mirror_rail + 0.55}] [expr {$y + 1.83}]
 
 # TAIL ROW
 # Top to bottom: MDT1, M5_1 to M5_8, MREF, M5_9 to M5_16, MDT2

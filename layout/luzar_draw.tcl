@@ -45,11 +45,16 @@ proc tie {kind x1 y1 x2 y2} {
 # Devices narrower than 1 um get no vias from the generator, whose via pads break M2.b and M2.d there.
 # right and gate_y hold for devices 0.3 um wide or more. At 0.15 um the kit moves the east contact
 # and the gate contact, so such devices need their own positions (see the ladder's switches).
-proc device {name type w l x y} {
+# Options: gate tab (no gate contact, gate_tab adds one) and drain bare (no via strip on the drain, which then
+# takes a single via 1 where its strap lands).
+proc device {name type w l x y args} {
     global cells device
-    set parameters [list w $w l $l nf 1 m 1 topc 1 botc 0]
+    set options [dict merge {gate strip drain vias} $args]
+    set parameters [list w $w l $l nf 1 m 1 topc [expr {[dict get $options gate] eq "strip"}] botc 0]
     if {$w < 1} {
         lappend parameters viasrc 0 viadrn 0 viagate 0
+    } elseif {[dict get $options drain] eq "bare"} {
+        lappend parameters viadrn 0
     }
     if {![info exists cells($type,$parameters)]} {
         set cells($type,$parameters) [magic::gencell_makecell sg13g2::sg13_lv_$type {*}$parameters]
@@ -80,6 +85,21 @@ proc row_y {name} { lindex $::device($name) 2 }
 proc width {name} { lindex $::device($name) 3 }
 proc gate_x {name} { expr {([left $name] + [right $name]) / 2.0} }
 proc gate_y {name} { expr {[row_y $name] + [width $name] / 2.0 + 0.22} }
+
+# One poly contact on a long gate, offset from the gate's west end. The generator's contact strip runs the full
+# length of the gate and adds about 2 fF of wiring to its net at L = 12 um.
+proc gate_tab {name offset {via 1}} {
+    set x [expr {[left $name] + $offset}]
+    set y [gate_y $name]
+    rect poly [expr {$x - 0.15}] [expr {[row_y $name] + [width $name] / 2.0}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    if {$via} {
+        via 1 $x $y
+        rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]   ;# M2.d
+    } else {
+        rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+}
 
 # Drain, gate and source of a dummy under one Metal1 plate
 proc dummy_plate {name} {
