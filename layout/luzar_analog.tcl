@@ -83,9 +83,9 @@ set core_width [size luzar_core x]
 set core_height [size luzar_core y]
 plan xcore luzar_core 0 0 none
 
-# Channel over the core for the straps that join the top row and the buffer's OUT to the core's tracks
+# Channel over the core for the straps that join the top row to the core's tracks
 set channel_pitch 0.8
-set channel_nets {inp tap vbp2 OUT}
+set channel_nets {inp tap vbp2}
 set channel_y [expr {$core_height + 1.0}]
 set row_y [expr {$channel_y + [llength $channel_nets] * $channel_pitch + 0.6}]
 
@@ -162,9 +162,6 @@ proc edge_pin {net from} {
 channel_link inp [at xladder INP] [at xcore INP]
 channel_link tap [at xladder TAP] [at xcore INM]
 channel_link vbp2 [at xbias VBP2] [at xcore VBP2]
-
-# OUT returns from the buffer to the core's sign switches
-channel_link OUT [at xout OUT] [at xcore OUT]
 lassign [at xbias VBP] x y
 lassign [at xcore VBP] x_core y_core
 wide_via 3 $x $y
@@ -177,6 +174,19 @@ lassign [at xcore O2] x_core y_core
 wide_via 3 $x $y
 metal4 o2 $x $y $x $y_core
 metal4 o2 $x $y_core $x_core $y_core
+wide_via 3 $x_core $y_core
+
+# OUT returns from the buffer to the core's sign switches on Metal3 below the core, away from the analog lines
+# in the channel
+lassign [at xout OUT] x y
+lassign [at xcore OUT] x_core y_core
+set y_south [expr {$origin_y - 0.75}]
+wide_via 3 $x $y
+metal4 OUT $x $y $x $y_south
+wide_via 3 $x $y_south
+strap m3 $x $y_south $x_core $y_south
+wide_via 3 $x_core $y_south
+metal4 OUT $x_core $y_south $x_core $y_core
 wide_via 3 $x_core $y_core
 
 # Ports to the north edge

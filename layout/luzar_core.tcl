@@ -15,10 +15,12 @@ set switch_x [expr {$array_right + 7.0}]
 set switch_y [expr {$array_y + 4.5 * $array_pitch}]   ;# lowest switch row, above the sign switches
 set bank_x [expr {$switch_x + 2.65}]
 # sum, half_sum and hsum reach n1 or n2 through the sign switches, so each keeps a free slot on both sides.
-# OUT has no antenna diode, so it sits near the switch column, where the gate jumpers of MIN_out and MIP_out
-# stay short enough for Ant.b. TRIM5 and trim5_b come last, next to the sign switches.
-set bank_nets {sum - half_sum - hsum - TRIM0 trim0_b OUT out_b TRIM1 trim1_b TRIM2 trim2_b TRIM3 trim3_b
-    TRIM4 trim4_b HALF half_b HYS0 hys0_b HYS1 hys1_b HYS2 hys2_b TRIM5 trim5_b}
+# OUT and out_b have a track at each end of the bank, joined low down: the west one keeps the gate jumpers of
+# MIN_out and MIP_out short (Ant.b, as OUT has no diode), the east one keeps the sign switches' gate jumpers
+# from running beside their hsum jumpers. The west ones keep free slots, since the output buffer drives OUT.
+# TRIM5 and trim5_b come last, next to the sign switches.
+set bank_nets {sum - half_sum - hsum - TRIM0 trim0_b - OUT - out_b - TRIM1 trim1_b TRIM2 trim2_b TRIM3 trim3_b
+    TRIM4 trim4_b HALF half_b HYS0 hys0_b HYS1 hys1_b HYS2 hys2_b sign_out sign_out_b TRIM5 trim5_b}
 set sign_x [expr {$bank_x + 0.6 * [llength $bank_nets] + 0.9}]
 set n1_x [expr {$sign_x + 2.5}]
 set n2_x [expr {$n1_x + 3.0}]                 ;# 2.7 um apart, so n1 and n2 share little sidewall
@@ -169,13 +171,20 @@ foreach {name west east gate} {
 }
 set inverter_y $y
 
+# OUT and out_b links, each in the free band above one of the two lowest switch rows
+foreach {west east} {OUT sign_out out_b sign_out_b} y [list [expr {$switch_y + 1.4}] [expr {$switch_y + 3.6}]] {
+    strap m2 $track_x($west) $y $track_x($east) $y
+    land $west $y
+    land $east $y
+}
+
 # SIGN SWITCHES
 # Right beside n1 and n2, so that their straps to n1 and n2 stay short. They sit below the lowest switch row,
 # where their jumpers west into the bank meet no switch or inverter jumper. The two switches on one source
 # sit together, so that the jumpers of different sources run beside each other only twice.
 set y [expr {$array_y - 0.2}]
 foreach {name source drain gate} {
-        MYSIGNP hsum n2 out_b  MYSIGNN hsum n1 OUT  MSIGNP sum n2 TRIM5  MSIGNN sum n1 trim5_b
+        MYSIGNP hsum n2 sign_out_b  MYSIGNN hsum n1 sign_out  MSIGNP sum n2 TRIM5  MSIGNN sum n1 trim5_b
         MHSIGNN half_sum n2 trim5_b  MHSIGNP half_sum n1 TRIM5} {
     device $name nmos 0.5 0.3 $sign_x $y
     jumper $source [ear $name west] $y
@@ -223,8 +232,15 @@ foreach type {nmos pmos} w {0.3 0.5} prefix {MIN MIP} {
     }
 }
 foreach net $inputs {
-    track_pin $net
+    if {$net ne "OUT"} {
+        track_pin $net
+    }
 }
+
+# OUT's port is at the foot of its east track, where the assembly brings OUT in from below the core
+set y [expr {[lindex [lsort -real $track_y(sign_out)] 0] - 0.6}]
+lappend track_y(sign_out) $y
+lappend track_pins OUT $track_x(sign_out) $y
 
 # INPUT PAIR
 # Bottom to top: MDP2 M1_2 M2_2 M2_1 M1_1 MDP1 (dummy A B B A dummy), in a well tied to cs
