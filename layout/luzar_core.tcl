@@ -15,12 +15,9 @@ set switch_x [expr {$array_right + 7.0}]
 set switch_y [expr {$array_y + 4.5 * $array_pitch}]   ;# lowest switch row, above the sign switches
 set bank_x [expr {$switch_x + 2.65}]
 # sum, half_sum and hsum reach n1 or n2 through the sign switches, so each keeps a free slot on both sides.
-# OUT and out_b have a track at each end of the bank, joined low down: the west one keeps the gate jumpers of
-# MIN_out and MIP_out short (Ant.b, as OUT has no diode), the east one keeps the sign switches' gate jumpers
-# from running beside their hsum jumpers. The west ones keep free slots, since the output buffer drives OUT.
-# TRIM5 and trim5_b come last, next to the sign switches.
-set bank_nets {sum - half_sum - hsum - TRIM0 trim0_b - OUT - out_b - TRIM1 trim1_b TRIM2 trim2_b TRIM3 trim3_b
-    TRIM4 trim4_b HALF half_b HYS0 hys0_b HYS1 hys1_b HYS2 hys2_b sign_out sign_out_b TRIM5 trim5_b}
+# The sign switches' gate lines come last, next to them, and TRIM5 and trim5_b keep OUT away from n1.
+set bank_nets {sum - half_sum - hsum - TRIM0 trim0_b TRIM1 trim1_b TRIM2 trim2_b TRIM3 trim3_b TRIM4 trim4_b
+    HALF half_b HYS0 hys0_b HYS1 hys1_b HYS2 hys2_b OUT - out_b TRIM5 trim5_b}
 set sign_x [expr {$bank_x + 0.6 * [llength $bank_nets] + 0.9}]
 set n1_x [expr {$sign_x + 2.5}]
 set n2_x [expr {$n1_x + 3.0}]                 ;# 2.7 um apart, so n1 and n2 share little sidewall
@@ -171,20 +168,13 @@ foreach {name west east gate} {
 }
 set inverter_y $y
 
-# OUT and out_b links, each in the free band above one of the two lowest switch rows
-foreach {west east} {OUT sign_out out_b sign_out_b} y [list [expr {$switch_y + 1.4}] [expr {$switch_y + 3.6}]] {
-    strap m2 $track_x($west) $y $track_x($east) $y
-    land $west $y
-    land $east $y
-}
-
 # SIGN SWITCHES
 # Right beside n1 and n2, so that their straps to n1 and n2 stay short. They sit below the lowest switch row,
 # where their jumpers west into the bank meet no switch or inverter jumper. The two switches on one source
 # sit together, so that the jumpers of different sources run beside each other only twice.
 set y [expr {$array_y - 0.2}]
 foreach {name source drain gate} {
-        MYSIGNP hsum n2 sign_out_b  MYSIGNN hsum n1 sign_out  MSIGNP sum n2 TRIM5  MSIGNN sum n1 trim5_b
+        MYSIGNP hsum n2 out_b  MYSIGNN hsum n1 OUT  MSIGNP sum n2 TRIM5  MSIGNN sum n1 trim5_b
         MHSIGNN half_sum n2 trim5_b  MHSIGNP half_sum n1 TRIM5} {
     device $name nmos 0.5 0.3 $sign_x $y
     jumper $source [ear $name west] $y
@@ -193,9 +183,33 @@ foreach {name source drain gate} {
     set y [expr {$y + 1.5}]
 }
 
+# OUT's inverter sits above the sign switches, not with the other inverters. The output buffer's 0.15/4 um
+# PMOS drives OUT, and every fF on OUT adds about 0.5 ns to the rising delay (schematic, tt, tap 0.2 V).
+set stripe_x [expr {$sign_x - 1.15}]
+set y [expr {$y + 0.5}]
+tie p $stripe_x 0.35 [expr {$stripe_x + 0.3}] [expr {$y + 0.5}]
+device MIN_out nmos 0.3 0.13 $sign_x $y
+rect m1 [expr {$stripe_x + 0.02}] [expr {$y - 0.15}] [expr {[left MIN_out] - 0.13}] [expr {$y + 0.15}]
+small_gate MIN_out OUT
+jumper out_b [ear MIN_out east] $y
+
+# Its well takes VDD from the switch column's rail, in the free band above the lowest switch row
+set y [expr {$y + 3.7}]
+set vdd_y [expr {$switch_y + 1.4}]
+rect nwell [expr {$stripe_x - 0.3}] [expr {$y - 1.7}] [expr {$sign_x + 1.5}] [expr {$y + 1.75}]
+tie n $stripe_x [expr {$y - 1.0}] [expr {$stripe_x + 0.3}] [expr {$y + 0.8}]
+rect m1 [expr {$stripe_x + 0.02}] [expr {$vdd_y - 0.15}] [expr {$stripe_x + 0.28}] [expr {$y - 0.98}]
+via 1 [expr {$stripe_x + 0.15}] $vdd_y
+via 1 [expr {$vdd_switch + 0.25}] $vdd_y
+strap m2 [expr {$vdd_switch + 0.25}] $vdd_y [expr {$stripe_x + 0.15}] $vdd_y
+device MIP_out pmos 0.5 0.13 $sign_x $y
+rect m1 [expr {$stripe_x + 0.02}] [expr {$y - 0.15}] [expr {[left MIP_out] - 0.13}] [expr {$y + 0.15}]
+small_gate MIP_out OUT
+jumper out_b [ear MIP_out east] $y
+
 # LOCAL INVERTERS
 # NMOS halves beside a substrate tie stripe, PMOS halves in a well of their own above them
-set inputs {OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF HYS0 HYS1 HYS2}   ;# OUT lowest, for a short track
+set inputs {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF HYS0 HYS1 HYS2}
 set rows_height [expr {1.5 * ([llength $inputs] - 1)}]
 set stripe_x [expr {$switch_x - 1.15}]
 set y [expr {$inverter_y + 0.4}]
@@ -203,7 +217,7 @@ tie p $stripe_x 0.35 [expr {$stripe_x + 0.3}] [expr {$y + $rows_height + 1.0}]
 
 # Each line's antenna diode sits under its PMOS gate strap, east of the VDD rail, in the PMOS well stretched
 # east over both diode columns. Neighbouring rows are closer than the diode's n+ ring, so the diodes alternate
-# between two columns. OUT gets none, since the output inverter's drains are on it in the macro.
+# between two columns.
 set diode_columns [list [expr {$vdd_switch + 1.5}] [expr {$vdd_switch + 3.22}]]
 foreach type {nmos pmos} w {0.3 0.5} prefix {MIN MIP} {
     if {$type eq "pmos"} {
@@ -219,7 +233,7 @@ foreach type {nmos pmos} w {0.3 0.5} prefix {MIN MIP} {
         rect m1 [expr {$stripe_x + 0.02}] [expr {$y - 0.15}] [expr {[left $name] - 0.13}] [expr {$y + 0.15}]
         small_gate $name $input
         jumper [string tolower $input]_b [ear $name east] $y
-        if {$type eq "pmos" && $input ne "OUT"} {
+        if {$type eq "pmos"} {
             set diode_x [lindex $diode_columns 0]
             set diode_y [expr {$y + $w / 2.0 + 0.40}]
             antenna_diode DA_[string tolower $input] $diode_x $diode_y   ;# smallest kit diode, Ant.b on MIN and MIP
@@ -232,15 +246,13 @@ foreach type {nmos pmos} w {0.3 0.5} prefix {MIN MIP} {
     }
 }
 foreach net $inputs {
-    if {$net ne "OUT"} {
-        track_pin $net
-    }
+    track_pin $net
 }
 
-# OUT's port is at the foot of its east track, where the assembly brings OUT in from below the core
-set y [expr {[lindex [lsort -real $track_y(sign_out)] 0] - 0.6}]
-lappend track_y(sign_out) $y
-lappend track_pins OUT $track_x(sign_out) $y
+# OUT's port is at the foot of its track, where the assembly brings OUT in from below the core
+set y [expr {[lindex [lsort -real $track_y(OUT)] 0] - 0.6}]
+lappend track_y(OUT) $y
+lappend track_pins OUT $track_x(OUT) $y
 
 # INPUT PAIR
 # Bottom to top: MDP2 M1_2 M2_2 M2_1 M1_1 MDP1 (dummy A B B A dummy), in a well tied to cs
