@@ -506,3 +506,115 @@ stall follows the dantenna's area diode (model darea), whose series resistance, 
 once. The kit's dpantenna (p+ in an NWell on VDD) carries no transit time of note and runs the whole 55 us trim
 pass in 41 s against 38 s with no diodes, so every line now has a dpantenna. It leaks from VDD into a line that is
 low, which the supply row counts, and the input leakage row of the assembled macro reads both levels.
+
+Hysteresis units in the drawn core
+----------------------------------
+
+The eight hysteresis units and the dummies MX5 and MX6 went into the unit array's common-centroid sequence, which
+now has 55 rows and three dummies at each end. Each hysteresis unit sits next to a group 3 unit on the centre
+side, so every hysteresis group has its centroid at the array's centre and lies about as far from it as group 3,
+whose codes set the step that the width deck measures in. The group switches join the switch column, and the sign
+switches of the DAC and of the hysteresis (MSIGN*, MHSIGN*, MYSIGN*) moved into a column of their own right beside
+n1 and n2. OUT's local inverter sits with them, and the HYS lines' inverters and dpantenna diodes join the others.
+The assembly brings HYS0 to HYS2 to the north edge like the TRIM lines, and returns OUT from the output buffer to
+the core on Metal3 below the core. The core grew from 91.62 x 103.60 um to 105.22 x 125.60 um, and the macro from
+118.94 x 167.10 um to 130.135 x 189.10 um.
+
+On the extracted macro at tt, vcm 0.2 (``signoff sim signoff/luzar.toml hysteresis``, 80 s) the deck gives a step
+of 0.790 mV, widths of 3.03, 6.22 and 12.09 mV for HYST 1 to 3, width errors of -4.3 to -1.5 % and a centre of
+-0.26 mV, as the schematic does.
+
+Shorter n1 and n2
+-----------------
+
+We measured the wiring on n1 and n2 as the sum of the capacitors on the net in the netlist that sign-off extracts
+for ``luzar_core`` (``build/signoff/luzar_core/netlists/luzar_core.spice``, Magic, capacitance only). Device
+capacitance is not in these capacitors, but the field poly of a gate is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - 873a2ab (fF)
+     - This layout (fF)
+   * - n1
+     - 51.25
+     - 23.05
+   * - n2
+     - 21.21
+     - 9.51
+   * - n1 to n2
+     - 9.59
+     - 2.44
+   * - sum
+     - 7.17
+     - 7.48
+   * - half_sum
+     - 4.08
+     - 5.53
+   * - hsum
+     -
+     - 8.80
+
+The old mirror gates each had a contact strip along their 12 um length, 0.23 um from a tie stripe. In a trial
+extraction of the old core, taking out only the tie stripes between the mirror rows lowered n1 by 9.7 fF. Each
+mirror gate now has one contact near its drain end, and the tie stripes
+between the mirror rows are gone (the stripe along the sources and those below MDN2 and above MDN1 remain). Of the
+23 fF left on n1, 15.4 fF is the mirror's own gate net (poly of the four gates, contacts and gate track), measured
+with the diode straps taken out. The n1 and n2 tracks are 3 um apart, start at the sign switches, and end at the
+pair's straps, which sit near the lower end of each drain. The pair's and the mirror's drains take a single via
+where the strap lands instead of a via strip. sum, half_sum and hsum reach n1 or n2 through the sign switches, so
+they keep free slots beside them in the track bank.
+
+The delay (``signoff sim signoff/luzar.toml delay``, extracted macro) before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and tap
+     - 873a2ab, rise / fall (ns)
+     - This layout, rise / fall (ns)
+   * - slow, 0.4 V
+     - 191.67 / 207.63
+     - 195.93 / 187.31
+   * - tt, 0.2 V
+     - 169.65 / 132.96
+     - 172.97 / 124.25
+
+The hysteresis parts themselves slow the rising edge. On the schematic the delay at tt, tap 0.2 V went from
+129.13 to 135.74 ns (rise) with them, and at slow, tap 0.4 V from 141.04 to 149.06 ns. Before each rising edge OUT
+is low, and hsum then hangs on n2 through MYSIGNP.
+
+OUT loaded by its own feedback
+------------------------------
+
+The first layout with the hysteresis took OUT back to the core through the channel over it, beside vbp2, and down
+to a track in the bank that ran 58 um beside out_b. The output buffer's 0.15/4 um PMOS then drove 32 fF of
+wiring on OUT in the macro, and the rising delay at slow, tap 0.4 V was 214 ns. With 15 fF added to the bench's load, the schematic's
+rising delay at tt grows by 7.3 ns. OUT now comes in below the core to a port at the foot of a short track beside
+the sign switches, and OUT's local inverter sits there too. The core now holds 4.5 fF of OUT wiring and the
+macro 21.8 fF.
+
+Ant.b on OUT's local inverter
+-----------------------------
+
+OUT has no antenna diode, because the output buffer's drains are on it in the macro. In the core alone the kit's
+deck flagged MIN_out (cumulative ratio 215.6 against 200), whose 17 um Metal2 gate jumper crossed the bank to the
+OUT track. With the inverter beside the sign switches the jumper is 4 um long, and the core's worst unprotected
+ratio is 52.7.
+
+Metal2 at the mirror's gate contacts
+------------------------------------
+
+The first gate contacts had a via1 and a via2 stacked on a 0.3 um Metal2 pad, which is below the 0.144 um2 of
+M2.d, and a strap that joined the gate track to n1 between the M4 rows ended 0.08 um from one pad (M2.b, V2.b).
+The pad is now 0.5 um tall, and each diode joins its drain to its own gate contact, so that strap is gone.
+
+Supply bench at the trip point
+------------------------------
+
+The supply row of ``luzar_analog`` gives no value: after the fine DC sweep, the transient at the trip voltage
+starts with OUT high (1.157 V), and the deck reports that OUT left the trip point. The schematic macro does the
+same (``signoff sim signoff/luzar.toml supply --corner tt --schematic``), so it comes with the sign pair of
+9433e78 and not with the layout. The settled states give 7.99 and 9.54 uA on the extracted macro. The bench is not
+changed on this branch.
