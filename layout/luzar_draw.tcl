@@ -86,8 +86,8 @@ proc width {name} { lindex $::device($name) 3 }
 proc gate_x {name} { expr {([left $name] + [right $name]) / 2.0} }
 proc gate_y {name} { expr {[row_y $name] + [width $name] / 2.0 + 0.22} }
 
-# One poly contact on a long gate, offset from the gate's west end. The generator's contact strip runs the full
-# length of the gate and adds about 2 fF of wiring to its net at L = 12 um.
+# One poly contact on a long gate, offset from the gate's west end. It stands in for the generator's contact
+# strip, which runs the full length of the gate and loads the gate's net.
 proc gate_tab {name offset {via 1}} {
     set x [expr {[left $name] + $offset}]
     set y [gate_y $name]
