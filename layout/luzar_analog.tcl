@@ -176,8 +176,21 @@ metal4 o2 $x $y $x $y_core
 metal4 o2 $x $y_core $x_core $y_core
 wide_via 3 $x_core $y_core
 
+# OUT returns from the buffer to the core's sign switches on Metal3 below the core, away from the analog lines
+# in the channel
+lassign [at xout OUT] x y
+lassign [at xcore OUT] x_core y_core
+set y_south [expr {$origin_y - 0.75}]
+wide_via 3 $x $y
+metal4 OUT $x $y $x $y_south
+wide_via 3 $x $y_south
+strap m3 $x $y_south $x_core $y_south
+wide_via 3 $x_core $y_south
+metal4 OUT $x_core $y_south $x_core $y_core
+wide_via 3 $x_core $y_core
+
 # Ports to the north edge
-foreach port {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF} {
+foreach port {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF HYS0 HYS1 HYS2} {
     edge_pin $port [at xcore $port]
 }
 foreach port {VREF VIN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 CAL} {
