@@ -2,10 +2,6 @@ LUZAR hysteresis width at each HYST setting against the trim step
 .include ../netlist/luzar_analog.spice
 .include luzar_controls.spice
 
-* The tap nearest the corner's common mode. Trim code 0 for the widths; codes +8 and -8 at HYST 0 give the
-* step of this corner, so that each width is judged against 2k steps of its own corner.
-.param code=0 hyst=0
-
 * MACRO
 xdut VDD 0 VIN VREF IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 CAL
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF HYS0 HYS1 HYS2 OUT luzar_analog
@@ -17,13 +13,27 @@ vbias bias_supply 0 {vdd}
 ibias bias_supply IBIAS {ibias}
 
 * INPUT
-vsig signal 0 {vref*(7+floor((vcm-0.2)*35+0.5))/21}
+* VIN follows a path along the swept position: from the low end to band_low in fast steps, through the band
+* in fine steps, then to the high end in fast steps, and back the same way. The control block sets the ends,
+* the band and the number of steps in each part for every sweep.
+vposition position 0 0
+vlow low 0 {vref*(7+floor((vcm-0.2)*35+0.5))/21-25m}
+vhigh high 0 {vref*(7+floor((vcm-0.2)*35+0.5))/21+25m}
+vband_low band_low 0 0
+vband_high band_high 0 0
+vfast fast 0 1
+vfine fine 0 1
+bsig signal 0 V=v(low) + (v(band_low) - v(low))*min(max(v(path)/v(fast), 0), 1)
++ + (v(band_high) - v(band_low))*min(max((v(path) - v(fast))/v(fine), 0), 1)
++ + (v(high) - v(band_high))*min(max((v(path) - v(fast) - v(fine))/v(fast), 0), 1)
+bpath path 0 V=2*v(fast) + v(fine) - abs(v(position) - 2*v(fast) - v(fine))
 rsource signal VIN 10k
 
 * CONTROLS AND LOAD
+* The tap nearest the corner's common mode. Code and HYST lines are set by alter in the control block.
 xcontrol VDD 0 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 CAL
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF HYS0 HYS1 HYS2 luzar_controls tap={floor((vcm-0.2)*35+0.5)}
-+ code={code} cal=0 half=0 hyst={hyst}
++ code=0 cal=0 half=0 hyst=0
 xload load_out OUT VDD 0 sg13g2_inv_1
 cload OUT 0 10f
 
@@ -31,80 +41,151 @@ cload OUT 0 10f
 save v(VDD) v(VIN) v(OUT) v(xdut.tap)
 set failed = 0
 
-* TRIP POINTS
-* Each sweep starts 25 mV on its own side of the tap, where the macro has one state only, and runs in 50 uV
-* steps to 25 mV on the other side: a DC sweep starts from the previous point, so an up sweep holds OUT low
-* up to the rising trip point and a down sweep holds it high down to the falling one. OUT must start and end
-* at its rails, so a sweep that misses a trip point fails. Trip points are referred to the tap line.
-op
-let tap = v(xdut.tap)
-let supply = v(VDD)
-set tap_value = $&tap
-set supply_value = $&supply
-let low = tap - 25m
-let high = tap + 25m
-let inner_low = tap - 24m
-let inner_high = tap + 24m
-set low_value = $&low
-set high_value = $&high
-set inner_low = $&inner_low
-set inner_high = $&inner_high
+* A point that does not converge from the one before, as past each trip point, is solved again from nothing.
+* Gmin stepping took up to 8 s there and often failed before source stepping found the point, so source
+* stepping is used alone.
+option gminsteps=0
 
-* Settings 1 to 5: code +8 and -8 at HYST 0, then code 0 at HYST 1, 2 and 3. Directions: 1 up, -1 down.
+* TAP AND SUPPLY
+op
+if length(v(xdut.tap)) > 0
+  let tap = v(xdut.tap)
+  let supply = v(VDD)
+  set tap_value = $&tap
+  set supply_value = $&supply
+  let low_end = tap - 25m
+  let high_end = tap + 25m
+  set low_value = $&low_end
+  set high_value = $&high_end
+  alter vlow dc=$low_value
+  alter vhigh dc=$high_value
+else
+  echo error: no tap line to refer the trip points to
+  set failed = 1
+end
+
+* TRIP POINTS
+* A DC sweep solves each point from the one before, so the path holds OUT low up to the rising trip point
+* and high down to the falling one. It starts 25 mV below the tap, where the macro has one state. A coarse
+* sweep in 0.5 mV steps finds the band, and a fine sweep crosses it in 50 uV steps from 1 mV outside it
+* (from 1.5 mV below at HYST 0, where only the rising trip point is used). OUT must be low at the band's
+* lower edge and high at its upper edge in both directions, so a sweep that misses a trip point fails.
+* A trip point is where OUT has left its rail by a tenth of the supply. On the way up OUT can rest between
+* 0.4 and 0.6 V for up to 0.6 mV before it snaps high, with the sign switch on OUT part-way on, and a sweep
+* in 50 uV steps lands on that shelf or steps over it by chance, so a mid-supply crossing would not repeat.
+* Settings 1 to 5: code +8 and -8 at HYST 0, then code 0 at HYST 1, 2 and 3.
 foreach setting 1 2 3 4 5
+  if $failed = 1
+    break
+  end
   if $setting < 3
-    alterparam hyst = 0
+    alter v.xcontrol.vtrim3 dc=$supply_value
     if $setting = 1
-      alterparam code = 8
+      alter v.xcontrol.vtrim5 dc=$supply_value
     else
-      alterparam code = -8
+      alter v.xcontrol.vtrim5 dc=0
     end
   else
-    alterparam code = 0
+    alter v.xcontrol.vtrim3 dc=0
+    alter v.xcontrol.vtrim5 dc=0
     if $setting = 3
-      alterparam hyst = 1
+      alter v.xcontrol.vhys0 dc=$supply_value
     end
     if $setting = 4
-      alterparam hyst = 2
+      alter v.xcontrol.vhys1 dc=$supply_value
     end
     if $setting = 5
-      alterparam hyst = 3
+      alter v.xcontrol.vhys2 dc=$supply_value
     end
   end
-  reset
-  foreach direction 1 -1
-    if $direction > 0
-      dc vsig $low_value $high_value 50u
+
+  foreach phase 1 2
+    if $phase = 1
+      alter vband_low dc=$low_value
+      alter vband_high dc=$high_value
+      set fast_steps = 1
+      set fine_steps = 100
     else
-      dc vsig $high_value $low_value -50u
+      let band_from = $coarse_up - 1.5m
+      let band_top = $coarse_up + 1m
+      if $setting > 2
+        let band_from = $coarse_down - 1m
+        if $coarse_down > $coarse_up
+          let band_from = $coarse_up - 1m
+          let band_top = $coarse_down + 1m
+        end
+      end
+      let fine_count = ceil((band_top - band_from)/50u)
+      let band_to = band_from + fine_count*50u
+      alter vband_low dc=$&band_from
+      alter vband_high dc=$&band_to
+      set fast_steps = 10
+      set fine_steps = $&fine_count
     end
-    let half = $supply_value/2
-    let out_low_end = -1
-    let out_high_end = -1
-    let trip = -1
-    meas dc out_low_end find v(OUT) at=$inner_low
-    meas dc out_high_end find v(OUT) at=$inner_high
-    if $direction > 0
-      meas dc trip find v(VIN) when v(OUT)=$&half rise=1
-    else
-      meas dc trip find v(VIN) when v(OUT)=$&half fall=1
+    alter vfast dc=$fast_steps
+    alter vfine dc=$fine_steps
+    let top = 2*$fast_steps + $fine_steps
+    let last = top
+    if $setting > 2
+      let last = 2*top
     end
-    if out_low_end < -0.5 | out_high_end < -0.5 | trip < 0
-      echo error: sweep $direction measures failed at setting $setting
-      set failed = 1
-    else
-      if out_low_end > 0.1*$supply_value | out_high_end < 0.9*$supply_value
-        echo error: OUT is not low below and high above the tap in sweep $direction at setting $setting
-        set failed = 1
-      else
-        let trip_mv = (trip - $tap_value)*1e3
+    set top_value = $&top
+    set last_value = $&last
+    dc vposition 0 $last_value 1
+
+    * Band edges along the path: up leg, then down leg.
+    let up_lower = $fast_steps
+    let up_upper = $fast_steps + $fine_steps
+    let down_upper = $top_value + $fast_steps
+    let down_lower = $top_value + $fast_steps + $fine_steps
+    let low_level = 0.1*$supply_value
+    let high_level = 0.9*$supply_value
+    foreach direction 1 -1
+      if $setting > 2 | $direction > 0
+        let out_lower = -1
+        let out_upper = -1
+        let trip = -1
         if $direction > 0
-          set up_{$setting} = $&trip_mv
+          meas dc out_lower find v(OUT) at=$&up_lower
+          meas dc out_upper find v(OUT) at=$&up_upper
+          meas dc trip find v(VIN) when v(OUT)=$&low_level rise=1 from=0 to=$top_value
         else
-          set down_{$setting} = $&trip_mv
+          meas dc out_upper find v(OUT) at=$&down_upper
+          meas dc out_lower find v(OUT) at=$&down_lower
+          meas dc trip find v(VIN) when v(OUT)=$&high_level fall=1 from=$top_value to=$last_value
+        end
+        if out_lower < -0.5 | out_upper < -0.5 | trip < 0
+          echo error: measures failed in direction $direction phase $phase setting $setting
+          set failed = 1
+          break
+        end
+        if out_lower > low_level | out_upper < high_level
+          echo error: OUT is not low below and high above the band in direction $direction phase $phase setting $setting
+          set failed = 1
+          break
+        end
+        if $phase = 1
+          if $direction > 0
+            set coarse_up = $&trip
+          else
+            set coarse_down = $&trip
+          end
+        else
+          let trip_mv = (trip - $tap_value)*1e3
+          if $direction > 0
+            set up_{$setting} = $&trip_mv
+          else
+            set down_{$setting} = $&trip_mv
+          end
         end
       end
     end
+    if $failed = 1
+      break
+    end
+  end
+  if $failed = 1
+    break
   end
 end
 
@@ -130,7 +211,7 @@ if $failed = 0
   echo width_error_pct = $&error_3
   echo centre_mv = $&centre_mv
 else
-  echo error: no hysteresis figures because a sweep failed
+  echo error: no hysteresis figures
 end
 .endc
 .end

@@ -10,7 +10,7 @@ namespace eval deck {
         stub_delay_short 40n stub_delay_long 150n stub_rise_long 1
         stub_idd_low 4u stub_idd_high 6u stub_idd_trip 3u stub_idd_drift 0
         stub_rladder 300k stub_crowbar 5u stub_out_low 10u
-        stub_ripple_below 0 stub_ripple_above 0
+        stub_ripple_below 0 stub_ripple_above 0 stub_hyst_step 0.5m stub_hyst_sign 1
     }
 }
 

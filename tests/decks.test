@@ -144,6 +144,62 @@ test delay-no-tap {a tap line that cannot be probed gives no figure} -body {
     deck::voided $result {error: delay measures failed} tpd_ns
 } -result void
 
+# HYSTERESIS
+# The stand-in's units move its trip point by k x stub_hyst_step (k = 2, 4, 8) to the side that OUT holds.
+# The deck takes a trip point where OUT has left its rail by a tenth of the supply, which the stand-in's
+# tanh (gain 2000) reaches 0.3296 mV short of its centre, so each width is 2k x stub_hyst_step less
+# 0.6592 mV, and the centre against the +8/-8 pair is 0.3296 mV less four times the step imbalance.
+# The fine sweeps leave each trip point within 2 uV, and the tests allow 0.05 (mV or %).
+set hysteresis_figures {step_mv width_1_mv width_2_mv width_3_mv width_error_pct centre_mv}
+
+test hysteresis-known {units 10 % larger than the trim step, tap 0} -body {
+    set result [run hysteresis-known hysteresis {
+        vcm 0.2 stub_step_plus 1m stub_step_minus 1m stub_hyst_step 1.1m
+    }]
+    deck::expect $result {
+        step_mv 1 width_1_mv 3.7408 width_2_mv 8.1408 width_3_mv 16.9408
+        width_error_pct -6.479 width_error_pct 1.760 width_error_pct 5.880 centre_mv 0.3296
+    } 0.05
+} -result ok
+
+# Here the +8 side of the trim is larger, so the +8/-8 pair puts the zero 1.6 mV high.
+test hysteresis-other-order {units smaller than the step, unequal trim sides, tap 7, offset} -body {
+    set result [run hysteresis-other-order hysteresis {
+        vcm 0.4 stub_step_plus 1.2m stub_step_minus 0.8m stub_hyst_step 0.95m stub_vos -2m
+    }]
+    deck::expect $result {
+        step_mv 1 width_1_mv 3.1408 width_2_mv 6.9408 width_3_mv 14.5408
+        width_error_pct -21.48 width_error_pct -13.24 width_error_pct -9.12 centre_mv -1.2704
+    } 0.05
+} -result ok
+
+# Units that push the trip point away from the present decision give a falling trip point above the
+# rising one, so every width is negative and each error lies far below the row's -25 %.
+test hysteresis-reversed {a reversed hysteresis gives no width within the row} -body {
+    set result [run hysteresis-reversed hysteresis {
+        vcm 0.2 stub_step_plus 1m stub_step_minus 1m stub_hyst_step 1.1m stub_hyst_sign -1
+    }]
+    deck::expect $result {
+        step_mv 1 width_1_mv -5.0592 width_2_mv -9.4592 width_3_mv -18.2592
+        width_error_pct -226.48 width_error_pct -218.24 width_error_pct -214.12 centre_mv 0.3296
+    } 0.05
+} -result ok
+
+test hysteresis-missed {a trip point beyond the sweep at HYST 3 alone gives no figure} -body {
+    set result [run hysteresis-missed hysteresis {vcm 0.2 stub_hyst_step 3.5m}]
+    deck::voided $result {error: measures failed in direction 1 phase 1 setting 5} $hysteresis_figures
+} -result void
+
+test hysteresis-inverted {an inverted OUT gives no figure} -body {
+    set result [run hysteresis-inverted hysteresis {vcm 0.2 stub_polarity -1}]
+    deck::voided $result {error: * setting 1} $hysteresis_figures
+} -result void
+
+test hysteresis-no-tap {a tap line that cannot be probed gives no figure} -body {
+    set result [run hysteresis-no-tap hysteresis {vcm 0.2 model stub_analog_unprobed.spice}]
+    deck::voided $result {error: no tap line*} $hysteresis_figures
+} -result void
+
 # SUPPLY
 # The stand-in draws stub_idd_low or stub_idd_high from VDD with OUT low or high, and their
 # mean plus stub_idd_trip at mid-supply. VREF adds 0.6 V over stub_rladder and IBIAS adds

@@ -1,5 +1,5 @@
 .subckt stub_model VDD VSS VIN VREF IBIAS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 CAL
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF OUT TAP O2
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 HALF HYS0 HYS1 HYS2 OUT TAP O2
 
 * LADDER
 * The stub_* parameters come from the deck, and one set serves every bench. The offset and
@@ -20,6 +20,15 @@ bhalf half_on VSS V=u(v(HALF)-0.5*v(VDD))
 bvos vos VSS V={stub_vos} + {stub_vos_slope}*(v(TAP) - 0.2) + {stub_vos_shift}*u(time - 10u)*u(40u - time)
 + + v(sign)*{stub_step_plus}*(v(magnitude) - 0.5*v(half_on))
 + - (1-v(sign))*{stub_step_minus}*(v(magnitude) - 0.5*v(half_on))
++ - {stub_hyst_sign}*{stub_hyst_step}*v(units)*v(held)
+
+* HYSTERESIS
+* The lines add 2, 2 and 4 units, and each moves the trip point by stub_hyst_step to the side that
+* holds the present decision: down while OUT is high, up while it is low. held turns over about
+* mid-supply and is settled before OUT comes within a tenth of the supply of either rail.
+* stub_hyst_sign -1 turns the units the wrong way.
+bunits units VSS V=2*u(v(HYS0)-0.5*v(VDD)) + 2*u(v(HYS1)-0.5*v(VDD)) + 4*u(v(HYS2)-0.5*v(VDD))
+bheld held VSS V=tanh((v(OUT) - 0.5*v(VDD))/(0.05*v(VDD)))
 
 * DECISION
 * dec is the fraction of the supply that OUT settles to, and o2 is its complement. Within
