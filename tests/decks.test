@@ -200,6 +200,52 @@ test hysteresis-no-tap {a tap line that cannot be probed gives no figure} -body 
     deck::voided $result {error: no tap line*} $hysteresis_figures
 } -result void
 
+# DELAY AT HYST 3
+# The trip points are taken as in the width deck, 0.3296 mV inside the stand-in's centres. The
+# steps run from 10 mV below the falling one to 10 mV above the rising one in 5 ns, and the delay
+# is timed from VIN passing the trip point, so each edge is its stand-in delay plus the time that
+# VIN takes over 0.3296 mV: 0.06 ns at the default 0.5 mV units, 0.05 ns at 0.8 mV units.
+set delay_hysteresis_figures {rising_mv falling_mv tpd_ns}
+
+test delay-hysteresis-known {slow rising edge, fast falling edge, tap 0} -body {
+    set result [run delay-hysteresis-known delay_hysteresis {
+        vcm 0.2 stub_delay_long 150n stub_delay_short 40n stub_rise_long 1
+    }]
+    deck::expect $result {rising_mv 3.6704 falling_mv -3.6704 tpd_ns 150.06 tpd_ns 40.06} 0.1
+} -result ok
+
+test delay-hysteresis-other-order {fast rising edge, slow falling edge, tap 7, 2 mV offset} -body {
+    set result [run delay-hysteresis-other-order delay_hysteresis {
+        vcm 0.4 stub_delay_long 210n stub_delay_short 60n stub_rise_long 0 stub_vos 2m stub_hyst_step 0.8m
+    }]
+    deck::expect $result {rising_mv 8.0704 falling_mv -4.0704 tpd_ns 60.05 tpd_ns 210.05} 0.1
+} -result ok
+
+test delay-hysteresis-reversed {a reversed hysteresis gives no figure} -body {
+    set result [run delay-hysteresis-reversed delay_hysteresis {vcm 0.2 stub_hyst_sign -1}]
+    deck::voided $result {error: the falling trip point lies above the rising one} $delay_hysteresis_figures
+} -result void
+
+test delay-hysteresis-no-crossing {an offset beyond the sweep gives no figure} -body {
+    set result [run delay-hysteresis-no-crossing delay_hysteresis {vcm 0.2 stub_vos 30m}]
+    deck::voided $result {error: sweep 1 measures failed} $delay_hysteresis_figures
+} -result void
+
+test delay-hysteresis-too-slow {an edge later than the next input step gives no delay} -body {
+    set result [run delay-hysteresis-too-slow delay_hysteresis {vcm 0.2 stub_delay_long 2.5u}]
+    deck::voided $result {error: OUT does not follow VIN*} tpd_ns
+} -result void
+
+test delay-hysteresis-inverted {an inverted OUT gives no figure} -body {
+    set result [run delay-hysteresis-inverted delay_hysteresis {vcm 0.2 stub_polarity -1}]
+    deck::voided $result {error: sweep 1 measures failed} $delay_hysteresis_figures
+} -result void
+
+test delay-hysteresis-no-tap {a tap line that cannot be probed gives no figure} -body {
+    set result [run delay-hysteresis-no-tap delay_hysteresis {vcm 0.2 model stub_analog_unprobed.spice}]
+    deck::voided $result {error: no tap line*} $delay_hysteresis_figures
+} -result void
+
 # SUPPLY
 # The stand-in draws stub_idd_low or stub_idd_high from VDD with OUT low or high, and their
 # mean plus stub_idd_trip at mid-supply. VREF adds 0.6 V over stub_rladder and IBIAS adds
