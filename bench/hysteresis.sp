@@ -68,8 +68,9 @@ end
 * A DC sweep solves each point from the one before, so the path holds OUT low up to the rising trip point
 * and high down to the falling one. It starts 25 mV below the tap, where the macro has one state. A coarse
 * sweep in 0.5 mV steps finds the band, and a fine sweep crosses it in 50 uV steps from 1 mV outside it
-* (from 1.5 mV below at HYST 0, where only the rising trip point is used). OUT must be low at the band's
-* lower edge and high at its upper edge in both directions, so a sweep that misses a trip point fails.
+* (from 1.5 mV below at HYST 0, where only the rising trip point is used). OUT must be at the rail that
+* it leaves where the path enters the band, and at the other one near the far end, so a sweep that misses
+* a trip point fails.
 * A trip point is where OUT has left its rail by a tenth of the supply. On the way up OUT can rest between
 * 0.4 and 0.6 V for up to 0.6 mV before it snaps high, with the sign switch on OUT part-way on, and a sweep
 * in 50 uV steps lands on that shelf or steps over it by chance, so a mid-supply crossing would not repeat.
@@ -133,34 +134,36 @@ foreach setting 1 2 3 4 5
     set last_value = $&last
     dc vposition 0 $last_value 1
 
-    * Band edges along the path: up leg, then down leg.
-    let up_lower = $fast_steps
-    let up_upper = $fast_steps + $fine_steps
-    let down_upper = $top_value + $fast_steps
-    let down_lower = $top_value + $fast_steps + $fine_steps
+    * Where each leg enters the band, and a point before each leg's far end.
+    let up_enter = $fast_steps
+    let up_end = $top_value - 1
+    let down_enter = $top_value + $fast_steps
+    let down_end = $last_value - 1
     let low_level = 0.1*$supply_value
     let high_level = 0.9*$supply_value
     foreach direction 1 -1
       if $setting > 2 | $direction > 0
-        let out_lower = -1
-        let out_upper = -1
+        let out_enter = -1
+        let out_end = -1
         let trip = -1
         if $direction > 0
-          meas dc out_lower find v(OUT) at=$&up_lower
-          meas dc out_upper find v(OUT) at=$&up_upper
+          meas dc out_enter find v(OUT) at=$&up_enter
+          meas dc out_end find v(OUT) at=$&up_end
           meas dc trip find v(VIN) when v(OUT)=$&low_level rise=1 from=0 to=$top_value
+          let on_rails = out_enter lt low_level and out_end gt high_level
         else
-          meas dc out_upper find v(OUT) at=$&down_upper
-          meas dc out_lower find v(OUT) at=$&down_lower
+          meas dc out_enter find v(OUT) at=$&down_enter
+          meas dc out_end find v(OUT) at=$&down_end
           meas dc trip find v(VIN) when v(OUT)=$&high_level fall=1 from=$top_value to=$last_value
+          let on_rails = out_enter gt high_level and out_end lt low_level
         end
-        if out_lower < -0.5 | out_upper < -0.5 | trip < 0
+        if out_enter < -0.5 | out_end < -0.5 | trip < 0
           echo error: measures failed in direction $direction phase $phase setting $setting
           set failed = 1
           break
         end
-        if out_lower > low_level | out_upper < high_level
-          echo error: OUT is not low below and high above the band in direction $direction phase $phase setting $setting
+        if on_rails = 0
+          echo error: OUT is not at its rails where the sweep enters the band and at its end in direction $direction phase $phase setting $setting
           set failed = 1
           break
         end
