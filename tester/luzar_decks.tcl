@@ -85,7 +85,49 @@ proc luzar::bench_elements {} {
     } \n]
 }
 
-proc luzar::logic_pins {tap} {
+# HYST pins: one setting from 0 to 3, or pairs of a time in us and the setting
+# that takes over then, with edges of 10 ns.
+proc luzar::hyst_pins {hyst} {
+    if {[llength $hyst] == 1} {
+        set hyst [list 0 $hyst]
+    }
+    if {[llength $hyst] % 2} {
+        error "HYST plan $hyst is not pairs of time and setting"
+    }
+    set previous ""
+    foreach {time setting} $hyst {
+        if {![string is integer -strict $setting] || $setting < 0 || $setting > 3} {
+            error "HYST setting $setting is outside 0 to 3"
+        }
+        if {![string is double -strict $time] || ($previous ne "" && $time <= $previous)} {
+            error "HYST plan $hyst does not run forward in time"
+        }
+        set previous $time
+    }
+
+    set lines {}
+    foreach k {0 1} {
+        set points {}
+        set level ""
+        foreach {time setting} $hyst {
+            set next [expr {($setting >> $k) & 1 ? "{vdd}" : "0"}]
+            if {$level eq ""} {
+                lappend points 0 $next
+            } elseif {$next ne $level} {
+                lappend points [format %gu $time] $level [format %gu [expr {$time + 0.01}]] $next
+            }
+            set level $next
+        }
+        if {[llength $points] == 2} {
+            lappend lines "vhyst$k hyst$k 0 $level"
+        } else {
+            lappend lines "vhyst$k hyst$k 0 pwl([join $points { }])"
+        }
+    }
+    return $lines
+}
+
+proc luzar::logic_pins {tap {hyst 0}} {
     variable period_us
     set half_us [expr {$period_us / 2.0}]
     set start_on [expr {[luzar::edge_us 0] - 0.7 * $period_us}]
@@ -105,8 +147,7 @@ proc luzar::logic_pins {tap} {
         lappend lines [format "vtap%d tap%d 0 %s" $k $k \
             [expr {($tap >> $k) & 1 ? "{vdd}" : "0"}]]
     }
-    # HYST 0: the rows of the specification are taken without hysteresis
-    lappend lines "vhyst0 hyst0 0 0" "vhyst1 hyst1 0 0"
+    lappend lines {*}[luzar::hyst_pins $hyst]
     return [join $lines \n]
 }
 
@@ -145,7 +186,8 @@ proc luzar::pass_measures {} {
 }
 
 # TRIM PASS WITH THE LOGIC
-proc luzar::pass_deck {setup title} {
+# The rows of the specification take the pass at HYST 0.
+proc luzar::pass_deck {setup title {hyst 0}} {
     set tap [dict get $setup tap]
     set stop [format %gu [expr {[luzar::done_read_us] + 0.5}]]
     return [join [list \
@@ -154,7 +196,7 @@ proc luzar::pass_deck {setup title} {
         {} {* DEVICE UNDER TEST} [luzar::macro_instance] \
         {} [luzar::bench_elements] \
         "vsig sig 0 {vref*(7+$tap)/21-0.05}" \
-        {} [luzar::logic_pins $tap] \
+        {} [luzar::logic_pins $tap $hyst] \
         {} .control \
         "tran 10n $stop" \
         [luzar::pass_measures] \
@@ -229,6 +271,109 @@ proc luzar::offset_deck {setup title guesses} {
         lappend lines {*}[luzar::trip_lines $code $guess $setup]
     }
     lappend lines {echo "deck_end = 1"} .endc .end {}
+    return [join $lines \n]
+}
+
+# TRIP POINTS AT HYST 3
+# As in bench/hysteresis.sp: coarse sweeps up and down in 0.5 mV steps find the band,
+# and fine sweeps cross it in 50 uV steps from 1 mV outside it. A trip point is where
+# OUT has left its rail by a tenth of the supply. A sweep must start at the rail that
+# it leaves, and a coarse sweep must end at the other one. A fine sweep need only end
+# past the trip point, because on the way up OUT can rest near mid-supply for more
+# than the 1 mV margin before it snaps high.
+proc luzar::sweep_lines {name from to step setup tap_name ends} {
+    set vdd [dict get $setup vdd]
+    set low [format %g [expr {0.1 * $vdd}]]
+    set high [format %g [expr {0.9 * $vdd}]]
+    set inset [format %g [expr {2 * abs($step)}]]
+    if {$ends ni {rails past}} {
+        error "a sweep ends at the rails or past the trip point, not $ends"
+    }
+    if {$step > 0} {
+        set wrong "${name}_start gt $low or ${name}_end lt [expr {$ends eq "rails" ? $high : $low}]"
+        set edge "when v(out)=$low rise=1"
+        set inner [list "$from + $inset" "$to - $inset"]
+    } else {
+        set wrong "${name}_start lt $high or ${name}_end gt [expr {$ends eq "rails" ? $low : $high}]"
+        set edge "when v(out)=$high fall=1"
+        set inner [list "$from - $inset" "$to + $inset"]
+    }
+    set lines [list \
+        [format "dc vsig %s %s %g" $from $to $step] \
+        "let inner_from = [lindex $inner 0]" \
+        "let inner_to = [lindex $inner 1]" \
+        "meas dc ${name}_start find v(out) at=\$&inner_from" \
+        "meas dc ${name}_end find v(out) at=\$&inner_to" \
+        "if $wrong" \
+        "  echo \"error: OUT does not run from rail to rail in sweep $name\"" \
+        "end" \
+        "meas dc $name $edge"]
+    if {$tap_name ne ""} {
+        lappend lines "meas dc $tap_name find v(xdut.tap) $edge"
+    }
+    return $lines
+}
+
+proc luzar::band_lines {code setup} {
+    set vdd [dict get $setup vdd]
+    set centre [luzar::tap_volts [dict get $setup vref] [dict get $setup tap]]
+    set from [format %g [expr {$centre - 0.025}]]
+    set to [format %g [expr {$centre + 0.025}]]
+    set lines {}
+    foreach k {0 1 2} {
+        lappend lines [format "alter v.xcontrols.vhys%d dc=%g" $k $vdd]
+    }
+    lappend lines {*}[luzar::set_code_lines $code $vdd]
+    lappend lines \
+        {*}[luzar::sweep_lines coarse_rising $from $to 0.5e-3 $setup {} rails] \
+        {set coarse_rising = "$&coarse_rising"} \
+        {*}[luzar::sweep_lines coarse_falling $to $from -0.5e-3 $setup {} rails] \
+        {set coarse_falling = "$&coarse_falling"} \
+        {let band_low = $coarse_falling - 1m} \
+        {let band_high = $coarse_rising + 1m} \
+        {if $coarse_falling > $coarse_rising} \
+        {  let band_low = $coarse_rising - 1m} \
+        {  let band_high = $coarse_falling + 1m} \
+        {end} \
+        {set band_low = "$&band_low"} \
+        {set band_high = "$&band_high"} \
+        {*}[luzar::sweep_lines rising {$band_low} {$band_high} 50e-6 $setup tap_rising past] \
+        {*}[luzar::sweep_lines falling {$band_high} {$band_low} -50e-6 $setup tap_falling past]
+    return $lines
+}
+
+# The bias and tap lines are read with HYST 3 on the lines, as the pass saw them
+# before START. The trip point at code 0 and HYST 0 then serves the sign check
+# alone, so a coarse sweep is enough.
+proc luzar::band_deck {setup title code} {
+    set tap [dict get $setup tap]
+    set vdd [dict get $setup vdd]
+    set centre [luzar::tap_volts [dict get $setup vref] $tap]
+    set lines [list \
+        $title \
+        [luzar::includes $setup {netlist/luzar_analog.spice bench/luzar_controls.spice}] \
+        {} {* DEVICE UNDER TEST} [luzar::analog_instance $tap] \
+        {} [luzar::bench_elements] \
+        "vsig sig 0 {vref*(7+$tap)/21-0.05}" \
+        {} .control \
+        {* A point past a trip point is solved again from nothing, where gmin stepping is slow.} \
+        "option gminsteps=0"]
+    foreach k {0 1 2} {
+        lappend lines [format "alter v.xcontrols.vhys%d dc=%g" $k $vdd]
+    }
+    lappend lines \
+        op \
+        {echo "vbp_ref = $&v(xdut.vbp)"} \
+        {echo "tap_ref = $&v(xdut.tap)"}
+    foreach k {0 1 2} {
+        lappend lines "alter v.xcontrols.vhys$k dc=0"
+    }
+    lappend lines \
+        {*}[luzar::set_code_lines 0 $vdd] \
+        {*}[luzar::sweep_lines trip_z0 [format %g [expr {$centre - 0.04}]] \
+            [format %g [expr {$centre + 0.04}]] 0.5e-3 $setup tap_z0 rails] \
+        {*}[luzar::band_lines $code $setup] \
+        {echo "deck_end = 1"} .endc .end {}
     return [join $lines \n]
 }
 

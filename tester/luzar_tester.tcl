@@ -160,6 +160,42 @@ proc luzar::bench_trim {} {
     puts [format "vos_mv = %.4f" $offset]
 }
 
+# Trip points at HYST 3 in mV, each against the tap line at its own crossing, with
+# their width and centre. A falling trip point that is not below the rising one
+# means units that do not hold the decision.
+proc luzar::band_figures {figures} {
+    set rising [expr {1000.0 * ([luzar::figure $figures rising] - [luzar::figure $figures tap_rising])}]
+    set falling [expr {1000.0 * ([luzar::figure $figures falling] - [luzar::figure $figures tap_falling])}]
+    if {$falling >= $rising} {
+        error [format "falling trip point at %.3f mV is not below the rising one at %.3f mV" \
+            $falling $rising]
+    }
+    return [dict create rising_mv $rising falling_mv $falling \
+        width_mv [expr {$rising - $falling}] centre_mv [expr {($rising + $falling) / 2.0}]]
+}
+
+# A pass with HYST 3 at the pins, which the logic must hold off until DONE, then
+# both trip points at HYST 3 at the code found, on the same sample.
+proc luzar::bench_centre {} {
+    set setup [luzar::setup vcm]
+    luzar::link_logic $setup
+
+    set pass [luzar::pass_result [luzar::simulate $setup centre_pass \
+        [luzar::pass_deck $setup "* luzar trim pass with HYST 3 at the pins" 3]] [dict get $setup vdd]]
+    set code [dict get $pass code]
+    set figures [luzar::simulate $setup centre_band \
+        [luzar::band_deck $setup "* luzar trip points at HYST 3 at the trimmed code" $code]]
+    luzar::check_sample $pass $figures
+    set band [luzar::band_figures $figures]
+
+    puts "tap = [dict get $setup tap]"
+    puts "code = $code"
+    puts [format "vos_code0_mv = %.4f" [luzar::offset_mv $figures 0]]
+    foreach name {rising_mv falling_mv width_mv centre_mv} {
+        puts [format "%s = %.4f" $name [dict get $band $name]]
+    }
+}
+
 # The ends first, then outwards from code 0, each code guessed from its
 # neighbour and the mean step.
 proc luzar::search_guesses {} {
@@ -318,7 +354,7 @@ proc luzar::bench_function {} {
 
 # MAIN
 proc luzar::main {arguments} {
-    set benches {trim search function drift clock}
+    set benches {trim search function drift clock centre}
     if {[llength $arguments] != 1 || [lindex $arguments 0] ni $benches} {
         error "usage: tclsh tester/luzar_tester.tcl [join $benches |]"
     }

@@ -211,7 +211,7 @@ test decks-macro {the macro keeps its pin order and its analog instance first} -
     }
     list [join $pins { }] $first
 } -result [list [join {VDD VSS VIN VREF IBIAS CLK RST_N START LOAD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
-    TAP0 TAP1 TAP2 OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DONE} { }] xanalog]
+    TAP0 TAP1 TAP2 HYST0 HYST1 OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DONE} { }] xanalog]
 
 test decks-extracted-macro {a netlist that holds the drawn macro drops its hand-written one} -setup {
     set folder [makeDirectory extracted-macro]
@@ -251,6 +251,87 @@ test decks-function-plan {every window of the function run is strobed in order} 
     }
     list [llength $windows] $ordered [format %.1f [dict get [lindex $windows end] to]]
 } -result {15 1 190.5}
+
+# HYSTERESIS
+test hyst-pins-setting {one setting drives both HYST pins steadily} -body {
+    list [luzar::hyst_pins 3] [luzar::hyst_pins 2] [luzar::hyst_pins 0]
+} -result [list {{vhyst0 hyst0 0 {vdd}} {vhyst1 hyst1 0 {vdd}}} {{vhyst0 hyst0 0 0} {vhyst1 hyst1 0 {vdd}}} \
+    {{vhyst0 hyst0 0 0} {vhyst1 hyst1 0 0}}]
+
+test hyst-pins-plan {a plan of settings gives edges of 10 ns where a pin changes} -body {
+    list [luzar::hyst_pins {0 3 60.5 0 190 1}] [luzar::hyst_pins {0 1 50 3}]
+} -result [list [list {vhyst0 hyst0 0 pwl(0 {vdd} 60.5u {vdd} 60.51u 0 190u 0 190.01u {vdd})} \
+    {vhyst1 hyst1 0 pwl(0 {vdd} 60.5u {vdd} 60.51u 0)}] \
+    [list {vhyst0 hyst0 0 {vdd}} {vhyst1 hyst1 0 pwl(0 0 50u 0 50.01u {vdd})}]]
+
+test hyst-pins-wrong {a setting past 3, a plan that runs back and an odd plan fail} -body {
+    list [fails {luzar::hyst_pins 4} {*outside 0 to 3*}] \
+        [fails {luzar::hyst_pins {0 3 50 0 40 3}} {*forward*}] \
+        [fails {luzar::hyst_pins {0 3 50}} {*pairs*}]
+} -result {failed failed failed}
+
+test hyst-pass-deck {the pass deck takes its HYST pins, HYST 0 unless given} -body {
+    set setup [dict create root $root header /h.spice netlist /n.spice tap 0 vdd 1.2 vref 0.6]
+    list [lsearch -inline -all [split [luzar::pass_deck $setup "* p" 3] \n] vhyst*] \
+        [lsearch -inline -all [split [luzar::pass_deck $setup "* p"] \n] vhyst*]
+} -result {{{vhyst0 hyst0 0 {vdd}} {vhyst1 hyst1 0 {vdd}}} {{vhyst0 hyst0 0 0} {vhyst1 hyst1 0 0}}}
+
+# Each trip point against the tap line at its own crossing: 205.3880 - 199.5108 and
+# 193.1363 - 199.5110 mV.
+test band-known {trip points, width and centre from a band log} -body {
+    set band [luzar::band_figures [luzar::check_log [case centre_ok.log] deck_end]]
+    lmap name {rising_mv falling_mv width_mv centre_mv} {format %.4f [dict get $band $name]}
+} -result {5.8772 -6.3747 12.2519 -0.2487}
+
+test band-other-side {a band above the tap gives a positive centre} -body {
+    set band [luzar::band_figures [luzar::figures \
+        "rising = 0.2071\ntap_rising = 0.2\nfalling = 0.1959\ntap_falling = 0.2001"]]
+    lmap name {rising_mv falling_mv width_mv centre_mv} {format %.4f [dict get $band $name]}
+} -result {7.1000 -4.2000 11.3000 1.4500}
+
+test band-reversed {a falling trip point above the rising one fails} -body {
+    fails {luzar::band_figures [luzar::figures \
+        "rising = 0.1965\ntap_rising = 0.2\nfalling = 0.2035\ntap_falling = 0.2"]} {*not below*}
+} -result failed
+
+test band-missing {a band log without its last crossing fails} -body {
+    set text [string map {"tap_falling         =  1.995110e-01" ""} [case centre_ok.log]]
+    fails {luzar::band_figures [luzar::check_log $text deck_end]} {*tap_falling is missing*}
+} -result failed
+
+test band-sample {the band log matches a pass with sign 0, and not one with sign 1} -body {
+    set figures [luzar::check_log [case centre_ok.log] deck_end]
+    list [luzar::check_sample [dict create sign 0 vbp 0.77022 tap 0.1995108] $figures] \
+        [fails {luzar::check_sample [dict create sign 1 vbp 0.77022 tap 0.1995108] $figures} {*sign decision 1*}]
+} -result {{} failed}
+
+# Lines of the band deck in order: HYST on for the reference lines, off for the sign
+# check at code 0, then on again at the trimmed code for the coarse and fine sweeps.
+test band-deck-order {HYST lines, code and thresholds of the band deck} -body {
+    set setup [dict create root $root header /h.spice netlist /n.spice tap 0 vdd 1.2 vref 0.6]
+    set keys {}
+    foreach line [split [luzar::band_deck $setup "* b" -5] \n] {
+        if {[regexp {^(alter v\.xcontrols\.vhys2 dc=\S+|alter v\.xcontrols\.vtrim0 dc=\S+|op|dc vsig \S+ \S+ \S+)$} \
+                $line]} {
+            lappend keys $line
+        } elseif {[regexp {^meas dc (\w+) when (.*)$} $line -> name edge]} {
+            lappend keys "$name $edge"
+        }
+    }
+    set keys
+} -result [list {alter v.xcontrols.vhys2 dc=1.2} op {alter v.xcontrols.vhys2 dc=0} \
+    {alter v.xcontrols.vtrim0 dc=0} {dc vsig 0.16 0.24 0.0005} {trip_z0 v(out)=0.12 rise=1} \
+    {alter v.xcontrols.vhys2 dc=1.2} {alter v.xcontrols.vtrim0 dc=1.2} {dc vsig 0.175 0.225 0.0005} \
+    {coarse_rising v(out)=0.12 rise=1} {dc vsig 0.225 0.175 -0.0005} {coarse_falling v(out)=1.08 fall=1} \
+    {dc vsig $band_low $band_high 5e-05} {rising v(out)=0.12 rise=1} \
+    {dc vsig $band_high $band_low -5e-05} {falling v(out)=1.08 fall=1}]
+
+test band-sweep-ends {a sweep ends at the rails or past its trip point} -body {
+    set setup [dict create vdd 1.2]
+    list [lsearch -inline [luzar::sweep_lines a 0.1 0.2 1e-3 $setup {} rails] if*] \
+        [lsearch -inline [luzar::sweep_lines b 0.2 0.1 -1e-3 $setup {} past] if*] \
+        [fails {luzar::sweep_lines c 0.1 0.2 1e-3 $setup {} half} {*rails or past*}]
+} -result {{if a_start gt 0.12 or a_end lt 1.08} {if b_start lt 1.08 or b_end gt 1.08} failed}
 
 # RUNS
 test run-missing-setting {the procedure fails without its environment} -body {
