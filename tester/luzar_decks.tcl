@@ -2,6 +2,9 @@ namespace eval luzar {
     variable period_us 1.0      ;# trim clock
     variable start_us 3.5       ;# clock edge that samples START
     variable pass_clocks 50
+    variable noise_seed 4242    ;# noise on VIN during the ramps at HYST 3
+    variable noise_mv 1.0       ;# rms
+    variable noise_step_us 0.25
 }
 
 # TIMES OF THE PASS
@@ -380,7 +383,8 @@ proc luzar::band_deck {setup title code} {
 # FUNCTION AFTER THE PASS
 # Levels of VIN about the tap in mV, or a rail, each held for a window with
 # OUT strobed at its end. A ramp starts on the far side of the tap and
-# crosses it slowly.
+# crosses it slowly. These windows run at HYST 0, and their 3 mV steps lie
+# inside the band of HYST 3.
 proc luzar::function_plan {} {
     return {
         {step -10 0} {step 10 1} {step -10 0} {step 3 1} {step -3 0}
@@ -389,36 +393,149 @@ proc luzar::function_plan {} {
     }
 }
 
+# Windows at HYST 3 after them: a level well below the band, then noisy ramps
+# up and down across it, each of which must give exactly one OUT edge.
+proc luzar::hysteresis_plan {} {
+    return {{step -20 0} {noisy 20 1} {noisy -20 0}}
+}
+
+# SEEDED NOISE
+# Unit normal samples by the Box-Muller method from a 64-bit linear congruential
+# generator of their own, so that a seed gives the same samples on every run
+# whatever else draws from rand().
+proc luzar::normal_samples {seed count} {
+    set mask 0xFFFFFFFFFFFFFFFF
+    set state [expr {$seed & $mask}]
+    set samples {}
+    while {[llength $samples] < $count} {
+        set state [expr {(6364136223846793005 * $state + 1442695040888963407) & $mask}]
+        set first [expr {(($state >> 11) + 1) / double(1 << 53)}]
+        set state [expr {(6364136223846793005 * $state + 1442695040888963407) & $mask}]
+        set second [expr {($state >> 11) / double(1 << 53)}]
+        set radius [expr {sqrt(-2.0 * log($first))}]
+        set angle [expr {2.0 * acos(-1) * $second}]
+        lappend samples [expr {$radius * cos($angle)}] [expr {$radius * sin($angle)}]
+    }
+    return [lrange $samples 0 [expr {$count - 1}]]
+}
+
+# The same samples less their mean and scaled to an rms of exactly 1, because a
+# few hundred draws would miss it by several percent.
+proc luzar::unit_noise {seed count} {
+    set samples [luzar::normal_samples $seed $count]
+    set mean [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
+    set squares 0.0
+    foreach sample $samples {
+        set squares [expr {$squares + ($sample - $mean) ** 2}]
+    }
+    set rms [expr {sqrt($squares / $count)}]
+    return [lmap sample $samples {expr {($sample - $mean) / $rms}}]
+}
+
 proc luzar::function_windows {vdd tap_volts} {
+    variable noise_seed
+    variable noise_mv
+    variable noise_step_us
     set hold 5.0
     set ramp 30.0
+    set noisy_ramp 20.0
+    set noisy_points [expr {int(round($noisy_ramp / $noise_step_us)) + 1}]
+    set plans [list 0 [luzar::function_plan] 3 [luzar::hysteresis_plan]]
+    set noisy 0
+    foreach {hyst plan} $plans {
+        incr noisy [llength [lsearch -all -index 0 $plan noisy]]
+    }
+    set noise [luzar::unit_noise $noise_seed [expr {$noisy * $noisy_points}]]
+
     set time [expr {[luzar::done_read_us] + 1.0}]
     set windows {}
-    foreach entry [luzar::function_plan] {
-        lassign $entry kind millivolts expected
-        set length $hold
-        switch -- $kind {
-            step {
-                set points [list $time [expr {$tap_volts + $millivolts * 1e-3}]]
+    foreach {hyst plan} $plans {
+        foreach entry $plan {
+            lassign $entry kind millivolts expected
+            set length $hold
+            set window [dict create kind $kind millivolts $millivolts hyst $hyst]
+            switch -- $kind {
+                step {
+                    set points [list $time [expr {$tap_volts + $millivolts * 1e-3}]]
+                }
+                ramp {
+                    set points [list \
+                        $time [expr {$tap_volts - $millivolts * 1e-3}] \
+                        [expr {$time + $ramp}] [expr {$tap_volts + $millivolts * 1e-3}]]
+                    set length [expr {$ramp + $hold}]
+                }
+                noisy {
+                    set points {}
+                    for {set k 0} {$k < $noisy_points} {incr k} {
+                        set fraction [expr {double($k) / ($noisy_points - 1)}]
+                        set level [expr {$tap_volts + (2.0 * $fraction - 1.0) * $millivolts * 1e-3}]
+                        lappend points [expr {$time + $k * $noise_step_us}] \
+                            [expr {$level + $noise_mv * 1e-3 * [lindex $noise 0]}]
+                        set noise [lrange $noise 1 end]
+                    }
+                    lappend points [expr {$time + $noisy_ramp + $noise_step_us}] \
+                        [expr {$tap_volts + $millivolts * 1e-3}]
+                    set length [expr {$noisy_ramp + $hold}]
+                    dict set window edges 1
+                }
+                ground {
+                    set points [list $time 0.0]
+                }
+                supply {
+                    set points [list $time $vdd]
+                }
             }
-            ramp {
-                set points [list \
-                    $time [expr {$tap_volts - $millivolts * 1e-3}] \
-                    [expr {$time + $ramp}] [expr {$tap_volts + $millivolts * 1e-3}]]
-                set length [expr {$ramp + $hold}]
-            }
-            ground {
-                set points [list $time 0.0]
-            }
-            supply {
-                set points [list $time $vdd]
-            }
+            lappend windows [dict merge $window [dict create \
+                from $time to [expr {$time + $length}] points $points expected $expected]]
+            set time [expr {$time + $length}]
         }
-        lappend windows [dict create kind $kind millivolts $millivolts \
-            from $time to [expr {$time + $length}] points $points expected $expected]
-        set time [expr {$time + $length}]
     }
     return $windows
+}
+
+# HYST pins: 3 through the pass, then the setting of each window from its start.
+# The first change comes half a microsecond before the first window, after DONE.
+proc luzar::function_hyst_plan {windows} {
+    set plan {0 3}
+    set setting 3
+    foreach window $windows {
+        set next [dict get $window hyst]
+        if {$next != $setting} {
+            set time [dict get $window from]
+            if {$window eq [lindex $windows 0]} {
+                set time [expr {$time - 0.5}]
+            }
+            lappend plan $time $next
+            set setting $next
+        }
+    }
+    return $plan
+}
+
+# Times at which the HYS lines into the analog macro are read, with the setting
+# that they must show: off while CAL is high whatever the pins, the pins' 3 at
+# DONE, then the first window at each setting.
+proc luzar::hys_checks {windows} {
+    set checks [list pass [luzar::sign_read_us] 0 done [luzar::done_read_us] 3]
+    set seen {}
+    foreach window $windows {
+        set hyst [dict get $window hyst]
+        if {$hyst ni $seen} {
+            lappend checks hyst$hyst [expr {[dict get $window to] - 0.5}] $hyst
+            lappend seen $hyst
+        }
+    }
+    return $checks
+}
+
+proc luzar::hys_measures {windows} {
+    set lines {}
+    foreach {name time setting} [luzar::hys_checks $windows] {
+        foreach k {0 1 2} {
+            lappend lines [format "meas tran hys%d_%s find v(xdut.hys%d) at=%.4fu" $k $name $k $time]
+        }
+    }
+    return [join $lines \n]
 }
 
 # Each new level is reached by a 10 ns edge from the level before it.
@@ -450,10 +567,11 @@ proc luzar::function_deck {setup title windows} {
         {} {* DEVICE UNDER TEST} [luzar::macro_instance] \
         {} [luzar::bench_elements] \
         [luzar::function_source $windows $tap_volts] \
-        {} [luzar::logic_pins $tap] \
+        {} [luzar::logic_pins $tap [luzar::function_hyst_plan $windows]] \
         {} .control \
         "tran 10n $stop" \
         [luzar::pass_measures] \
+        [luzar::hys_measures $windows] \
         {wrdata out_wave.txt v(out)} \
         {echo "deck_end = 1"} \
         .endc \

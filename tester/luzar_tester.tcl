@@ -304,32 +304,57 @@ proc luzar::bench_clock {} {
     puts "code_error_lsb = [expr {$found - $best}]"
 }
 
-# Wrong levels at the strobes and extra OUT edges in each window.
+# Wrong levels at the strobes, and extra or missing OUT edges in each window.
+# A window with an edge count must show exactly that many edges, and any other
+# may show one only where its level differs from the window before.
 proc luzar::function_errors {wave windows vdd} {
     set wrong 0
     set extra 0
+    set missing 0
     set previous 0
     foreach window $windows {
         set from [dict get $window from]
         set to [dict get $window to]
         set expected [dict get $window expected]
+        set name "[dict get $window kind] [dict get $window millivolts] mV"
         set strobe [luzar::value_at $wave [expr {($to - 0.2) * 1e-6}]]
         set level [expr {$strobe > 0.5 * $vdd}]
         if {$level != $expected} {
             incr wrong
-            puts [format "wrong decision: %s %s mV strobed at %.3f V" \
-                [dict get $window kind] [dict get $window millivolts] $strobe]
+            puts [format "wrong decision: %s strobed at %.3f V" $name $strobe]
         }
         set edges [luzar::edges $wave $vdd [expr {$from * 1e-6}] [expr {$to * 1e-6}]]
-        set allowed [expr {abs($expected - $previous)}]
-        if {$edges > $allowed} {
-            incr extra [expr {$edges - $allowed}]
-            puts [format "extra edges: %s %s mV, %d edges" \
-                [dict get $window kind] [dict get $window millivolts] $edges]
+        if {[dict exists $window edges]} {
+            set wanted [dict get $window edges]
+            if {$edges < $wanted} {
+                incr missing [expr {$wanted - $edges}]
+                puts [format "missing edges: %s, %d of %d edges" $name $edges $wanted]
+            }
+        } else {
+            set wanted [expr {abs($expected - $previous)}]
+        }
+        if {$edges > $wanted} {
+            incr extra [expr {$edges - $wanted}]
+            puts [format "extra edges: %s, %d edges" $name $edges]
         }
         set previous $expected
     }
-    return [list $wrong $extra]
+    return [list $wrong $extra $missing]
+}
+
+# HYS lines on the wrong side of mid-supply at the times of luzar::hys_checks.
+proc luzar::hys_errors {figures windows vdd} {
+    set errors 0
+    foreach {name time setting} [luzar::hys_checks $windows] {
+        foreach k {0 1 2} {
+            set volts [luzar::figure $figures hys${k}_$name]
+            if {($volts > 0.5 * $vdd) != ($setting > $k)} {
+                incr errors
+                puts [format "wrong HYS line: hys%d at %s (%.2f us) is %.3f V" $k $name $time $volts]
+            }
+        }
+    }
+    return $errors
 }
 
 proc luzar::bench_function {} {
@@ -340,16 +365,19 @@ proc luzar::bench_function {} {
 
     set wave_file [file join [dict get $setup dir] out_wave.txt]
     file delete $wave_file
-    set pass [luzar::pass_result \
-        [luzar::simulate $setup function [luzar::function_deck $setup "* luzar function" $windows]] $vdd]
+    set figures [luzar::simulate $setup function [luzar::function_deck $setup "* luzar function" $windows]]
+    set pass [luzar::pass_result $figures $vdd]
     set wave [luzar::read_wave $wave_file]
-    lassign [luzar::function_errors $wave $windows $vdd] wrong extra
+    lassign [luzar::function_errors $wave $windows $vdd] wrong extra missing
+    set lines [luzar::hys_errors $figures $windows $vdd]
 
     puts "tap = 5"
     puts "code = [dict get $pass code]"
     puts "wrong_decisions = $wrong"
     puts "extra_edges = $extra"
-    puts "errors = [expr {$wrong + $extra}]"
+    puts "missing_edges = $missing"
+    puts "hys_line_errors = $lines"
+    puts "errors = [expr {$wrong + $extra + $missing + $lines}]"
 }
 
 # MAIN

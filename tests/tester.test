@@ -176,7 +176,7 @@ test function-errors {wrong strobes and extra edges are counted} -body {
         [dict create kind step millivolts -10 from 4.0 to 5.8 expected 1] \
         [dict create kind step millivolts -3 from 5.8 to 8.0 expected 0]]
     luzar::function_errors $wave $windows 1.2
-} -result {1 2} -match glob -output {*wrong decision: step -10 mV*extra edges: step -3 mV, 2 edges*}
+} -result {1 2 0} -match glob -output {*wrong decision: step -10 mV*extra edges: step -3 mV, 2 edges*}
 
 # DECKS
 test decks-order {the device under test is the first instance of every deck} -body {
@@ -250,7 +250,7 @@ test decks-function-plan {every window of the function run is strobed in order} 
         set previous [dict get $window to]
     }
     list [llength $windows] $ordered [format %.1f [dict get [lindex $windows end] to]]
-} -result {15 1 190.5}
+} -result {18 1 245.5}
 
 # HYSTERESIS
 test hyst-pins-setting {one setting drives both HYST pins steadily} -body {
@@ -332,6 +332,113 @@ test band-sweep-ends {a sweep ends at the rails or past its trip point} -body {
         [lsearch -inline [luzar::sweep_lines b 0.2 0.1 -1e-3 $setup {} past] if*] \
         [fails {luzar::sweep_lines c 0.1 0.2 1e-3 $setup {} half} {*rails or past*}]
 } -result {{if a_start gt 0.12 or a_end lt 1.08} {if b_start lt 1.08 or b_end gt 1.08} failed}
+
+# FUNCTION AT HYST 3
+test noise-repeats {a seed gives the same samples every time, another seed others} -body {
+    set first [luzar::normal_samples 4242 6]
+    list [expr {$first eq [luzar::normal_samples 4242 6]}] \
+        [expr {$first eq [luzar::normal_samples 4243 6]}] [llength $first]
+} -result {1 0 6}
+
+# 10,000 draws: mean within 0.03 and rms within 2 % of 1, and 68.3 % within one sigma to 1.5 %.
+test noise-normal {the generator draws unit normal samples} -body {
+    set samples [luzar::normal_samples 4242 10000]
+    set sum 0.0
+    set squares 0.0
+    set inside 0
+    foreach sample $samples {
+        set sum [expr {$sum + $sample}]
+        set squares [expr {$squares + $sample ** 2}]
+        if {abs($sample) < 1.0} {
+            incr inside
+        }
+    }
+    list [expr {abs($sum / 10000) < 0.03}] [expr {abs(sqrt($squares / 10000) - 1.0) < 0.02}] \
+        [expr {abs($inside / 10000.0 - 0.683) < 0.015}]
+} -result {1 1 1}
+
+test noise-unit {the noise on the ramps has no mean and an rms of exactly 1} -body {
+    set samples [luzar::unit_noise 4242 162]
+    set squares 0.0
+    foreach sample $samples {
+        set squares [expr {$squares + $sample ** 2}]
+    }
+    list [format %.9f [expr {[tcl::mathop::+ {*}$samples] / 162}]] [format %.9f [expr {sqrt($squares / 162)}]]
+} -result {0.000000000 1.000000000}
+
+# The ramps at HYST 3 cross tap 5 (0.342857 V) from 20 mV below and back in 20 us, at 81
+# points 0.25 us apart and a last clean one, and their deviations from the straight ramp
+# are the noise in mV.
+test function-noisy-windows {windows at HYST 3 after those at HYST 0, noise of 1 mV rms} -body {
+    set windows [luzar::function_windows 1.2 0.342857]
+    set shape {}
+    set deviations {}
+    foreach window [lrange $windows 15 end] {
+        set points [dict get $window points]
+        lappend shape [list [dict get $window kind] [dict get $window hyst] \
+            [dict exists $window edges] [expr {[llength $points] / 2}]]
+        if {[dict get $window kind] ne "noisy"} {
+            continue
+        }
+        set millivolts [dict get $window millivolts]
+        foreach {time volts} [lrange $points 0 end-2] {
+            set ramp [expr {0.342857 + (2.0 * ($time - [dict get $window from]) / 20.0 - 1.0) * $millivolts * 1e-3}]
+            lappend deviations [expr {1000.0 * ($volts - $ramp)}]
+        }
+    }
+    set squares 0.0
+    foreach deviation $deviations {
+        set squares [expr {$squares + $deviation ** 2}]
+    }
+    list $shape [llength $deviations] [format %.3f [expr {sqrt($squares / [llength $deviations])}]] \
+        [expr {[luzar::function_source $windows 0.342857] eq \
+            [luzar::function_source [luzar::function_windows 1.2 0.342857] 0.342857]}]
+} -result {{{step 3 0 1} {noisy 3 1 82} {noisy 3 1 82}} 162 1.000 1}
+
+test function-hyst-plan {HYST 3 through the pass, 0 from before the first window, 3 for the last three} -body {
+    set windows [luzar::function_windows 1.2 0.342857]
+    list [luzar::function_hyst_plan $windows] [luzar::hys_checks $windows]
+} -result {{0 3 55.0 0 190.5 3} {pass 11.75 0 done 54.5 3 hyst0 60.0 0 hyst3 195.0 3}}
+
+# A noisy ramp up must give one edge: two edges or none are errors, and none also
+# leaves the strobe wrong. Each level is held for 0.9 us from 1 us on, the last to 10 us.
+proc noisy_wave {levels} {
+    set wave {0 0.0}
+    set time 1.0
+    foreach level $levels {
+        lappend wave [expr {$time * 1e-6}] $level [expr {($time + 0.9) * 1e-6}] $level
+        set time [expr {$time + 1.0}]
+    }
+    lappend wave 10e-6 $level
+    return $wave
+}
+
+test function-exact-edges {one edge per noisy ramp is right, two or none are errors} -body {
+    set windows [list [dict create kind noisy millivolts 20 from 0.5 to 8.0 expected 1 edges 1]]
+    list [luzar::function_errors [noisy_wave {0 1.2}] $windows 1.2] \
+        [luzar::function_errors [noisy_wave {0 1.2 0 1.2}] $windows 1.2] \
+        [luzar::function_errors [noisy_wave {0 1.2 0.1 1.2 0.05 1.2}] $windows 1.2] \
+        [luzar::function_errors [noisy_wave {0 0}] $windows 1.2] \
+        [luzar::function_errors [noisy_wave {0 0.7 0.55 0.7 1.2}] $windows 1.2]
+} -result {{0 0 0} {0 2 0} {0 4 0} {1 0 1} {0 0 0}} -output {extra edges: noisy 20 mV, 3 edges
+extra edges: noisy 20 mV, 5 edges
+wrong decision: noisy 20 mV strobed at 0.000 V
+missing edges: noisy 20 mV, 0 of 1 edges
+}
+
+test function-hys-lines {HYS lines on the wrong side at any check are counted} -body {
+    set windows [luzar::function_windows 1.2 0.342857]
+    set text {}
+    foreach {name time setting} [luzar::hys_checks $windows] {
+        foreach k {0 1 2} {
+            append text "hys${k}_$name = [expr {$setting > $k ? 1.2 : 0.0}]\n"
+        }
+    }
+    set right [luzar::hys_errors [luzar::figures $text] $windows 1.2]
+    set text [string map {"hys2_pass = 0.0" "hys2_pass = 1.2" "hys0_hyst3 = 1.2" "hys0_hyst3 = 0.0"} $text]
+    list $right [luzar::hys_errors [luzar::figures $text] $windows 1.2] \
+        [fails {luzar::hys_errors [luzar::figures "hys0_pass = 0"] $windows 1.2} {*hys1_pass is missing*}]
+} -result {0 2 failed} -match glob -output {*wrong HYS line: hys2 at pass*wrong HYS line: hys0 at hyst3*}
 
 # RUNS
 test run-missing-setting {the procedure fails without its environment} -body {
