@@ -393,8 +393,9 @@ proc luzar::function_plan {} {
     }
 }
 
-# Windows at HYST 3 after them: a level well below the band, then noisy ramps
-# up and down across it, each of which must give exactly one OUT edge.
+# Windows at HYST 3 after them, with shorter holds: a level well below the band,
+# then noisy ramps up and down across it, each of which must give exactly one
+# OUT edge.
 proc luzar::hysteresis_plan {} {
     return {{step -20 0} {noisy 20 1} {noisy -20 0}}
 }
@@ -436,20 +437,19 @@ proc luzar::function_windows {vdd tap_volts} {
     variable noise_seed
     variable noise_mv
     variable noise_step_us
-    set hold 5.0
     set ramp 30.0
     set noisy_ramp 20.0
     set noisy_points [expr {int(round($noisy_ramp / $noise_step_us)) + 1}]
-    set plans [list 0 [luzar::function_plan] 3 [luzar::hysteresis_plan]]
+    set plans [list 0 5.0 [luzar::function_plan] 3 2.0 [luzar::hysteresis_plan]]
     set noisy 0
-    foreach {hyst plan} $plans {
+    foreach {hyst hold plan} $plans {
         incr noisy [llength [lsearch -all -index 0 $plan noisy]]
     }
     set noise [luzar::unit_noise $noise_seed [expr {$noisy * $noisy_points}]]
 
     set time [expr {[luzar::done_read_us] + 1.0}]
     set windows {}
-    foreach {hyst plan} $plans {
+    foreach {hyst hold plan} $plans {
         foreach entry $plan {
             lassign $entry kind millivolts expected
             set length $hold

@@ -250,7 +250,7 @@ test decks-function-plan {every window of the function run is strobed in order} 
         set previous [dict get $window to]
     }
     list [llength $windows] $ordered [format %.1f [dict get [lindex $windows end] to]]
-} -result {18 1 245.5}
+} -result {18 1 236.5}
 
 # HYSTERESIS
 test hyst-pins-setting {one setting drives both HYST pins steadily} -body {
@@ -398,7 +398,7 @@ test function-noisy-windows {windows at HYST 3 after those at HYST 0, noise of 1
 test function-hyst-plan {HYST 3 through the pass, 0 from before the first window, 3 for the last three} -body {
     set windows [luzar::function_windows 1.2 0.342857]
     list [luzar::function_hyst_plan $windows] [luzar::hys_checks $windows]
-} -result {{0 3 55.0 0 190.5 3} {pass 11.75 0 done 54.5 3 hyst0 60.0 0 hyst3 195.0 3}}
+} -result {{0 3 55.0 0 190.5 3} {pass 11.75 0 done 54.5 3 hyst0 60.0 0 hyst3 192.0 3}}
 
 # A noisy ramp up must give one edge: two edges or none are errors, and none also
 # leaves the strobe wrong. Each level is held for 0.9 us from 1 us on, the last to 10 us.
