@@ -506,3 +506,19 @@ stall follows the dantenna's area diode (model darea), whose series resistance, 
 once. The kit's dpantenna (p+ in an NWell on VDD) carries no transit time of note and runs the whole 55 us trim
 pass in 41 s against 38 s with no diodes, so every line now has a dpantenna. It leaks from VDD into a line that is
 low, which the supply row counts, and the input leakage row of the assembled macro reads both levels.
+
+OUT resting near mid-supply on the way up
+-----------------------------------------
+
+With the hysteresis units in the trim DAC, a DC sweep up through the trip point can leave OUT between 0.4 and 0.6 V
+for a stretch of VIN before it snaps high. In 2 uV steps on the schematic at tt the stretch was 0.07 mV at code 0
+and 0.58 mV at code -8 (both HYST 0), and 0.13 mV at HYST 1. Mismatch sample 6 at HYST 3 was still on it 0.56 mV
+past its trip point. Along the stretch OUT is 0.4 to 0.6 V and out_b falls from 1.2 to 0.74 V, so both sign switches
+are part-way on together. A sweep in 50 uV steps lands on the stretch or steps over it by chance, and its crossing
+at mid-supply moved by up to 0.6 mV between runs that differed only in their grid. The way down showed no stretch.
+
+The hysteresis width and delay decks and the centre bench therefore take a trip point where OUT has left its rail by
+a tenth of the supply, which OUT passes before the stretch, and they check the far rail only at the end of a sweep.
+The trim, search and offset benches still take the crossing at mid-supply. The trim bench's fine sweep (5 uV steps,
+0.25 mV either side of the coarse crossing) found no crossing in sample 2 at tt, so its rows can fail on a sample
+until the stretch is gone from the circuit.
