@@ -71,9 +71,8 @@ end
 * (from 1.5 mV below at HYST 0, where only the rising trip point is used). OUT must be at the rail that
 * it leaves where the path enters the band, and at the other one near the far end, so a sweep that misses
 * a trip point fails.
-* A trip point is where OUT has left its rail by a tenth of the supply. On the way up OUT can rest between
-* 0.4 and 0.6 V for up to 0.6 mV before it snaps high, with the sign switch on OUT part-way on, and a sweep
-* in 50 uV steps lands on that shelf or steps over it by chance, so a mid-supply crossing would not repeat.
+* A trip point is where OUT has left its rail by a tenth of the supply, so that it does not hang on the
+* shape of the rest of the edge.
 * Settings 1 to 5: code +8 and -8 at HYST 0, then code 0 at HYST 1, 2 and 3.
 foreach setting 1 2 3 4 5
   if $failed = 1

@@ -669,15 +669,14 @@ changed on this branch.
 OUT resting near mid-supply on the way up
 -----------------------------------------
 
-With the hysteresis units in the trim DAC, a DC sweep up through the trip point can leave OUT between 0.4 and 0.6 V
-for a stretch of VIN before it snaps high. In 2 uV steps on the schematic at tt the stretch was 0.07 mV at code 0
-and 0.58 mV at code -8 (both HYST 0), and 0.13 mV at HYST 1. Mismatch sample 6 at HYST 3 was still on it 0.56 mV
-past its trip point. Along the stretch OUT is 0.4 to 0.6 V and out_b falls from 1.2 to 0.74 V, so both sign switches
-are part-way on together. A sweep in 50 uV steps lands on the stretch or steps over it by chance, and its crossing
-at mid-supply moved by up to 0.6 mV between runs that differed only in their grid. The way down showed no stretch.
+Before the sign pair had its break-before-make levels, a DC sweep up through the trip point could leave OUT between
+0.4 and 0.6 V for a stretch of VIN before it snapped high. In 2 uV steps on the schematic at tt the stretch was
+0.07 mV at code 0 and 0.58 mV at code -8 (both HYST 0), and 0.13 mV at HYST 1. Along it OUT was 0.4 to 0.6 V and
+out_b fell from 1.2 to 0.74 V, so both sign switches were part-way on, as in the entry above. A sweep in 50 uV
+steps landed on the stretch or stepped over it by chance, and the trim bench's fine sweep found no crossing in
+sample 2 at tt.
 
-The hysteresis width and delay decks and the centre bench therefore take a trip point where OUT has left its rail by
-a tenth of the supply, which OUT passes before the stretch, and they check the far rail only at the end of a sweep.
-The trim, search and offset benches still take the crossing at mid-supply. The trim bench's fine sweep (5 uV steps,
-0.25 mV either side of the coarse crossing) found no crossing in sample 2 at tt, so its rows can fail on a sample
-until the stretch is gone from the circuit.
+With the levels of 947d646 OUT goes from a tenth to nine tenths of the supply within 43.5 uV at code -8 (2 uV
+steps, schematic, tt), and the trim bench passes sample 2 at tt with -0.094 mV. The hysteresis width and delay
+decks and the centre bench still take a trip point where OUT has left its rail by a tenth of the supply, which
+does not hang on the shape of the rest of the edge.

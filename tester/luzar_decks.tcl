@@ -287,8 +287,7 @@ proc luzar::offset_deck {setup title guesses} {
 # and fine sweeps cross it in 50 uV steps from 1 mV outside it. A trip point is where
 # OUT has left its rail by a tenth of the supply. A sweep must start at the rail that
 # it leaves, and a coarse sweep must end at the other one. A fine sweep need only end
-# past the trip point, because on the way up OUT can rest near mid-supply for more
-# than the 1 mV margin before it snaps high.
+# past the trip point.
 proc luzar::sweep_lines {name from to step setup tap_name ends} {
     set vdd [dict get $setup vdd]
     set low [format %g [expr {0.1 * $vdd}]]
