@@ -38,7 +38,7 @@ xload load_out OUT VDD 0 sg13g2_inv_1
 cload OUT 0 10f
 
 .control
-save v(VDD) v(VIN) v(OUT) v(xdut.tap)
+save v(VDD) v(VIN) v(OUT) v(xdut.tap) i(vdd) i(vref) i(vbias)
 set failed = 0
 
 * A point that does not converge from the one before, as past each trip point, is solved again from nothing.
@@ -185,6 +185,22 @@ foreach setting 1 2 3 4 5
     if $failed = 1
       break
     end
+
+    * Supply current, VREF and IBIAS included, at the ends of the path, where OUT is low and high
+    if $phase = 2 & $setting > 2
+      let idd = -(i(vdd) + i(vref) + i(vbias))*1e6
+      let idd_low = -1
+      let idd_high = -1
+      meas dc idd_low find idd at=0
+      meas dc idd_high find idd at=$top_value
+      if idd_low <= 0 | idd_high <= 0
+        echo error: supply current measures failed at setting $setting
+        set failed = 1
+        break
+      end
+      set idd_low_{$setting} = $&idd_low
+      set idd_high_{$setting} = $&idd_high
+    end
   end
   if $failed = 1
     break
@@ -194,6 +210,7 @@ end
 * FIGURES
 * Width: rising less falling trip point. Error: width against 2k steps, k = 2, 4, 8 at HYST 1, 2, 3.
 * Centre: mean of the two trip points at HYST 3 less the trip point at HYST 0 taken from the +8/-8 pair.
+* Supply current at HYST 1 to 3, with OUT low and high.
 if $failed = 0
   let step_mv = ($up_1 - $up_2)/16
   let zero_mv = ($up_1 + $up_2)/2
@@ -212,6 +229,12 @@ if $failed = 0
   echo width_error_pct = $&error_2
   echo width_error_pct = $&error_3
   echo centre_mv = $&centre_mv
+  echo idd_1_low_ua = $idd_low_3
+  echo idd_1_high_ua = $idd_high_3
+  echo idd_2_low_ua = $idd_low_4
+  echo idd_2_high_ua = $idd_high_4
+  echo idd_3_low_ua = $idd_low_5
+  echo idd_3_high_ua = $idd_high_5
 else
   echo error: no hysteresis figures
 end

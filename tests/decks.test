@@ -149,8 +149,10 @@ test delay-no-tap {a tap line that cannot be probed gives no figure} -body {
 # The deck takes a trip point where OUT has left its rail by a tenth of the supply, which the stand-in's
 # tanh (gain 2000) reaches 0.3296 mV short of its centre, so each width is 2k x stub_hyst_step less
 # 0.6592 mV, and the centre against the +8/-8 pair is 0.3296 mV less four times the step imbalance.
-# The fine sweeps leave each trip point within 2 uV, and the tests allow 0.05 (mV or %).
-set hysteresis_figures {step_mv width_1_mv width_2_mv width_3_mv width_error_pct centre_mv}
+# The fine sweeps leave each trip point within 2 uV, and the tests allow 0.05 (mV or %). The supply
+# current at each setting is the stand-in's stub_idd_low or stub_idd_high, plus 2 uA of ladder and 1 uA of IBIAS.
+set hysteresis_figures {step_mv width_1_mv width_2_mv width_3_mv width_error_pct centre_mv
+    idd_1_low_ua idd_1_high_ua idd_2_low_ua idd_2_high_ua idd_3_low_ua idd_3_high_ua}
 
 test hysteresis-known {units 10 % larger than the trim step, tap 0} -body {
     set result [run hysteresis-known hysteresis {
@@ -159,6 +161,7 @@ test hysteresis-known {units 10 % larger than the trim step, tap 0} -body {
     deck::expect $result {
         step_mv 1 width_1_mv 3.7408 width_2_mv 8.1408 width_3_mv 16.9408
         width_error_pct -6.479 width_error_pct 1.760 width_error_pct 5.880 centre_mv 0.3296
+        idd_1_low_ua 7 idd_1_high_ua 9 idd_2_low_ua 7 idd_2_high_ua 9 idd_3_low_ua 7 idd_3_high_ua 9
     } 0.05
 } -result ok
 
@@ -166,10 +169,12 @@ test hysteresis-known {units 10 % larger than the trim step, tap 0} -body {
 test hysteresis-other-order {units smaller than the step, unequal trim sides, tap 7, offset} -body {
     set result [run hysteresis-other-order hysteresis {
         vcm 0.4 stub_step_plus 1.2m stub_step_minus 0.8m stub_hyst_step 0.95m stub_vos -2m
+        stub_idd_low 7u stub_idd_high 2.5u
     }]
     deck::expect $result {
         step_mv 1 width_1_mv 3.1408 width_2_mv 6.9408 width_3_mv 14.5408
         width_error_pct -21.48 width_error_pct -13.24 width_error_pct -9.12 centre_mv -1.2704
+        idd_1_low_ua 10 idd_1_high_ua 5.5 idd_2_low_ua 10 idd_2_high_ua 5.5 idd_3_low_ua 10 idd_3_high_ua 5.5
     } 0.05
 } -result ok
 
@@ -182,6 +187,7 @@ test hysteresis-reversed {a reversed hysteresis gives no width within the row} -
     deck::expect $result {
         step_mv 1 width_1_mv -5.0592 width_2_mv -9.4592 width_3_mv -18.2592
         width_error_pct -226.48 width_error_pct -218.24 width_error_pct -214.12 centre_mv 0.3296
+        idd_1_low_ua 7 idd_1_high_ua 9 idd_2_low_ua 7 idd_2_high_ua 9 idd_3_low_ua 7 idd_3_high_ua 9
     } 0.05
 } -result ok
 
