@@ -196,6 +196,11 @@ test hysteresis-missed {a trip point beyond the sweep at HYST 3 alone gives no f
     deck::voided $result {error: measures failed in direction 1 phase 1 setting 5} $hysteresis_figures
 } -result void
 
+test hysteresis-no-supply {a supply current that is not positive gives no figure} -body {
+    set result [run hysteresis-no-supply hysteresis {vcm 0.2 stub_idd_low -10u}]
+    deck::voided $result {error: supply current measures failed at setting 3} $hysteresis_figures
+} -result void
+
 test hysteresis-inverted {an inverted OUT gives no figure} -body {
     set result [run hysteresis-inverted hysteresis {vcm 0.2 stub_polarity -1}]
     deck::voided $result {error: * setting 1} $hysteresis_figures
