@@ -85,11 +85,14 @@ datasheet-runs: all
 	git describe --always --dirty --abbrev=7 > build/datasheet/commit.txt
 	signoff run -j 2 build/datasheet/luzar_datasheet.toml --only spec
 	signoff run -j 2 build/datasheet/luzar_ladder_datasheet.toml --only spec
+	signoff run -j 2 build/datasheet/luzar_hysteresis_datasheet.toml --only spec
 
 datasheet-plots:
 	tclsh tools/datasheet_data.tcl $(DATASHEET_RUNS) build/datasheet $(DATASHEET_CLOCK_RUNS)
 	gnuplot -e "data='build/datasheet'; out='doc'" tools/datasheet.gp
 	tclsh tools/datasheet_data.tcl ladder build/signoff/luzar_ladder_datasheet/spec build/datasheet
+	tclsh tools/datasheet_data.tcl hysteresis build/signoff/luzar_hysteresis_datasheet/spec build/datasheet
+	gnuplot -e "data='build/datasheet'; out='doc'" tools/datasheet_hysteresis.gp
 
 clean:
 	rm -rf build

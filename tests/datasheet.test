@@ -282,4 +282,47 @@ test taps-missing-tap {a tap without a row fails} -body {
     fails {datasheet::tap_spread [tap_file taps_missing.csv tt {0 1 2 3 4 5 6}] tt} {row tap7_error has no values}
 } -result failed
 
+# HYSTERESIS
+# Widths given out of temperature order at tt, and at 85 C before 0 C at slow.
+proc hysteresis_file {name {skip {}}} {
+    set lines {}
+    foreach {corner temperature widths} {
+        tt 85 {3.4 6.8 13.6}  tt 0 {2.8 5.6 11.2}  tt 27 {3.0 6.0 12.0}
+        slow 85 {3.3 6.6 13.2}  slow 0 {2.7 5.4 10.8}  slow 27 {2.9 5.8 11.6}
+    } {
+        foreach setting {1 2 3} width $widths {
+            if {"$corner $temperature $setting" in $skip} {
+                continue
+            }
+            lappend lines "hyst_width_$setting,$corner temp=$temperature vcm=0.2,$width,mV,extracted"
+            lappend lines "hyst_idd_${setting}_low,$corner temp=$temperature vcm=0.2,[expr {7.9 + $setting / 100.0}],uA,extracted"
+            lappend lines "hyst_idd_${setting}_high,$corner temp=$temperature vcm=0.2,[expr {9.5 + $setting / 10.0}],uA,extracted"
+        }
+    }
+    return [datasheet::read_values [write_file $name "$::header[join $lines \n]\n"]]
+}
+
+test hysteresis-known {widths by rising temperature, each setting in its column} -body {
+    set values [hysteresis_file hysteresis_known.csv]
+    list [datasheet::hysteresis_table $values tt] [datasheet::hysteresis_table $values slow]
+} -result {{{0 2.8000 5.6000 11.2000} {27 3.0000 6.0000 12.0000} {85 3.4000 6.8000 13.6000}} {{0 2.7000 5.4000 10.8000} {27 2.9000 5.8000 11.6000} {85 3.3000 6.6000 13.2000}}}
+
+test hysteresis-supply {supply current at 27 C, low and high state of each setting} -body {
+    datasheet::hysteresis_supply [hysteresis_file hysteresis_supply.csv] slow
+} -result {{idd slow 1 low 7.910 high 9.600} {idd slow 2 low 7.920 high 9.700} {idd slow 3 low 7.930 high 9.800}}
+
+test hysteresis-missing-corner {a corner without runs fails} -body {
+    fails {datasheet::hysteresis_table [hysteresis_file hysteresis_corner.csv] fast} {no hysteresis widths at fast}
+} -result failed
+
+test hysteresis-missing-setting {a temperature without one setting's width fails} -body {
+    fails {datasheet::hysteresis_table [hysteresis_file hysteresis_setting.csv {{tt 27 2}}] tt} \
+        {no width at HYST 2, tt, 27 C}
+} -result failed
+
+test hysteresis-missing-supply {a setting without its supply current at 27 C fails} -body {
+    fails {datasheet::hysteresis_supply [hysteresis_file hysteresis_idd.csv {{slow 27 3}}] slow} \
+        {hyst_idd_3_low at slow, 27 C has 0 values}
+} -result failed
+
 cleanupTests

@@ -141,3 +141,42 @@ set channel [open $ladder_output w]
 puts $channel [join $lines \n]
 close $channel
 puts "datasheet: 8 tap rows at tt and slow in $ladder_output"
+
+# HYSTERESIS AGAINST TEMPERATURE
+# The extracted macro's width deck at each corner's process and supply, at 0, 27 and 85 C, tap 0.2 V.
+set hysteresis_output [file join $root build datasheet luzar_hysteresis_datasheet.toml]
+set limits [read_text [file join $root signoff luzar.limits.toml]]
+set config [read_text [file join $root signoff luzar.toml]]
+set lines [config_head luzar_hysteresis_datasheet $limits]
+set found 0
+foreach block [concat [blocks $limits] [blocks $config]] {
+    switch -- [header $block] {
+        {[models]} - {[library]} - {[[cell]]} - {[spice]} - {[[corner]]} {
+            lappend lines $block ""
+        }
+        {[[bench]]} {
+            if {[string trim [value $block name] \"] eq "hysteresis"} {
+                lappend lines $block ""
+                incr found
+            }
+        }
+    }
+}
+if {$found != 1} {
+    error "bench hysteresis is not in signoff/luzar.toml"
+}
+set places {corners = ["tt", "slow", "fast"]
+at = {vcm = 0.2, temp = [0, 27, 85]}}
+foreach setting {1 2 3} {
+    lappend lines {[[spec]]} "name = \"hyst_width_$setting\"" "figure = \"hysteresis.width_${setting}_mv\"" \
+        "min = 0" "max = 100" "unit = \"mV\"" {*}[split $places \n] ""
+    foreach state {low high} {
+        lappend lines {[[spec]]} "name = \"hyst_idd_${setting}_$state\"" \
+            "figure = \"hysteresis.idd_${setting}_${state}_ua\"" \
+            "min = 0" "max = 100" "unit = \"uA\"" {*}[split $places \n] ""
+    }
+}
+set channel [open $hysteresis_output w]
+puts $channel [join $lines \n]
+close $channel
+puts "datasheet: 9 hysteresis rows at three corners and temperatures in $hysteresis_output"

@@ -490,7 +490,86 @@ proc datasheet::ladder {runs output} {
     puts [join $lines \n]
 }
 
+# HYSTERESIS AGAINST TEMPERATURE
+# Lines "temperature width1 width2 width3" in mV for one corner, by rising temperature.
+proc datasheet::hysteresis_table {values corner} {
+    set table [dict create]
+    foreach setting {1 2 3} {
+        foreach {place value} [datasheet::select [datasheet::row_values $values hyst_width_$setting] \
+                corner $corner vcm 0.2] {
+            if {![dict exists $place temp]} {
+                error "hyst_width_$setting at $corner has a value without a temperature"
+            }
+            set temperature [format %g [dict get $place temp]]
+            if {[dict exists $table $temperature $setting]} {
+                error "hyst_width_$setting at $corner has two values at $temperature C"
+            }
+            dict set table $temperature $setting $value
+        }
+    }
+    if {[dict size $table] == 0} {
+        error "no hysteresis widths at $corner"
+    }
+    set lines {}
+    foreach temperature [lsort -real [dict keys $table]] {
+        set widths [dict get $table $temperature]
+        foreach setting {1 2 3} {
+            if {![dict exists $widths $setting]} {
+                error "no width at HYST $setting, $corner, $temperature C"
+            }
+        }
+        lappend lines [format "%s %.4f %.4f %.4f" $temperature \
+            [dict get $widths 1] [dict get $widths 2] [dict get $widths 3]]
+    }
+    return $lines
+}
+
+# Lines "idd CORNER HYST low L high H" in uA at 27 C.
+proc datasheet::hysteresis_supply {values corner} {
+    set lines {}
+    foreach setting {1 2 3} {
+        set found {}
+        foreach state {low high} {
+            set pairs [datasheet::select [datasheet::row_values $values hyst_idd_${setting}_$state] \
+                corner $corner vcm 0.2 temp 27]
+            if {[llength $pairs] != 2} {
+                error "hyst_idd_${setting}_$state at $corner, 27 C has [expr {[llength $pairs] / 2}] values"
+            }
+            lappend found [lindex $pairs 1]
+        }
+        lappend lines [format "idd %s %d low %.3f high %.3f" $corner $setting {*}$found]
+    }
+    return $lines
+}
+
+proc datasheet::hysteresis {runs output} {
+    variable corners
+    file mkdir $output
+    set values [datasheet::read_values [file join $runs values.csv]]
+    set summary {}
+    foreach corner $corners {
+        set lines [datasheet::hysteresis_table $values $corner]
+        datasheet::write_lines [file join $output hysteresis_$corner.dat] \
+            "temperature_c width_hyst1_mv width_hyst2_mv width_hyst3_mv" $lines
+        foreach line $lines {
+            lappend summary "width $corner $line"
+        }
+        lappend summary {*}[datasheet::hysteresis_supply $values $corner]
+    }
+    set channel [open [file join $output hysteresis_summary.txt] w]
+    puts $channel [join $summary \n]
+    close $channel
+    puts [join $summary \n]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 0] eq "hysteresis"} {
+        if {[llength $argv] != 3 || [catch {datasheet::hysteresis {*}[lrange $argv 1 end]} message]} {
+            puts stderr "datasheet: [expr {[info exists message] ? $message : "usage: tclsh tools/datasheet_data.tcl hysteresis RUNS OUTPUT"}]"
+            exit 1
+        }
+        exit 0
+    }
     if {[lindex $argv 0] eq "ladder"} {
         if {[llength $argv] != 3 || [catch {datasheet::ladder {*}[lrange $argv 1 end]} message]} {
             puts stderr "datasheet: [expr {[info exists message] ? $message : "usage: tclsh tools/datasheet_data.tcl ladder RUNS OUTPUT"}]"
