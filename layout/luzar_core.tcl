@@ -15,9 +15,9 @@ set switch_x [expr {$array_right + 7.0}]
 set switch_y [expr {$array_y + 4.5 * $array_pitch}]   ;# lowest switch row, above the sign switches
 set bank_x [expr {$switch_x + 2.65}]
 # sum, half_sum and hsum reach n1 or n2 through the sign switches, so each keeps a free slot on both sides.
-# The sign switches' gate lines come last, next to them, and TRIM5 and trim5_b keep OUT away from n1.
+# The sign switches' gate lines come last, next to them.
 set bank_nets {sum - half_sum - hsum - TRIM0 trim0_b TRIM1 trim1_b TRIM2 trim2_b TRIM3 trim3_b TRIM4 trim4_b
-    HALF half_b HYS0 hys0_b HYS1 hys1_b HYS2 hys2_b OUT - out_b TRIM5 trim5_b}
+    HALF half_b HYS0 hys0_b HYS1 hys1_b HYS2 hys2_b - out_low out_high TRIM5 trim5_b}
 set sign_x [expr {$bank_x + 0.6 * [llength $bank_nets] + 0.9}]
 set n1_x [expr {$sign_x + 2.5}]
 set n2_x [expr {$n1_x + 3.0}]                 ;# 2.7 um apart, so n1 and n2 share little sidewall
@@ -174,7 +174,7 @@ set inverter_y $y
 # sit together, so that the jumpers of different sources run beside each other only twice.
 set y [expr {$array_y - 0.2}]
 foreach {name source drain gate} {
-        MYSIGNP hsum n2 out_b  MYSIGNN hsum n1 OUT  MSIGNP sum n2 TRIM5  MSIGNN sum n1 trim5_b
+        MYSIGNP hsum n2 out_low  MYSIGNN hsum n1 out_high  MSIGNP sum n2 TRIM5  MSIGNN sum n1 trim5_b
         MHSIGNN half_sum n2 trim5_b  MHSIGNP half_sum n1 TRIM5} {
     device $name nmos 0.5 0.3 $sign_x $y
     jumper $source [ear $name west] $y
@@ -183,29 +183,67 @@ foreach {name source drain gate} {
     set y [expr {$y + 1.5}]
 }
 
-# OUT's inverter sits above the sign switches, not with the other inverters. The output buffer's 0.15/4 um
-# PMOS drives OUT, and every fF on OUT adds about 0.5 ns to the rising delay (schematic, tt, tap 0.2 V).
-set stripe_x [expr {$sign_x - 1.15}]
-set y [expr {$y + 0.5}]
-tie p $stripe_x 0.35 [expr {$stripe_x + 0.3}] [expr {$y + 0.5}]
-device MIN_out nmos 0.3 0.13 $sign_x $y
-rect m1 [expr {$stripe_x + 0.02}] [expr {$y - 0.15}] [expr {[left MIN_out] - 0.13}] [expr {$y + 0.15}]
-small_gate MIN_out OUT
-jumper out_b [ear MIN_out east] $y
+# LEVELS OF OUT
+# The break-before-make levels that drive the sign pair sit above the sign switches. The output buffer's
+# 0.15/4 um PMOS drives OUT, and every fF on OUT adds about 0.5 ns to the rising delay (schematic, tt, tap 0.2 V),
+# so the four gates on OUT take consecutive rows and land straight on one short track, with no jumper.
+# The column starts 0.9 um west of the sign switches, so that the 2 um gates end clear of n1.
+set level_x [expr {$sign_x - 0.9}]
+set stripe_x [expr {$level_x - 1.15}]
+track OUT [expr {$level_x + 0.255}]
+track out_high_b [expr {$level_x + 1.52}]
 
-# Its well takes VDD from the switch column's rail, in the free band above the lowest switch row
-set y [expr {$y + 3.7}]
-set vdd_y [expr {$switch_y + 1.4}]
-rect nwell [expr {$stripe_x - 0.3}] [expr {$y - 1.7}] [expr {$sign_x + 1.5}] [expr {$y + 1.75}]
-tie n $stripe_x [expr {$y - 1.0}] [expr {$stripe_x + 0.3}] [expr {$y + 0.8}]
-rect m1 [expr {$stripe_x + 0.02}] [expr {$vdd_y - 0.15}] [expr {$stripe_x + 0.28}] [expr {$y - 0.98}]
+# A via 2 over a gate's via 1, with Metal2 enough for M2.d
+proc out_gate {y} {
+    set x $::track_x(OUT)
+    land OUT $y
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+}
+
+# The 2 um gates of the 0.15 um devices take their via at the west end of the kit's contact strip
+proc long_gate {name} {
+    set x $::track_x(OUT)
+    set y [row_y $name]
+    rect m1 [expr {$x - 0.15}] [expr {$y + 0.29}] [expr {$x + 0.15}] [expr {$y + 0.85}]
+    via 1 $x [expr {$y + 0.70}]
+    return [expr {$y + 0.70}]
+}
+
+# Bottom to top, each with the rise to the next row
+set levels {
+    MIN_out_high   nmos 0.3  0.13 out_high_b out_high   1.3
+    MIN_out_high_b nmos 0.15 2    OUT        out_high_b 1.6
+    MIN_out_low    nmos 1    0.13 OUT        out_low    1.6
+    MIP_out_low    pmos 0.15 2    OUT        out_low    2.1
+    MIP_out_high_b pmos 2    0.13 OUT        out_high_b 2.1
+    MIP_out_high   pmos 0.5  0.13 out_high_b out_high   0
+}
+foreach {name type w l gate drain rise} $levels {
+    device $name $type $w $l $level_x $y drain bare source bare
+    rect m1 [expr {$stripe_x + 0.02}] [expr {$y - 0.15}] [expr {[left $name] - 0.13}] [expr {$y + 0.15}]
+    if {$gate ne "OUT"} {
+        small_gate $name $gate
+    } elseif {$w < 0.3} {
+        out_gate [long_gate $name]
+    } else {
+        out_gate [gate_y $name]
+    }
+    jumper $drain [ear $name east] $y
+    set y [expr {$y + $rise}]
+}
+
+# NMOS sources on a substrate tie stripe, PMOS sources on a well tie stripe
+set well_y [expr {[row_y MIN_out_low] + 0.95}]
+set well_top [expr {[row_y MIP_out_high] + 1.2}]
+tie p $stripe_x 0.35 [expr {$stripe_x + 0.3}] [expr {[row_y MIN_out_low] + 0.5}]
+rect nwell [expr {$stripe_x - 0.3}] $well_y [expr {$level_x + 2.95}] $well_top
+tie n $stripe_x [expr {$well_y + 0.35}] [expr {$stripe_x + 0.3}] [expr {$well_top - 0.4}]
+
+# The well takes VDD from the switch column's rail, in the free band above the third switch row
+set vdd_y [expr {$switch_y + 2 * $array_pitch + 1.4}]
 via 1 [expr {$stripe_x + 0.15}] $vdd_y
 via 1 [expr {$vdd_switch + 0.25}] $vdd_y
 strap m2 [expr {$vdd_switch + 0.25}] $vdd_y [expr {$stripe_x + 0.15}] $vdd_y
-device MIP_out pmos 0.5 0.13 $sign_x $y
-rect m1 [expr {$stripe_x + 0.02}] [expr {$y - 0.15}] [expr {[left MIP_out] - 0.13}] [expr {$y + 0.15}]
-small_gate MIP_out OUT
-jumper out_b [ear MIP_out east] $y
 
 # LOCAL INVERTERS
 # NMOS halves beside a substrate tie stripe, PMOS halves in a well of their own above them

@@ -45,16 +45,21 @@ proc tie {kind x1 y1 x2 y2} {
 # Devices narrower than 1 um get no vias from the generator, whose via pads break M2.b and M2.d there.
 # right and gate_y hold for devices 0.3 um wide or more. At 0.15 um the kit moves the east contact
 # and the gate contact, so such devices need their own positions (see the ladder's switches).
-# Options: gate tab (no gate contact, gate_tab adds one) and drain bare (no via strip on the drain, which then
-# takes a single via 1 where its strap lands).
+# Options: gate tab (no gate contact, gate_tab adds one), drain bare (no via strip on the drain, which then
+# takes a single via 1 where its strap lands) and source bare (the same on the kit's source, the east contact).
 proc device {name type w l x y args} {
     global cells device
-    set options [dict merge {gate strip drain vias} $args]
+    set options [dict merge {gate strip drain vias source vias} $args]
     set parameters [list w $w l $l nf 1 m 1 topc [expr {[dict get $options gate] eq "strip"}] botc 0]
     if {$w < 1} {
         lappend parameters viasrc 0 viadrn 0 viagate 0
-    } elseif {[dict get $options drain] eq "bare"} {
-        lappend parameters viadrn 0
+    } else {
+        if {[dict get $options drain] eq "bare"} {
+            lappend parameters viadrn 0
+        }
+        if {[dict get $options source] eq "bare"} {
+            lappend parameters viasrc 0
+        }
     }
     if {![info exists cells($type,$parameters)]} {
         set cells($type,$parameters) [magic::gencell_makecell sg13g2::sg13_lv_$type {*}$parameters]
