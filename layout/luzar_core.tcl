@@ -17,7 +17,7 @@ set bank_x [expr {$switch_x + 2.65}]
 # sum, half_sum and hsum reach n1 or n2 through the sign switches, so each keeps a free slot on both sides.
 # The sign switches' gate lines come last, next to them.
 set bank_nets {sum - half_sum - hsum - TRIM0 trim0_b TRIM1 trim1_b TRIM2 trim2_b TRIM3 trim3_b TRIM4 trim4_b
-    HALF half_b HYS0 hys0_b HYS1 hys1_b HYS2 hys2_b - out_low out_high TRIM5 trim5_b}
+    HALF half_b HYS0 hys0_b HYS1 hys1_b HYS2 hys2_b out_high_b out_low out_high TRIM5 trim5_b}
 set sign_x [expr {$bank_x + 0.6 * [llength $bank_nets] + 0.9}]
 set n1_x [expr {$sign_x + 2.5}]
 set n2_x [expr {$n1_x + 3.0}]                 ;# 2.7 um apart, so n1 and n2 share little sidewall
@@ -187,11 +187,11 @@ foreach {name source drain gate} {
 # The break-before-make levels that drive the sign pair sit above the sign switches. The output buffer's
 # 0.15/4 um PMOS drives OUT, and every fF on OUT adds about 0.5 ns to the rising delay (schematic, tt, tap 0.2 V),
 # so the four gates on OUT take consecutive rows and land straight on one short track, with no jumper.
-# The column starts 0.9 um west of the sign switches, so that the 2 um gates end clear of n1.
+# The column starts 0.9 um west of the sign switches, so that the 2 um gates end clear of n1. out_high_b
+# takes a track in the bank, because a track beside OUT's would couple 0.26 fF of it into n1.
 set level_x [expr {$sign_x - 0.9}]
 set stripe_x [expr {$level_x - 1.15}]
 track OUT [expr {$level_x + 0.255}]
-track out_high_b [expr {$level_x + 1.52}]
 
 # A via 2 over a gate's via 1, with Metal2 enough for M2.d
 proc out_gate {y} {
@@ -239,8 +239,9 @@ tie p $stripe_x 0.35 [expr {$stripe_x + 0.3}] [expr {[row_y MIN_out_low] + 0.5}]
 rect nwell [expr {$stripe_x - 0.3}] $well_y [expr {$level_x + 2.95}] $well_top
 tie n $stripe_x [expr {$well_y + 0.35}] [expr {$stripe_x + 0.3}] [expr {$well_top - 0.4}]
 
-# The well takes VDD from the switch column's rail, in the free band above the third switch row
-set vdd_y [expr {$switch_y + 2 * $array_pitch + 1.4}]
+# The well takes VDD from the switch column's rail, above the third switch row and between the jumpers
+# of MIP_out_high_b and MIP_out_high
+set vdd_y [expr {$switch_y + 2 * $array_pitch + 1.65}]
 via 1 [expr {$stripe_x + 0.15}] $vdd_y
 via 1 [expr {$vdd_switch + 0.25}] $vdd_y
 strap m2 [expr {$vdd_switch + 0.25}] $vdd_y [expr {$stripe_x + 0.15}] $vdd_y
