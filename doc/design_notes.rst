@@ -554,6 +554,11 @@ corners). Both switches are open in between, so nothing joins n1 and n2. On the 
 ran at tt (model_width 0.14 to 0.97 %), and the width deck at slow, tap 0.4 V gave 2.747, 5.498 and 10.997 mV
 against 2k steps of 0.687 mV, within 0.1 %.
 
+The old pair also raised the gain deck's figure on the extracted macro at fast, tap 0.2 V, to 78.1 dB on 6934dfa
+against 66.98 dB before the hysteresis units. With the levels it reads 66.95 dB. The planted fault
+``tests/faults/mirror_length.patch`` then gives 58.6 dB there, below the gain row's 60 dB, where on 6934dfa the deck
+found no fall of o2 and gave no figure.
+
 Hysteresis units in the drawn core
 ----------------------------------
 
@@ -562,14 +567,16 @@ now has 55 rows and three dummies at each end. Each hysteresis unit sits next to
 side, so every hysteresis group has its centroid at the array's centre and lies about as far from it as group 3,
 whose codes set the step that the width deck measures in. The group switches join the switch column, and the sign
 switches of the DAC and of the hysteresis (MSIGN*, MHSIGN*, MYSIGN*) moved into a column of their own right beside
-n1 and n2. OUT's local inverter sits with them, and the HYS lines' inverters and dpantenna diodes join the others.
+n1 and n2. The break-before-make levels of OUT that drive MYSIGNN and MYSIGNP sit with them, and the HYS lines'
+inverters and dpantenna diodes join the others.
 The assembly brings HYS0 to HYS2 to the north edge like the TRIM lines, and returns OUT from the output buffer to
 the core on Metal3 below the core. The core grew from 91.62 x 103.60 um to 105.22 x 125.60 um, and the macro from
 118.94 x 167.10 um to 130.135 x 189.10 um.
 
-On the extracted macro at tt, vcm 0.2 (``signoff sim signoff/luzar.toml hysteresis``, 80 s) the deck gives a step
-of 0.790 mV, widths of 3.03, 6.22 and 12.09 mV for HYST 1 to 3, width errors of -4.3 to -1.5 % and a centre of
--0.26 mV, as the schematic does.
+On the extracted macro with the levels of OUT, at tt, vcm 0.2 (``signoff sim signoff/luzar.toml hysteresis``),
+the deck gives a step of 0.759 mV, widths of 3.00, 6.04 and 12.09 mV for HYST 1 to 3, width errors of -1.3 to
+-0.3 % and a centre of 0.02 mV. With the sign pair on OUT and out_b (6934dfa) it gave a step of 0.790 mV, widths
+of 3.03, 6.22 and 12.09 mV, width errors of -4.3 to -1.5 % and a centre of -0.26 mV.
 
 Shorter n1 and n2
 -----------------
@@ -583,25 +590,32 @@ capacitance is not in these capacitors, but the field poly of a gate is.
 
    * - Net
      - 873a2ab (fF)
-     - This layout (fF)
+     - 6934dfa (fF)
+     - Levels of OUT (fF)
    * - n1
      - 51.25
      - 23.05
+     - 23.07
    * - n2
      - 21.21
+     - 9.51
      - 9.51
    * - n1 to n2
      - 9.59
      - 2.44
+     - 2.44
    * - sum
      - 7.17
+     - 7.48
      - 7.48
    * - half_sum
      - 4.08
      - 5.53
+     - 5.50
    * - hsum
      -
      - 8.80
+     - 8.75
 
 The old mirror gates each had a contact strip along their 12 um length, 0.23 um from a tie stripe. In a trial
 extraction of the old core, taking out only the tie stripes between the mirror rows lowered n1 by 9.7 fF. Each
@@ -611,7 +625,8 @@ between the mirror rows are gone (the stripe along the sources and those below M
 with the diode straps taken out. The n1 and n2 tracks are 3 um apart, start at the sign switches, and end at the
 pair's straps, which sit near the lower end of each drain. The pair's and the mirror's drains take a single via
 where the strap lands instead of a via strip. sum, half_sum and hsum reach n1 or n2 through the sign switches, so
-they keep free slots beside them in the track bank.
+they keep free slots beside them in the track bank. The 6934dfa column is that commit's layout extracted against
+the schematic of its own time, with the sign pair on OUT and out_b.
 
 The delay (``signoff sim signoff/luzar.toml delay``, extracted macro) before and after:
 
@@ -620,17 +635,25 @@ The delay (``signoff sim signoff/luzar.toml delay``, extracted macro) before and
 
    * - Corner and tap
      - 873a2ab, rise / fall (ns)
-     - This layout, rise / fall (ns)
+     - 6934dfa, rise / fall (ns)
+     - Levels of OUT, rise / fall (ns)
    * - slow, 0.4 V
      - 191.67 / 207.63
      - 195.93 / 187.31
+     - 199.86 / 188.26
    * - tt, 0.2 V
      - 169.65 / 132.96
      - 172.97 / 124.25
+     - 176.16 / 125.37
 
 The hysteresis parts themselves slow the rising edge. On the schematic the delay at tt, tap 0.2 V went from
 129.13 to 135.74 ns (rise) with them, and at slow, tap 0.4 V from 141.04 to 149.06 ns. Before each rising edge OUT
 is low, and hsum then hangs on n2 through MYSIGNP.
+
+The levels of OUT add to the rising delay on the schematic as well, 4.55 ns at tt, tap 0.2 V (140.29 against
+135.74 ns) and 5.64 ns at slow, tap 0.4 V (154.70 against 149.06 ns), against the sign pair on OUT and out_b. On
+the extracted macro the rise grows by 3.19 and 3.93 ns over 6934dfa, so the increase comes with the schematic, and
+the layout takes a little of it back with 1.2 fF less wiring on OUT.
 
 OUT loaded by its own feedback
 ------------------------------
@@ -638,17 +661,20 @@ OUT loaded by its own feedback
 The first layout with the hysteresis took OUT back to the core through the channel over it, beside vbp2, and down
 to a track in the bank that ran 58 um beside out_b. The output buffer's 0.15/4 um PMOS then drove 32 fF of
 wiring on OUT in the macro, and the rising delay at slow, tap 0.4 V was 214 ns. With 15 fF added to the bench's load, the schematic's
-rising delay at tt grows by 7.3 ns. OUT now comes in below the core to a port at the foot of a short track beside
-the sign switches, and OUT's local inverter sits there too. The core now holds 4.5 fF of OUT wiring and the
-macro 21.8 fF.
+rising delay at tt grows by 7.3 ns. OUT now comes in below the core to a port at the foot of a short track above
+the sign switches. On 6934dfa OUT's local inverter sat there, and the core held 4.5 fF of OUT wiring and the macro
+21.8 fF. The levels of OUT put their four gates on OUT in consecutive rows under a 6.4 um track, each on a via 2
+straight over its via 1, and the core now holds 2.9 fF of OUT wiring and the macro 20.5 fF (extractions of
+``luzar_core`` and ``luzar_analog``).
 
 Ant.b on OUT's local inverter
 -----------------------------
 
 OUT has no antenna diode, because the output buffer's drains are on it in the macro. In the core alone the kit's
 deck flagged MIN_out (cumulative ratio 215.6 against 200), whose 17 um Metal2 gate jumper crossed the bank to the
-OUT track. With the inverter beside the sign switches the jumper is 4 um long, and the core's worst unprotected
-ratio is 52.7.
+OUT track. With the inverter beside the sign switches the jumper was 4 um long, and the core's worst unprotected
+ratio was 52.7. The levels of OUT have no gate jumper on OUT and about 1 um2 of gate on it, and the core's worst
+unprotected ratio is now 4.1.
 
 Metal2 at the mirror's gate contacts
 ------------------------------------
@@ -660,8 +686,30 @@ The pad is now 0.5 um tall, and each diode joins its drain to its own gate conta
 Supply bench at the trip point
 ------------------------------
 
-The supply row of ``luzar_analog`` gives no value: after the fine DC sweep, the transient at the trip voltage
-starts with OUT high (1.157 V), and the deck reports that OUT left the trip point. The schematic macro does the
-same (``signoff sim signoff/luzar.toml supply --corner tt --schematic``), so it comes with the sign pair of
-9433e78 and not with the layout. The settled states give 7.99 and 9.54 uA on the extracted macro. The bench is not
-changed on this branch.
+On 6934dfa the supply row of ``luzar_analog`` gave no value: after the fine DC sweep, the transient at the trip
+voltage started with OUT high (1.157 V), and the deck reported that OUT left the trip point. The schematic macro did
+the same (``signoff sim signoff/luzar.toml supply --corner tt --schematic``), so it came with the sign pair of
+9433e78 and not with the layout.
+
+With the levels of OUT the transient holds OUT at 0.585 V, and the deck gives all its figures on the extracted
+macro (``signoff run signoff/luzar_analog.toml``, tt): 7.99 and 9.54 uA in the settled states, which the row
+bounds, and 12.04 uA at the trip point, with 13.04 uA in the load inverter. Note that the trip-point current is
+above the row's 12 uA, which applies to the settled states only. The bench is not changed.
+
+out_high_b beside OUT's track
+-----------------------------
+
+The levels of OUT sit above the sign switches, 0.9 um west of them so that the 2 um gates end clear of n1. NMOS
+rows on a substrate tie stripe and PMOS rows in a well above them hold, bottom to top, MIN_out_high,
+MIN_out_high_b, MIN_out_low, MIP_out_low, MIP_out_high_b and MIP_out_high, so that the four gates on OUT are in
+consecutive rows under OUT's track.
+
+The first layout gave out_high_b a Metal3 track of its own 1.3 um east of OUT's, which put it 1.9 um from n1. The
+extraction of ``luzar_core`` showed 0.26 fF from out_high_b to n1, and n1 at 23.13 fF against 23.05 fF on
+6934dfa. A trial with that track 0.4 um further west took only 0.05 fF off. out_high_b now takes the free slot in
+the bank, 6.4 um from n1, and n1 reads 23.07 fF. The nearest switching line to n1 is then OUT's track, 3.1 um
+away, with 0.11 fF.
+
+In the first try of that move the jumper of MIP_out_high_b, which now runs west, touched the well's VDD strap, and
+LVS found out_high_b on VDD. The strap now runs 0.25 um higher, between the jumpers of MIP_out_high_b and
+MIP_out_high.
