@@ -186,12 +186,14 @@ foreach setting 1 2 3 4 5
       break
     end
 
-    * Supply current, VREF and IBIAS included, at the ends of the path, where OUT is low and high
+    * Supply current, VREF and IBIAS included, at the far end of the path (OUT high) and where it ends back
+    * at the low end (OUT low). The first point is not used, because when it comes from ngspice's transient
+    * fallback its branch currents still hold what is charging (11.3 against 7.1 uA once, slow at 85 C).
     if $phase = 2 & $setting > 2
       let idd = -(i(vdd) + i(vref) + i(vbias))*1e6
       let idd_low = -1
       let idd_high = -1
-      meas dc idd_low find idd at=0
+      meas dc idd_low find idd at=$last_value
       meas dc idd_high find idd at=$top_value
       if idd_low <= 0 | idd_high <= 0
         echo error: supply current measures failed at setting $setting
