@@ -4,9 +4,9 @@ if (!exists("data")) data = 'build/datasheet'
 if (!exists("out")) out = 'doc'
 file(name) = sprintf("%s/%s", data, name)
 
-set terminal pngcairo size 640,400 font "DejaVu Sans,9" noenhanced
+set terminal pngcairo size 720,400 font "DejaVu Sans,9" noenhanced
 set grid lc rgb "#dddddd"
-set key top left samplen 2 spacing 1.1
+set key outside right top samplen 2 spacing 1.1
 corners = "tt slow fast"
 colour(i) = word("#1f77b4 #d62728 #2ca02c", i)
 
