@@ -9,6 +9,7 @@ wake-on-event path of a wearable ECG patch, where it runs continuously from abou
 The comparator is a continuous-time, two-stage open-loop design with a CMOS output inverter. Its input offset is
 trimmed once in production at 27 C by an on-chip successive-approximation pass with both inputs on the selected
 tap. The 6-bit signed code is kept in the trim register and can be read out and loaded again after a reset.
+A hysteresis of about 3, 6 or 12 mV, centred on the trimmed threshold, can be selected with HYST[1:0].
 The main figures of the sign-off run (CI runs of commits e739ba7 and 65186a5, extracted macro) are:
 
 - Offset after trim at 27 C: -0.39 to +0.39 mV over the three corners (extracted macro, mismatch samples).
@@ -27,8 +28,8 @@ Block diagram
     VIN ----------------------------------------> run switch --+------------> inp --+        ^                       |
                                                                                              |                       |
     IBIAS --> bias mirror --> tail and DAC reference, second stage bias --> trim DAC -------+                       |
-                                                                              ^ TRIM[5:0], HALF                     |
-    CLK RST_N START LOAD CODE[5:0] TAP[2:0] --> trim logic --> SEL, CAL, TRIM, HALF <-------------------------------+
+                                                                   ^ TRIM[5:0], HALF, HYS[2:0], OUT ---------------+
+    CLK RST_N START LOAD CODE[5:0] TAP[2:0] HYST[1:0] --> trim logic --> SEL, CAL, TRIM, HALF, HYS <----------------+
 
 The macro contains five analog blocks and the trim logic:
 
@@ -36,9 +37,10 @@ The macro contains five analog blocks and the trim logic:
 - A ladder of 21 rppd units fed from VREF, with eight taps, the tap switches and the CAL and run switches.
 - The comparator, a PMOS pair with a mirror load followed by a common-source stage.
 - A 6-bit signed current DAC, whose unit is the tail current divided by 128, so the trim step depends only on
-  device ratios.
+  device ratios. Eight more units of the same size are the hysteresis, steered by OUT to the side that holds the
+  present decision.
 - An output inverter with long channels, which bounds its own crowbar current.
-- The trim logic, which makes the pass, holds the code and decodes TAP.
+- The trim logic, which makes the pass, holds the code, and decodes TAP and HYST.
 
 Pins
 ----
@@ -65,6 +67,10 @@ Pins
    * - TAP[2:0]
      - in
      - threshold 0.2 V + TAP x 28.57 mV (with VREF at 0.6 V); followed whenever no pass runs, held during a pass
+   * - HYST[1:0]
+     - in
+     - hysteresis of 0, 2, 4 or 8 trim steps either side of the threshold (width about 0, 3, 6 or 12 mV); off
+       during a pass, followed again from DONE
    * - CLK
      - in
      - trim clock, needed only for a pass, a LOAD and the synchroniser
@@ -135,7 +141,7 @@ Operating conditions
      -
      - C
    * - Wait from VDD and IBIAS up to START
-     - 30
+     - 40
      -
      -
      - us
@@ -145,27 +151,36 @@ capacitors wcs, IBIAS 0.9 uA) and fast (ff devices, 1.32 V, 85 C, bcs, IBIAS 1.1
 configuration.
 
 The slowest node at power-up is the DAC reference, because one tail unit (about 125 nA) charges the gates of the
-45 DAC units. In the power-up bench (``bench/wake_settle.sp``, run DS below, extracted macro) VDD, VREF and IBIAS
-ramp together from zero over 1 us at 27 C, and the reference comes within 1 mV of its final value 21.0 us after
-the start of the ramp at tt (0.211 V) and 23.2 us at slow (0.234 V). A pass started earlier takes its first
-magnitude decisions while the units carry only part of their current, and can keep a bit wrongly. START must
-therefore wait at least 30 us after VDD and IBIAS are up. The trim logic does not enforce this wait.
+55 units of the DAC and the hysteresis. In the power-up bench (``bench/wake_settle.sp``, extracted macro) VDD, VREF
+and IBIAS ramp together from zero over 1 us at 27 C, and the reference comes within 1 mV of its final value 25.8 us
+after the start of the ramp at tt (0.211 V) and 28.4 us at slow (0.234 V), from the bench alone (``signoff sim`` of
+the datasheet configuration at tt and slow, commit cdfd9c2). Before the hysteresis units were added it took 21.0
+and 23.2 us (run DS). A pass started earlier takes its first magnitude decisions while the units carry only part
+of their current, and can keep a bit wrongly. START must therefore wait at least 40 us after VDD and IBIAS are up. The trim logic does not enforce this wait.
 
 Normal operation
 ----------------
 
 After power-up RST_N is asserted, which clears the code to 0 and selects TAP. The production code is then
 restored with LOAD and CODE[5:0], or found by a trim pass. TAP can change at any time outside a pass, and SEL
-follows it without a clock. OUT follows VIN about the selected threshold with the delays given below. The macro
-has no hysteresis, so a slow VIN that rests within a fraction of a millivolt of the threshold leaves OUT and the
-output inverter near mid-supply, where the macro draws its trip-point current and the cell that OUT drives its own
-crowbar current (see the supply curve).
+follows it without a clock. OUT follows VIN about the selected threshold with the delays given below.
+
+With HYST at 0 the macro has no hysteresis, so a slow VIN that rests within a fraction of a millivolt of the
+threshold leaves OUT and the output inverter near mid-supply, where the macro draws its trip-point current and the
+cell that OUT drives its own crowbar current (see the supply curve). HYST[1:0] at 1, 2 or 3 switches in 2, 4 or 8
+units of the trim DAC on the side that holds the present decision. With OUT low they raise the rising trip point
+by k trim steps, and with OUT high they lower the falling trip point by as much, so the width between the two is
+2k steps, centred on the trimmed threshold. The units are copies of the trim units, so the width tracks the trim
+step over process and supply, and grows with temperature as the step does (about 16 % from 27 to 85 C). HYST can
+change at any time, and the logic decodes it without a clock.
 
 Trim procedure
 --------------
 
 The pass is made once at 27 C, with VIN free, TAP set to the threshold that the part will use, and CLK running.
-START sampled high begins the pass and asserts CAL, which puts both comparator inputs on the tap. The logic then
+START sampled high begins the pass and asserts CAL, which puts both comparator inputs on the tap. CAL also switches
+the hysteresis off whatever HYST is, so the pass measures the offset alone, and HYST takes effect again with DONE.
+The logic then
 takes one sign decision and five magnitude decisions, eight clocks each. During the magnitude decisions a half unit
 is steered against the magnitude units, so the pass rounds to the code of least offset instead of truncating.
 
@@ -238,6 +253,10 @@ follows:
 - RL: the ladder part of ``make datasheet-runs`` on commit 7210590 (configuration
   ``build/datasheet/luzar_ladder_datasheet.toml``, written by ``tools/datasheet.tcl``), outside CI. It runs the
   tap bench ``bench/ladder_taps.sp`` on the extracted ladder alone, with VIN at VSS and CAL low.
+- HD: the hysteresis part of ``make datasheet-runs`` on commit 50917c9 (configuration
+  ``build/datasheet/luzar_hysteresis_datasheet.toml``, written by ``tools/datasheet.tcl``), outside CI. It runs the
+  width deck ``bench/hysteresis.sp`` at the process and supply of each corner, at 0, 27 and 85 C, tap 0.2 V, without
+  mismatch.
 - X: ``make crossings`` on commit 8601609, at six crossings of process, supply, temperature and passives, outside CI.
 - Model: the real-number model (``model/luzar_comp.sv``) and its records under ``build/records/``.
 
@@ -343,6 +362,48 @@ follows:
      - 1090
      - ns
      - DS
+   * - Hysteresis width, HYST 1
+     - rising less falling trip point, tap 0.2 V, 27 C
+     - 2.91
+     - 2.95
+     - 2.96
+     - mV
+     - HD
+   * - Hysteresis width, HYST 2
+     - as above
+     - 5.86
+     - 5.98
+     - 6.02
+     - mV
+     - HD
+   * - Hysteresis width, HYST 3
+     - as above
+     - 11.85
+     - 12.03
+     - 12.17
+     - mV
+     - HD
+   * - Hysteresis width against 2k trim steps
+     - HYST 1 to 3, taps 0.2 and 0.4 V, step of the same corner
+     - @CI:hysteresis_width:min@
+     -
+     - @CI:hysteresis_width:max@
+     - %
+     - CI row hysteresis_width
+   * - Centre of the trip points after trim
+     - HYST 3, pass and measurement at 27 C, tap 0.2 V, slow and fast
+     - @CI:hysteresis_centre:min@
+     -
+     - @CI:hysteresis_centre:max@
+     - mV
+     - CI row hysteresis_centre, 10 samples per corner
+   * - Delay at HYST 3, 10 mV past each trip point
+     - both edges, taps 0.2 and 0.4 V
+     -
+     -
+     - @CI:delay_hysteresis:max@
+     - ns
+     - CI row delay_hysteresis
    * - Supply current, OUT low
      - VDD, VREF and IBIAS together, tap 0.2 V, tt
      -
@@ -372,12 +433,12 @@ follows:
      - uA
      - DS and CI (load_trip_ua)
    * - Logic input leakage
-     - larger of all sixteen logic inputs high and fifteen low, each corner
-     - 0.06
-     - 0.46
-     - 4.54
+     - larger of all nineteen logic inputs high and eighteen low, each corner
+     - @CI:input_leakage:slow@
+     - @CI:input_leakage:tt@
+     - @CI:input_leakage:fast@
      - nA
-     - CI row input_leakage of ``luzar_analog.toml``, commit 65186a5
+     - CI row input_leakage of ``luzar_analog.toml``
    * - CLK during a trim pass
      - slow corner
      -
@@ -520,17 +581,109 @@ at each corner, tap 0.2 V, run DS, extracted macro. This figure is not a sign-of
 the trimmed offset moves by -0.35 to +0.15 mV, and it stays within -0.71 to +0.50 mV, with the largest moves at
 85 C.
 
+Hysteresis against temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: luzar_hysteresis_temperature.png
+
+Width between the rising and falling trip points at each HYST setting, from up and down DC sweeps of VIN in 50 uV
+steps across each trip point, at trim code 0 and tap 0.2 V, with the process and supply of each corner at 0, 27 and
+85 C. A trip point is taken where OUT has left its rail by a tenth of the supply. Bench ``bench/hysteresis.sp``, run
+HD, extracted macro, no mismatch. The width follows the trim step, which grows with temperature: from 27 to 85 C by
+15 to 16 % at every corner and setting.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 20 20 20
+
+   * - Corner
+     - Temperature (C)
+     - HYST 1 (mV)
+     - HYST 2 (mV)
+     - HYST 3 (mV)
+   * - tt
+     - 0
+     - 2.75
+     - 5.57
+     - 11.20
+   * - tt
+     - 27
+     - 2.95
+     - 5.98
+     - 12.03
+   * - tt
+     - 85
+     - 3.41
+     - 6.90
+     - 13.91
+   * - slow
+     - 0
+     - 2.71
+     - 5.46
+     - 10.95
+   * - slow
+     - 27
+     - 2.91
+     - 5.86
+     - 11.85
+   * - slow
+     - 85
+     - 3.40
+     - 6.81
+     - 13.70
+   * - fast
+     - 0
+     - 2.76
+     - 5.61
+     - 11.33
+   * - fast
+     - 27
+     - 2.96
+     - 6.02
+     - 12.17
+   * - fast
+     - 85
+     - 3.38
+     - 6.93
+     - 14.02
+
+The supply current at 27 C in each setting, OUT low / OUT high, in uA, from the same runs (VDD, VREF and IBIAS
+together, VIN 25 mV from the tap). The idle hysteresis units are dumped to VDD like the DAC's, so the current hardly
+depends on the setting. The units that are switched in draw from the first stage's side instead of VDD, which
+takes about 0.12 uA off the total from HYST 1 to HYST 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - HYST 1
+     - HYST 2
+     - HYST 3
+   * - tt
+     - 7.96 / 9.50
+     - 7.91 / 9.46
+     - 7.84 / 9.39
+   * - slow
+     - 7.07 / 8.44
+     - 7.04 / 8.41
+     - 6.98 / 8.35
+   * - fast
+     - 8.89 / 10.62
+     - 8.85 / 10.57
+     - 8.77 / 10.49
+
 Layout
 ~~~~~~
 
 .. image:: luzar_analog_layout.png
 
-The analog macro luzar_analog is 118.94 by 167.10 um (19,875 um2), with its lower-left corner at the origin, and
+The analog macro luzar_analog is 130.14 by 189.10 um (24,609 um2), with its lower-left corner at the origin, and
 draws on Metal1 to Metal4. It is delivered as GDS and a LEF abstract (CLASS BLOCK, everything but the pins an
 obstruction on Metal1 to Metal4, and Metal5, TopMetal1 and TopMetal2 obstructed over the whole outline), both
 written by Magic from ``layout/luzar_analog.tcl``. Two 2 um supply rings run around the
 cell, VDD outside VSS. The trim logic is a block of its own (below), which drives SEL[7:0], CAL, TRIM[5:0] and
-HALF of this macro and reads OUT. Every pin of the macro is on the north edge and reaches it on the layer given.
+HALF and HYS[2:0] of this macro and reads OUT. Every pin of the macro is on the north edge and reaches it on the layer given.
 
 .. list-table::
    :header-rows: 1
@@ -584,42 +737,49 @@ HALF of this macro and reads OUT. Every pin of the macro is on the north edge an
      - trim code
      - 0.254
      - 0.2025
-   * - TRIM5
-     - Metal4
-     - 71.40
-     - trim code, sign
-     - 0.404
-     - 0.2025
    * - HALF
      - Metal4
-     - 72.60
+     - 71.40
      - half unit
      - 0.254
      - 0.2025
+   * - HYS0 to HYS2
+     - Metal4
+     - 72.60 to 75.00, 1.2 um pitch
+     - hysteresis groups of 2, 2 and 4 units, from the logic
+     - 0.254
+     - 0.2025
+   * - TRIM5
+     - Metal4
+     - 78.00
+     - trim code, sign
+     - 0.404
+     - 0.2025
    * - IBIAS
      - Metal4
-     - 91.04
+     - 102.24
      - bias current
      - 48.0
      - 0.340
    * - OUT
      - Metal4
-     - 111.135
-     - output
-     -
+     - 122.335
+     - output, also the hysteresis sign inside the macro
+     - 0.990
      - 0.201
    * - VDD
      - Metal3
-     - 1.73 to 117.21
+     - 1.73 to 128.41
      - supply, the VDD ring's north side
      -
      -
 
 The gate and diffusion areas are the LEF's ANTENNAGATEAREA and ANTENNADIFFAREA of each pin (``make layout`` on
-commit 7210590, read by ``tools/lef_pins.tcl``). Each diffusion of 0.2025 um2 is a kit antenna diode.
+commit 50917c9, read by ``tools/lef_pins.tcl``). Each diffusion of 0.2025 um2 is a kit antenna diode. OUT's gate
+area is that of the core's three inverters that make the hysteresis sign levels from it.
 
-Signal pins are 0.3 um wide. The VSS ring also reaches the north edge on its east side (x 113.94 to 115.94), held
-in the LEF as an obstruction. Inside, the core (comparator and trim DAC, 91.6 by 103.6 um) sits at the south, the
+Signal pins are 0.3 um wide. The VSS ring also reaches the north edge on its east side (x 125.135 to 127.135), held
+in the LEF as an obstruction. Inside, the core (comparator and trim DAC, 105.2 by 125.6 um) sits at the south, the
 ladder north-west of it, the bias mirror north of the core's tail row and the output inverter east of the core
 beside the o2 line. The plot shows Activ, GatPoly, the poly resistor bodies, pSD, NWell and Metal1 to Metal4,
 drawn from the GDS by ``layout/luzar_plot.tcl``.

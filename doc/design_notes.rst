@@ -728,3 +728,14 @@ away, with 0.11 fF.
 In the first try of that move the jumper of MIP_out_high_b, which now runs west, touched the well's VDD strap, and
 LVS found out_high_b on VDD. The strap now runs 0.25 um higher, between the jumpers of MIP_out_high_b and
 MIP_out_high.
+
+Trip-point current of the levels of OUT
+---------------------------------------
+
+The supply bench's current at the trip point rose from 9.78 uA (CI run of 4a9604b) to 12.04 uA with the levels of
+OUT. The trip point holds OUT at 0.585 V, where the two long weak devices of the levels conduct against their wide
+partners: the three inverters draw 2.12 uA from VDD there (scratch DC run of the inverters alone, tt, OUT at
+0.585 V). The settled states, which the supply row bounds, do not change, and with HYST 1 to 3 OUT does not rest at
+mid-supply. Longer weak devices would draw less, but each um of length adds about 0.15 um2 of gate on OUT, which
+the output inverter's 0.15 um PMOS must charge, so we keep L of 2 um and give the trip-point figure for
+information.

@@ -23,8 +23,8 @@ VREF --> ladder (21 rppd units, 8 taps) --> tap switches --> tap -----------+---
 VIN ------------------------------------------------------> run switch ----+-------------> inp --+   ^ n1, n2                 |
                                                                                                      |                        |
 IBIAS --> bias mirror --> vbp (tail, DAC reference), vbp2 (second stage) --------------> trim DAC --+                        |
-                                                                                ^ TRIM[5:0], HALF                            |
-CLK RST_N START LOAD CODE[5:0] TAP[2:0] --> trim logic --> SEL[7:0], CAL, TRIM[5:0], HALF <--- OUT --------------------------+
+                                                                    ^ TRIM[5:0], HALF, HYS[2:0]; OUT ------------------------+
+CLK RST_N START LOAD CODE[5:0] TAP[2:0] HYST[1:0] --> trim logic --> SEL[7:0], CAL, TRIM[5:0], HALF, HYS[2:0] <--- OUT ------+
 ```
 
 | Cell | View | Contents |
@@ -32,11 +32,11 @@ CLK RST_N START LOAD CODE[5:0] TAP[2:0] --> trim logic --> SEL[7:0], CAL, TRIM[5
 | luzar_bias | xschem/luzar_bias.sch, layout/luzar_bias.tcl | IBIAS into an NMOS diode, two NMOS copies into the PMOS diodes of vbp and vbp2, dummies as drawn |
 | luzar_ladder | xschem/luzar_ladder.sch, layout/luzar_ladder.tcl | 21 rppd units and two dummy strips, tap transmission gates, CAL and run switches |
 | luzar_comp | xschem/luzar_comp.sch | PMOS pair (ABBA fingers) in its own well, mirror load (ABBA fingers), tail from vbp, second stage with its source from vbp2, dummies as drawn |
-| luzar_trimdac | xschem/luzar_trimdac.sch | 31 NMOS units with dummies on the reference gate, a half unit, bit switches and a sign pair (typed by xschem/luzar_trimdac.tcl) |
+| luzar_trimdac | xschem/luzar_trimdac.sch | 31 NMOS units with dummies on the reference gate, a half unit, bit switches and a sign pair; 8 hysteresis units in groups of 2, 2 and 4 with their switches and a sign pair driven by break-before-make levels of OUT (typed by xschem/luzar_trimdac.tcl) |
 | luzar_outbuf | xschem/luzar_outbuf.sch, layout/luzar_outbuf.tcl | one long-channel CMOS inverter |
 | luzar_core | netlist/luzar_core.spice, layout/luzar_core.tcl | comparator and trim DAC, drawn in Magic from the kit's device generators |
 | luzar_analog | netlist/luzar_analog.spice, layout/luzar_analog.tcl | bias, ladder, core and inverter, assembled with straps, supply rings and a LEF abstract |
-| luzar_trim | rtl/luzar_trim.sv | sign then five magnitude decisions, eight clocks each, synchroniser, trim register, tap decoder |
+| luzar_trim | rtl/luzar_trim.sv | sign then five magnitude decisions, eight clocks each, synchroniser, trim register, tap decoder, HYST decoder held off while CAL is high |
 | luzar | netlist/luzar.spice | luzar_analog with the logic in ngspice's d_cosim, kit buffers on every logic line |
 | luzar_comp (model) | model/luzar_comp.sv | real-number model of the comparator, trim DAC and inverter, for the logic bench and the long records |
 
@@ -49,6 +49,7 @@ CLK RST_N START LOAD CODE[5:0] TAP[2:0] --> trim logic --> SEL[7:0], CAL, TRIM[5
 | VREF | analog in | 0.6 V ladder reference, 2 uA |
 | IBIAS | analog in | 1 uA sunk by the bias mirror |
 | TAP[2:0] | in | threshold 0.2 V + TAP x 28.57 mV; followed whenever no pass runs, held during a pass |
+| HYST[1:0] | in | hysteresis of 0, 2, 4 or 8 trim steps either side of the threshold (about 0, 3, 6 or 12 mV wide); off during a pass |
 | CLK, RST_N | in | trim clock (1 MHz), asynchronous reset to code 0 |
 | START | in | one trim pass of 50 clocks with CAL high until DONE; ignored while a pass runs |
 | LOAD, CODE[5:0] | in | loads a stored code; ignored while a pass runs |
@@ -60,8 +61,8 @@ CLK RST_N START LOAD CODE[5:0] TAP[2:0] --> trim logic --> SEL[7:0], CAL, TRIM[5
 ![luzar_analog](doc/luzar_analog_layout.png)
 
 The analog macro luzar_analog is assembled by `layout/luzar_analog.tcl` from the four drawn leaves (`make layout`,
-written to build/layout/luzar_analog.gds with its LEF abstract build/layout/luzar_analog.lef). It is 118.94 by
-167.10 um (19,875 um2). The core sits at the south. The ladder is placed north-west of it and the bias mirror north
+written to build/layout/luzar_analog.gds with its LEF abstract build/layout/luzar_analog.lef). It is 130.14 by
+189.10 um (24,609 um2). The core sits at the south. The ladder is placed north-west of it and the bias mirror north
 of the core's tail row, both turned so that their pads face the core, and the output inverter sits east of the core
 beside the top of the o2 line. The script reads each leaf's bounding box and port labels from its GDS and computes
 the floorplan from them, so a leaf that grows or gains a port needs only its new straps. The straps are written out
@@ -76,25 +77,28 @@ Every pin is on the north edge, in the LEF as below (x of the pin's centre, from
 
 | Pin | Layer | x (um) | Pin | Layer | x (um) |
 |---|---|---|---|---|---|
-| VSS | Metal4 | 3.00 to 5.00 | VREF | Metal4 | 63.905 |
-| SEL1 | Metal4 | 14.905 | TRIM0 | Metal4 | 65.40 |
-| SEL3 | Metal4 | 19.902 | TRIM1 | Metal4 | 66.60 |
-| SEL5 | Metal4 | 24.905 | TRIM2 | Metal4 | 67.80 |
-| SEL7 | Metal4 | 29.905 | TRIM3 | Metal4 | 69.00 |
-| SEL0 | Metal4 | 34.905 | TRIM4 | Metal4 | 70.20 |
-| SEL2 | Metal4 | 39.905 | TRIM5 | Metal4 | 71.40 |
-| SEL4 | Metal4 | 44.905 | HALF | Metal4 | 72.60 |
-| SEL6 | Metal4 | 49.905 | IBIAS | Metal4 | 91.04 |
-| CAL | Metal4 | 56.405 | OUT | Metal4 | 111.135 |
-| VIN | Metal4 | 58.605 | VDD | Metal3 | 1.73 to 117.21 |
+| VSS | Metal4 | 3.00 to 5.00 | TRIM2 | Metal4 | 67.80 |
+| SEL1 | Metal4 | 14.905 | TRIM3 | Metal4 | 69.00 |
+| SEL3 | Metal4 | 19.902 | TRIM4 | Metal4 | 70.20 |
+| SEL5 | Metal4 | 24.905 | HALF | Metal4 | 71.40 |
+| SEL7 | Metal4 | 29.905 | HYS0 | Metal4 | 72.60 |
+| SEL0 | Metal4 | 34.905 | HYS1 | Metal4 | 73.80 |
+| SEL2 | Metal4 | 39.905 | HYS2 | Metal4 | 75.00 |
+| SEL4 | Metal4 | 44.905 | TRIM5 | Metal4 | 78.00 |
+| SEL6 | Metal4 | 49.905 | IBIAS | Metal4 | 102.24 |
+| CAL | Metal4 | 56.405 | OUT | Metal4 | 122.335 |
+| VIN | Metal4 | 58.605 | VDD | Metal3 | 1.73 to 128.41 |
+| VREF | Metal4 | 63.905 | | | |
+| TRIM0 | Metal4 | 65.40 | | | |
+| TRIM1 | Metal4 | 66.60 | | | |
 
 Signal pins are 0.3 um wide. The VSS pin is the VSS ring's west side, carried on Metal4 across the VDD ring, and
-the VDD pin is the VDD ring's north side. The VSS ring also reaches the north edge on its east side (x 113.94 to
-115.94), which the LEF holds as an obstruction.
+the VDD pin is the VDD ring's north side. The VSS ring also reaches the north edge on its east side (x 125.135 to
+127.135), which the LEF holds as an obstruction.
 
 | Leaf | Script | Size (um) | Drawn as |
 |---|---|---|---|
-| luzar_core | layout/luzar_core.tcl | 91.62 x 103.60 | comparator and trim DAC (below) |
+| luzar_core | layout/luzar_core.tcl | 105.22 x 125.60 | comparator and trim DAC (below) |
 | luzar_ladder | layout/luzar_ladder.tcl | 58.00 x 46.50 | 21 rppd strips at one pitch with a dummy strip at each end, series links at alternate ends, one identical switch column per tap, the CAL and run switches |
 | luzar_bias | layout/luzar_bias.tcl | 25.03 x 45.40 | the NMOS diode between its two copies (D M2 M1 M2B D) on the VSS rail, the vbp and vbp2 PMOS diodes as tail units in two columns with a dummy at each end, in one well |
 | luzar_outbuf | layout/luzar_outbuf.tcl | 6.00 x 4.75 | the inverter between its rails, with its ties |
@@ -107,10 +111,11 @@ the VDD pin is the VDD ring's north side. The VSS ring also reaches the north ed
 ![luzar_core](doc/luzar_core_layout.png)
 
 The comparator and the trim DAC are drawn together as luzar_core by `layout/luzar_core.tcl`, a Magic script that
-places the kit's own devices. The cell is 91.6 by 103.6 um.
-From west to east it holds the DAC's 45 units of W 1 um, L 40 um in one column with a p+ tie stripe beside every
-unit, the bit and sign switches with the local inverters, the input pair above the mirror and M6, and the tail row
-above the M7 units. The pair and the mirror are ABBA with a dummy at each end, the DAC reference copy sits in the
+places the kit's own devices. The cell is 105.2 by 125.6 um.
+From west to east it holds the DAC's 55 units of W 1 um, L 40 um (trim units, hysteresis units, reference diodes and
+dummies) in one column with a p+ tie stripe beside every unit, the bit and group switches with the local inverters,
+the sign switches of the trim and of the hysteresis beside n1 and n2 with the levels of OUT above them, the input
+pair above the mirror and M6, and the tail row above the M7 units. The pair and the mirror are ABBA with a dummy at each end, the DAC reference copy sits in the
 middle of the 16 tail units, and the DAC units follow the common-centroid sequence named in the script. The pair
 has a well of its own tied to its common source.
 
@@ -136,7 +141,7 @@ runs the kit's KLayout antenna deck (its own runner, at the kit's limits) on the
 and diodes that fail a rule (row antenna, held at 0). A second run of the same deck with the Ant.b and Ant.e ratios
 set to 0 lists every gate with its cumulative ratio, so that the worst ratio against its limit is printed (stretch
 row antenna_ratio), and the deck's gates must equal the transistors of the extracted netlist. Every macro input
-that reaches a gate (TRIM[5:0], HALF, SEL[7:0] and CAL) carries a kit antenna diode beside its gates.
+that reaches a gate (TRIM[5:0], HALF, HYS[2:0], SEL[7:0] and CAL) carries a kit antenna diode beside its gates.
 
 ## Results
 
