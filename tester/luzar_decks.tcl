@@ -263,18 +263,23 @@ proc luzar::trip_lines {code guess setup} {
     return $lines
 }
 
-proc luzar::offset_deck {setup title guesses} {
+# Title, macro with its controls, bench elements and VIN 50 mV below the tap, up to .control.
+proc luzar::analog_deck_head {setup title} {
     set tap [dict get $setup tap]
-    set lines [list \
+    return [list \
         $title \
         [luzar::includes $setup {netlist/luzar_analog.spice bench/luzar_controls.spice}] \
         {} {* DEVICE UNDER TEST} [luzar::analog_instance $tap] \
         {} [luzar::bench_elements] \
         "vsig sig 0 {vref*(7+$tap)/21-0.05}" \
-        {} .control \
+        {} .control]
+}
+
+proc luzar::offset_deck {setup title guesses} {
+    set lines [concat [luzar::analog_deck_head $setup $title] [list \
         op \
         {echo "vbp_ref = $&v(xdut.vbp)"} \
-        {echo "tap_ref = $&v(xdut.tap)"}]
+        {echo "tap_ref = $&v(xdut.tap)"}]]
     foreach {code guess} $guesses {
         lappend lines {*}[luzar::trip_lines $code $guess $setup]
     }
@@ -356,15 +361,9 @@ proc luzar::band_deck {setup title code} {
     set tap [dict get $setup tap]
     set vdd [dict get $setup vdd]
     set centre [luzar::tap_volts [dict get $setup vref] $tap]
-    set lines [list \
-        $title \
-        [luzar::includes $setup {netlist/luzar_analog.spice bench/luzar_controls.spice}] \
-        {} {* DEVICE UNDER TEST} [luzar::analog_instance $tap] \
-        {} [luzar::bench_elements] \
-        "vsig sig 0 {vref*(7+$tap)/21-0.05}" \
-        {} .control \
+    set lines [concat [luzar::analog_deck_head $setup $title] [list \
         {* A point past a trip point is solved again from nothing, where gmin stepping is slow.} \
-        "option gminsteps=0"]
+        "option gminsteps=0"]]
     foreach k {0 1 2} {
         lappend lines [format "alter v.xcontrols.vhys%d dc=%g" $k $vdd]
     }

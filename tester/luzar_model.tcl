@@ -647,6 +647,15 @@ proc luzar::width_error_pct {model transistor} {
 }
 
 # BENCH
+# One figure for each line, column by column, so that a row reads every line's value in turn.
+proc luzar::print_columns {lines columns} {
+    foreach {index name format} $columns {
+        foreach line $lines {
+            puts [format "%s = $format" $name [lindex $line $index]]
+        }
+    }
+}
+
 proc luzar::bench_model {} {
     variable limit_mv
     variable model_taps
@@ -721,15 +730,7 @@ proc luzar::bench_model {} {
         puts [format "tap%d_%s_transistor_ns = %.2f" $tap $edge $measured]
         puts [format "tap%d_%s_error_pct = %.2f" $tap $edge $error]
     }
-    foreach line $lines {
-        puts [format "model_tpd_ns = %.2f" [lindex $line 2]]
-    }
-    foreach line $lines {
-        puts [format "transistor_tpd_ns = %.2f" [lindex $line 3]]
-    }
-    foreach line $lines {
-        puts [format "delay_error_pct = %.2f" [lindex $line 4]]
-    }
+    luzar::print_columns $lines {2 model_tpd_ns %.2f 3 transistor_tpd_ns %.2f 4 delay_error_pct %.2f}
 
     foreach line $width_lines {
         lassign $line tap setting modelled measured error
@@ -737,15 +738,7 @@ proc luzar::bench_model {} {
         puts [format "tap%d_hyst%d_transistor_width_mv = %.3f" $tap $setting $measured]
         puts [format "tap%d_hyst%d_width_error_pct = %.2f" $tap $setting $error]
     }
-    foreach line $width_lines {
-        puts [format "model_width_mv = %.3f" [lindex $line 2]]
-    }
-    foreach line $width_lines {
-        puts [format "transistor_width_mv = %.3f" [lindex $line 3]]
-    }
-    foreach line $width_lines {
-        puts [format "width_error_pct = %.2f" [lindex $line 4]]
-    }
+    luzar::print_columns $width_lines {2 model_width_mv %.3f 3 transistor_width_mv %.3f 4 width_error_pct %.2f}
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -108,31 +108,37 @@ puts $channel [join $lines \n]
 close $channel
 puts "datasheet: [expr {[llength $rows] / 6}] rows at $corners corners in $output"
 
+# Blocks of the given headers from each text in turn, each followed by an empty line, and the one bench of
+# the given name.
+proc copy_blocks {texts headers bench} {
+    set lines {}
+    set found {}
+    foreach text $texts {
+        foreach block [blocks $text] {
+            set name [header $block]
+            if {$name in $headers} {
+                lappend lines $block ""
+            } elseif {$name eq {[[bench]]} && [string trim [value $block name] \"] eq $bench} {
+                lappend found $block
+            }
+        }
+    }
+    if {[llength $found] != 1} {
+        error "bench $bench is not in the configuration"
+    }
+    return [list $lines [lindex $found 0]]
+}
+
 # LADDER TAPS OVER MISMATCH
 # The extracted ladder alone, 30 samples at tt and slow, one row for each tap's signed error.
 set ladder_output [file join $root build datasheet luzar_ladder_datasheet.toml]
 set limits [read_text [file join $root signoff luzar_drawn.limits.toml]]
 set config [read_text [file join $root signoff luzar_ladder.toml]]
 set lines [config_head luzar_ladder_datasheet $limits]
-set found 0
-foreach block [concat [blocks $limits] [blocks $config]] {
-    switch -- [header $block] {
-        {[library]} - {[spice]} - {[[corner]]} {
-            lappend lines $block ""
-        }
-        {[[bench]]} {
-            if {[string trim [value $block name] \"] eq "taps"} {
-                set names [lmap tap {0 1 2 3 4 5 6 7} {format {"tap%d_error_mv"} $tap}]
-                regsub -line {^as_printed = \[(.*)\]$} $block "as_printed = \[\\1, [join $names {, }]\]" block
-                lappend lines $block ""
-                incr found
-            }
-        }
-    }
-}
-if {$found != 1} {
-    error "bench taps is not in signoff/luzar_ladder.toml"
-}
+lassign [copy_blocks [list $limits $config] {{[library]} {[spice]} {[[corner]]}} taps] kept block
+set names [lmap tap {0 1 2 3 4 5 6 7} {format {"tap%d_error_mv"} $tap}]
+regsub -line {^as_printed = \[(.*)\]$} $block "as_printed = \[\\1, [join $names {, }]\]" block
+lappend lines {*}$kept $block ""
 foreach tap {0 1 2 3 4 5 6 7} {
     lappend lines {[[spec]]} "name = \"tap${tap}_error\"" "figure = \"taps.tap${tap}_error_mv\"" \
         "min = -30" "max = 30" "unit = \"mV\"" "samples = 30" "corners = \[\"tt\", \"slow\"\]" ""
@@ -148,23 +154,9 @@ set hysteresis_output [file join $root build datasheet luzar_hysteresis_datashee
 set limits [read_text [file join $root signoff luzar.limits.toml]]
 set config [read_text [file join $root signoff luzar.toml]]
 set lines [config_head luzar_hysteresis_datasheet $limits]
-set found 0
-foreach block [concat [blocks $limits] [blocks $config]] {
-    switch -- [header $block] {
-        {[models]} - {[library]} - {[[cell]]} - {[spice]} - {[[corner]]} {
-            lappend lines $block ""
-        }
-        {[[bench]]} {
-            if {[string trim [value $block name] \"] eq "hysteresis"} {
-                lappend lines $block ""
-                incr found
-            }
-        }
-    }
-}
-if {$found != 1} {
-    error "bench hysteresis is not in signoff/luzar.toml"
-}
+lassign [copy_blocks [list $limits $config] {{[models]} {[library]} {[[cell]]} {[spice]} {[[corner]]}} hysteresis] \
+    kept block
+lappend lines {*}$kept $block ""
 set places {corners = ["tt", "slow", "fast"]
 at = {vcm = 0.2, temp = [0, 27, 85]}}
 foreach setting {1 2 3} {
