@@ -15,9 +15,11 @@ vbias bias_supply 0 {vdd}
 ibias bias_supply IBIAS {ibias}
 
 * INPUT
-* The DC sweeps set the source's DC value. The transient has edges of 5 ns at 0.5 us and 2.5 us.
-vsig signal 0 dc {vref*(7+floor((vcm-0.2)*35+0.5))/21}
-+ pwl(0 {vlow} 0.5u {vlow} 0.505u {vhigh} 2.5u {vhigh} 2.505u {vlow} 4.5u {vlow})
+* The DC sweeps move vsig, and the steps come from vstep, with edges of 5 ns at 0.5 us and 2.5 us. vstep is
+* 0 V at time 0, because a sweep point that ngspice solves by its transient fallback takes each source's value
+* at time 0: a single source with the steps in it put VIN at vlow for such a point, and a false crossing there.
+vsig signal step {vlow}
+vstep step 0 pwl(0 0 0.5u 0 0.505u {vhigh-vlow} 2.5u {vhigh-vlow} 2.505u 0 4.5u 0)
 rsource signal VIN 10k
 
 * CONTROLS AND LOAD

@@ -739,3 +739,18 @@ partners: the three inverters draw 2.12 uA from VDD there (scratch DC run of the
 mid-supply. Longer weak devices would draw less, but each um of length adds about 0.15 um2 of gate on OUT, which
 the output inverter's 0.15 um PMOS must charge, so we keep L of 2 um and give the trip-point figure for
 information.
+
+Hysteresis benches that failed in the first CI run
+--------------------------------------------------
+
+The clean-clone CI run of cdfd9c2 met every new row but two, which gave no value.
+
+- delay_hysteresis at tt, tap 0.2 V: the up sweep put the rising trip point 17.4 mV below the tap. The point just
+  below the fold did not converge from the one before, and ngspice's transient fallback solved it with each
+  source at its value at time 0, which for vsig was the low level of the step, so that point had VIN at 0.18 V and
+  the crossing was read between it and the next. The sweep and the steps now come from two sources in series, and
+  the step source is 0 V at time 0. The same run then gave trip points of +6.11 and -5.90 mV and delays of 261 and
+  134 ns (scratch run of the CI deck on its extracted netlist).
+- The model bench at fast: the model's ramp at HYST 3 ended with OUT low at the top hold and high at the end. With
+  the model's integration step at 100 ns it missed its rising trip point; at 1 to 50 ns it gives the same widths
+  (14.15 mV), so the width ramps now run at 10 ns.

@@ -13,7 +13,7 @@ namespace eval luzar {
     variable width_settings {1 2 3}
     variable width_margin_mv 1.5    ;# beyond the expected trip points, where one state only is left
     variable width_step_uv 50
-    variable width_dt_ns 100
+    variable width_dt_ns 10         ;# at 100 ns the model missed its rising trip at HYST 3, fast; 1 to 50 ns agree
     # The model's delay on its ramps widens its band at HYST 1 by about 1 %
     # at this rate, and by 2 % at four times the rate.
     variable width_rate 5.0         ;# V/s
