@@ -155,7 +155,7 @@ mos nmos MYSIGNN $x 330 N1 out_high hsum VSS $switch_w $switch_l
 mos nmos MYSIGNP [expr {$x + 100}] 330 N2 out_low hsum VSS $switch_w $switch_l
 
 note 5000 460 0.3 "LOCAL INVERTERS OF THE HYSTERESIS LINES, BREAK-BEFORE-MAKE LEVELS FROM OUT"
-note 5000 490 0.25 "out_low is high only below about 0.45 V of OUT (long weak PMOS), out_high only above about 0.6 V at\nthe slow corner and 0.75 V at tt (long weak NMOS, then a plain inverter), so the sign switches never\nconduct together. About 1 um2 of gate on OUT."
+note 5000 490 0.25 "out_low is high only below about 0.45 V of OUT (long weak PMOS), out_high only above about 0.6 V at\nthe slow corner and 0.75 V at tt (long weak NMOS, then a NOR), so the sign switches never conduct together.\nAbout 1 um2 of gate on OUT. Both levels are NORs with hys0_b, so at HYST 0 and during a pass the sign\nswitches stay open whatever OUT does and MYTIE holds hsum at VSS: nothing in the hysteresis moves with OUT."
 set x 5000
 foreach {input output} {HYS0 hys0_b HYS1 hys1_b HYS2 hys2_b} {
     set suffix [string tolower $input]
@@ -163,14 +163,20 @@ foreach {input output} {HYS0 hys0_b HYS1 hys1_b HYS2 hys2_b} {
     mos nmos MIN_$suffix $x 680 $output $input VSS VSS 0.3u 0.13u
     incr x 150
 }
-mos pmos MIP_out_low $x 560 out_low OUT VDD VDD 0.15u 2u
+mos pmos MIP_out_low $x 560 out_low_series OUT VDD VDD 0.15u 2u
+mos pmos MIP_out_low_en $x 440 out_low hys0_b out_low_series VDD 0.5u 0.13u
 mos nmos MIN_out_low $x 680 out_low OUT VSS VSS 1u 0.13u
+mos nmos MIN_out_low_en $x 800 out_low hys0_b VSS VSS 0.3u 0.13u
 incr x 150
 mos pmos MIP_out_high_b $x 560 out_high_b OUT VDD VDD 2u 0.13u
 mos nmos MIN_out_high_b $x 680 out_high_b OUT VSS VSS 0.15u 2u
 incr x 150
-mos pmos MIP_out_high $x 560 out_high out_high_b VDD VDD 0.5u 0.13u
+mos pmos MIP_out_high $x 560 out_high_series out_high_b VDD VDD 0.5u 0.13u
+mos pmos MIP_out_high_en $x 440 out_high hys0_b out_high_series VDD 0.5u 0.13u
 mos nmos MIN_out_high $x 680 out_high out_high_b VSS VSS 0.3u 0.13u
+mos nmos MIN_out_high_en $x 800 out_high hys0_b VSS VSS 0.3u 0.13u
+incr x 150
+mos nmos MYTIE $x 680 hsum hys0_b VSS VSS $switch_w $switch_l
 
 note 5000 790 0.3 "ANTENNA DIODES OF THE HYSTERESIS LINES"
 note 5000 820 0.25 "As on the trim lines. OUT needs none: the output inverter's drains are on its net."
