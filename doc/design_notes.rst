@@ -754,3 +754,19 @@ The clean-clone CI run of cdfd9c2 met every new row but two, which gave no value
 - The model bench at fast: the model's ramp at HYST 3 ended with OUT low at the top hold and high at the end. With
   the model's integration step at 100 ns it missed its rising trip point; at 1 to 50 ns it gives the same widths
   (14.15 mV), so the width ramps now run at 10 ns.
+
+Model delay off by a quarter with the levels of OUT
+---------------------------------------------------
+
+The model bench of the same CI run, run again alone at fast with the ramp fix, missed model_delay: the model gave
+124 and 99 ns at tap 0.2 V where the extracted macro gave 166 and 122 ns (-26 and -19 %), and the CI run's tt and
+slow runs were off by -23 to +28 %. The transistors' delays were within 4 % of those on 873a2ab, whose model bench
+at fast gave -1.7 to +5.4 %, but the model's C1, which the bench takes from n2's admittance at the trip point, fell
+from 95 to 57 fF at fast and read 124 fF at tt, tap 0.2 V against 66 fF at tap 0.4 V. At the trip point OUT sits
+at mid-supply, where the levels of OUT turn the sign switches and their gate charge couples into n1 and n2 through a
+loop with the whole gain of the second stage and the inverter, so the small-signal C1 no longer stood for the
+capacitance that n2 slews.
+
+The levels are now NOR gates with hys0_b, and MYTIE holds hsum at VSS while HYS0 is low, so at HYST 0 and during a
+pass nothing in the hysteresis moves with OUT, and the first stage sees fixed loads, as before the hysteresis. On
+the schematic at fast the model bench then gave model_delay -0.43 to +6.07 % and model_width -3.11 to +0.68 %.
