@@ -171,8 +171,10 @@ cell that OUT drives its own crowbar current (see the supply curve). HYST[1:0] a
 units of the trim DAC on the side that holds the present decision. With OUT low they raise the rising trip point
 by k trim steps, and with OUT high they lower the falling trip point by as much, so the width between the two is
 2k steps, centred on the trimmed threshold. The units are copies of the trim units, so the width tracks the trim
-step over process and supply, and grows with temperature as the step does (about 16 % from 27 to 85 C). HYST can
-change at any time, and the logic decodes it without a clock.
+step over process and supply, and grows with temperature as the step does (about 16 % from 27 to 85 C). The
+units are steered by two levels of OUT that never close both sides at once, and at HYST 0 both sides stay open, so
+that the comparator then behaves as one without hysteresis. HYST can change at any time, and the logic decodes it
+without a clock.
 
 Trim procedure
 --------------

@@ -32,7 +32,7 @@ CLK RST_N START LOAD CODE[5:0] TAP[2:0] HYST[1:0] --> trim logic --> SEL[7:0], C
 | luzar_bias | xschem/luzar_bias.sch, layout/luzar_bias.tcl | IBIAS into an NMOS diode, two NMOS copies into the PMOS diodes of vbp and vbp2, dummies as drawn |
 | luzar_ladder | xschem/luzar_ladder.sch, layout/luzar_ladder.tcl | 21 rppd units and two dummy strips, tap transmission gates, CAL and run switches |
 | luzar_comp | xschem/luzar_comp.sch | PMOS pair (ABBA fingers) in its own well, mirror load (ABBA fingers), tail from vbp, second stage with its source from vbp2, dummies as drawn |
-| luzar_trimdac | xschem/luzar_trimdac.sch | 31 NMOS units with dummies on the reference gate, a half unit, bit switches and a sign pair; 8 hysteresis units in groups of 2, 2 and 4 with their switches and a sign pair driven by break-before-make levels of OUT (typed by xschem/luzar_trimdac.tcl) |
+| luzar_trimdac | xschem/luzar_trimdac.sch | 31 NMOS units with dummies on the reference gate, a half unit, bit switches and a sign pair; 8 hysteresis units in groups of 2, 2 and 4 with their switches and a sign pair driven by break-before-make levels of OUT, held open at HYST 0 (typed by xschem/luzar_trimdac.tcl) |
 | luzar_outbuf | xschem/luzar_outbuf.sch, layout/luzar_outbuf.tcl | one long-channel CMOS inverter |
 | luzar_core | netlist/luzar_core.spice, layout/luzar_core.tcl | comparator and trim DAC, drawn in Magic from the kit's device generators |
 | luzar_analog | netlist/luzar_analog.spice, layout/luzar_analog.tcl | bias, ladder, core and inverter, assembled with straps, supply rings and a LEF abstract |
