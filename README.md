@@ -186,7 +186,7 @@ signed off in the same run. Their rows:
 | Configuration | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | luzar_analog | supply_current (project) | at most 12 uA | 7.84 and 9.39 uA | | |
-| luzar_analog | input_leakage (project, stretch), larger of all sixteen logic inputs high and fifteen low | at most 50 nA | 0.46 nA | 0.06 nA | 4.54 nA |
+| luzar_analog | input_leakage (project, stretch), larger of all nineteen logic inputs high and eighteen low | at most 50 nA | 0.46 nA | 0.06 nA | 4.54 nA |
 | luzar_bias | branch_error (project), worst of vbp and vbp2 against IBIAS | within ±5 % | +2.75 % | +0.96 % | +3.93 % |
 | luzar_ladder | tap_error (project), worst tap against VREF x ratio, switch included | at most 1 mV | 0.0033 mV | 0.0001 mV | 0.247 mV |
 | luzar_outbuf | crowbar (project), at the inverter's own trip level | at most 1 uA | 0.39 uA | 0.14 uA | 0.72 uA |
