@@ -168,6 +168,15 @@ foreach {name west east gate} {
 }
 set inverter_y $y
 
+# HSUM TIE
+# Below the lowest switch row, on the inverters' substrate stripe, so that its jumper to hsum stays short and
+# lands within hsum's present track
+set y [expr {$switch_y - 1.8}]
+device MYTIE nmos 0.5 0.3 $switch_x $y
+rect m1 [expr {$switch_x - 1.13}] [expr {$y - 0.15}] [expr {[left MYTIE] - 0.13}] [expr {$y + 0.15}]
+small_gate MYTIE hys0_b
+jumper hsum [ear MYTIE east] $y
+
 # SIGN SWITCHES
 # Right beside n1 and n2, so that their straps to n1 and n2 stay short. They sit below the lowest switch row,
 # where their jumpers west into the bank meet no switch or inverter jumper. The two switches on one source
@@ -209,18 +218,30 @@ proc long_gate {name} {
     return [expr {$y + 0.70}]
 }
 
-# Bottom to top, each with the rise to the next row
+# Bottom to top, each with the rise to the next row. Both levels are NORs with hys0_b. A PMOS of a level
+# leaves its drain (-) to the series node, and its enable above it takes the level's drain on the west contact.
 set levels {
-    MIN_out_high   nmos 0.3  0.13 out_high_b out_high   1.3
-    MIN_out_high_b nmos 0.15 2    OUT        out_high_b 1.6
-    MIN_out_low    nmos 1    0.13 OUT        out_low    1.6
-    MIP_out_low    pmos 0.15 2    OUT        out_low    2.1
-    MIP_out_high_b pmos 2    0.13 OUT        out_high_b 2.1
-    MIP_out_high   pmos 0.5  0.13 out_high_b out_high   0
+    MIN_out_high    nmos 0.3  0.13 out_high_b out_high   1.3
+    MIN_out_high_b  nmos 0.15 2    OUT        out_high_b 1.6
+    MIN_out_low     nmos 1    0.13 OUT        out_low    1.6
+    MIP_out_low     pmos 0.15 2    OUT        -          2.1
+    MIP_out_high_b  pmos 2    0.13 OUT        out_high_b 2.1
+    MIP_out_high    pmos 0.5  0.13 out_high_b -          2.1
+    MIP_out_high_en pmos 0.5  0.13 hys0_b     out_high   2.1
+    MIP_out_low_en  pmos 0.5  0.13 hys0_b     out_low    1.85
+    MIN_out_high_en nmos 0.3  0.13 hys0_b     out_high   1.3
+    MIN_out_low_en  nmos 0.3  0.13 hys0_b     out_low    0
 }
 foreach {name type w l gate drain rise} $levels {
     device $name $type $w $l $level_x $y drain bare source bare
-    rect m1 [expr {$stripe_x + 0.02}] [expr {$y - 0.15}] [expr {[left $name] - 0.13}] [expr {$y + 0.15}]
+    if {[string match MIP_*_en $name]} {
+        jumper $drain [ear $name west] $y
+    } else {
+        rect m1 [expr {$stripe_x + 0.02}] [expr {$y - 0.15}] [expr {[left $name] - 0.13}] [expr {$y + 0.15}]
+        if {$drain ne "-"} {
+            jumper $drain [ear $name east] $y
+        }
+    }
     if {$gate ne "OUT"} {
         small_gate $name $gate
     } elseif {$w < 0.3} {
@@ -228,16 +249,31 @@ foreach {name type w l gate drain rise} $levels {
     } else {
         out_gate [gate_y $name]
     }
-    jumper $drain [ear $name east] $y
     set y [expr {$y + $rise}]
 }
 
-# NMOS sources on a substrate tie stripe, PMOS sources on a well tie stripe
+# Series nodes on Metal1 east of the column. The riser keeps 0.25 um from the kit's contact Metal1 (M1.b).
+foreach {lower upper} {MIP_out_low MIP_out_low_en MIP_out_high MIP_out_high_en} {
+    set x [expr {[right $lower] + 0.55}]
+    rect m1 [expr {[right $lower] + 0.13}] [expr {[row_y $lower] - 0.15}] $x [expr {[row_y $lower] + 0.15}]
+    strap m1 $x [row_y $lower] $x [row_y $upper]
+    rect m1 [expr {[right $upper] + 0.13}] [expr {[row_y $upper] - 0.15}] $x [expr {[row_y $upper] + 0.15}]
+}
+
+# NMOS sources on substrate tie stripes below and above the well, PMOS sources on a well tie stripe
 set well_y [expr {[row_y MIN_out_low] + 0.95}]
-set well_top [expr {[row_y MIP_out_high] + 1.2}]
+set well_top [expr {[row_y MIP_out_low_en] + 1.2}]
 tie p $stripe_x 0.35 [expr {$stripe_x + 0.3}] [expr {[row_y MIN_out_low] + 0.5}]
 rect nwell [expr {$stripe_x - 0.3}] $well_y [expr {$level_x + 2.95}] $well_top
 tie n $stripe_x [expr {$well_y + 0.35}] [expr {$stripe_x + 0.3}] [expr {$well_top - 0.4}]
+tie p $stripe_x [expr {$well_top + 0.45}] [expr {$stripe_x + 0.3}] [expr {[row_y MIN_out_low_en] + 0.5}]
+
+# The upper stripe takes VSS from the lower one on Metal1 west of the well
+set spine_x [expr {$stripe_x - 0.6}]
+strap m1 $spine_x [row_y MIN_out_low] $spine_x [row_y MIN_out_low_en]
+foreach name {MIN_out_low MIN_out_low_en} {
+    rect m1 $spine_x [expr {[row_y $name] - 0.15}] [expr {$stripe_x + 0.28}] [expr {[row_y $name] + 0.15}]
+}
 
 # The well takes VDD from the switch column's rail, above the third switch row and between the jumpers
 # of MIP_out_high_b and MIP_out_high
