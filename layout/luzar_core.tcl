@@ -218,8 +218,9 @@ proc long_gate {name} {
     return [expr {$y + 0.70}]
 }
 
-# Bottom to top, each with the rise to the next row. Both levels are NORs with hys0_b. A PMOS of a level
-# leaves its drain (-) to the series node, and its enable above it takes the level's drain on the west contact.
+# Bottom to top, each with the rise to the next row. Both levels are NORs with hys0_b. The enables sit above the
+# rows on OUT, so OUT's track keeps its length. A level's PMOS leaves its drain (-) to the series node, and the
+# enable above it is turned round, with the level on its west contact.
 set levels {
     MIN_out_high    nmos 0.3  0.13 out_high_b out_high   1.3
     MIN_out_high_b  nmos 0.15 2    OUT        out_high_b 1.6
