@@ -770,3 +770,13 @@ capacitance that n2 slews.
 The levels are now NOR gates with hys0_b, and MYTIE holds hsum at VSS while HYS0 is low, so at HYST 0 and during a
 pass nothing in the hysteresis moves with OUT, and the first stage sees fixed loads, as before the hysteresis. On
 the schematic at fast the model bench then gave model_delay -0.43 to +6.07 % and model_width -3.11 to +0.68 %.
+
+On the extracted macro the gating did not close the gap. The model bench at fast gave 123.8, 98.9, 126.2 and
+139.9 ns against 155.7, 121.9, 157.6 and 179.8 ns from the transistors (-22.2 to -18.8 %), with C1 at 56.9 fF
+against 74.5 fF on the schematic, where the same bench meets the row. The gating took 17 ns off the transistors'
+rising delay at slow, tap 0.4 V (182.7 ns against 199.9 ns). The model's C1 and the delays of the shorter n1 and
+n2 of this layout disagree, and the row model_delay stays in signoff/pending until the model bench takes C1 in a
+way that holds for the drawn core. This is the first recorded attempt.
+
+The first draw of the gated levels failed M1.b twice: the Metal1 riser of out_high_series ran 0.17 um from the
+Metal1 of a kit contact. The riser now runs 0.15 um further east.
