@@ -8,7 +8,8 @@ transistor runs, which changed the bias architecture and was reviewed the same w
 review of the plan for the layout, the model and the logic flow, and D1 to D6 are the layout decisions of the drawn
 core that a reviewer would question. M1 to M4 came from the review of the plan for the rest of the drawn macro and
 the two modes; a case whose cover comes with a mode not yet built is marked open. P1 and P2 came from the kit's
-antenna deck run on the drawn macro of 0d248b5 and from a reading of its LEF. Severity is fatal (the macro misses its main figure), serious (a binding row
+antenna deck run on the drawn macro of 0d248b5 and from a reading of its LEF, and H1 from the first transistor runs
+of the hysteresis mode. Severity is fatal (the macro misses its main figure), serious (a binding row
 fails or has no margin at some corner) or minor. Rows of the sign-off configuration are named as in
 ``signoff/luzar.limits.toml`` and ``signoff/luzar.toml``; a row that still stands in ``signoff/pending`` is marked
 open.
@@ -258,3 +259,14 @@ open.
        so that Magic writes them into the LEF. No layer may cross the macro.
      - The LEF check of ``signoff/luzar_analog.toml`` and the test of ``tests/lef.test`` that reads the
        obstruction layers of the built LEF.
+   * - H1
+     - The hysteresis sign pair joins n1 and n2. Driven by OUT and its complement, both sign switches conduct
+       while OUT passes mid-supply, so n2 is tied to n1 through hsum, which closes a negative loop that holds OUT
+       between its rails at HYST 0 and spoils the trim pass's decisions and the offset sweeps.
+     - serious
+     - The sign switches are driven by two levels of OUT with skewed thresholds, so they are never closed
+       together, and both levels are gated by HYS0, so at HYST 0 and during a pass both switches stay open and hsum
+       is held at VSS.
+     - Rows ``offset_trimmed``, ``trim_code`` and ``gain`` at HYST 0, ``hysteresis_width`` and
+       ``delay_hysteresis`` at HYST 1 to 3, and the planted fault ``hyst_sign_fault``, on the extracted macro in
+       each CI run.
