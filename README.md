@@ -232,18 +232,22 @@ The real-number model `model/luzar_comp.sv` follows the circuit's equations: the
 transconductance into n2 with its capacitance, the mirror pole and M4's gate-drain coupling below saturation, n2's
 own low and high levels with a knee on each side (the high one follows the common source, so it moves with the
 tap), the second stage as -gm6 (v(n2) - n2_trip) into the o2 capacitance, limited by M7's current and the rails,
-the inverter's trip level and delay, the offset, and the trim correction sign x (magnitude - HALF/2) x step. The
+the inverter's trip level and delay, the offset, the trim correction sign x (magnitude - HALF/2) x step, and the
+hysteresis, k units of its own step on the side that OUT holds. The
 model bench (`tester/luzar_model.tcl`) takes every parameter at its own corner and at taps 0.2 and 0.4 V from
 operating-point, small-signal and held-input runs of the extracted macro, runs bench/delay.sp on the transistors,
-then the model in Icarus with the same stimulus, and prints both delays and their difference. Nothing is carried
-from one run to the next.
+then the model in Icarus with the same stimulus, and prints both delays and their difference. It also sweeps the
+transistors up and down at HYST 1 to 3, fits the model's hysteresis step to their widths, and ramps the model
+slowly through both trip points at each setting, for row model_width. Nothing is carried from one run to the next.
 
 The logic bench (`tester/luzar_logic.tcl`, `tests/logic/luzar_trim_model_tb.sv`) runs rtl/luzar_trim.sv against
 the model in Icarus. It sets the model's offset for each pass: 19 rounding cases, 24 seeded offsets over the
 whole range, one offset within a tenth of a step of each of the 64 half steps, 16 about the major carry and 8
 past the range. A pass must end at the code of least offset, or one code off within a tenth of a step of a half
 step. It also runs START, LOAD and TAP changes during a pass, a reset in the middle of a pass, and a code loaded
-after reset with TAP moved afterwards, and the reset test, which counts unknown outputs.
+after reset with TAP moved afterwards, HYST changed before, during and after passes (HYS must stay low at every
+clock with CAL high, follow HYST again from DONE, and a pass at HYST 3 must end at the code of a pass at HYST 0),
+and the reset test, which counts unknown outputs.
 
 `flow/run.tcl` takes the trim logic through the kit's stock OpenROAD flow (FLOW_HOME, platform ihp-sg13g2) with
 `flow/config.mk` and its own constraints `flow/luzar_trim.sdc` (CLK at 10 MHz, 20 ns input and output delays, 5 %
@@ -263,8 +267,10 @@ The planted faults, each a patch in `tests/faults/` that sign-off applies to a c
 | mirror_length | mirror load at L 1.2 um in place of 12 um, in the schematic and the layout script | gain (58.6 dB at fast in the CI run) |
 | logic_fault | HALF never asserted in rtl/luzar_trim.sv | logic_bench |
 | model_fault | bias copy into the vbp diode at L 64 um in place of 16 um, in the schematic and the layout script | model_tpd (474 ns at slow in the CI run) |
+| hyst_sign_fault | the hysteresis sign pair's gates swapped, so the units oppose the decision, in the schematic and the layout script | hysteresis_width (@CI:hyst_fault@) |
 | pair_well_vdd (luzar_core.toml) | the pair's well drawn into the tail's well, which shorts cs to VDD | lvs |
 | inputs_swapped (luzar_analog.toml) | the ladder's inp and tap straps landed on each other's core track | lvs |
+| trim_diode_missing (luzar_analog.toml) | the antenna diode of TRIM3 left out of the schematic and the layout | antenna (3 gates of the TRIM3 line over Ant.b) |
 
 Runs too long for CI use the model and are make targets whose results are kept in
 [doc/model_records.rst](doc/model_records.rst): `make record-trim` (a trim pass over 10,000 model dies at each
