@@ -10,11 +10,12 @@ The comparator is a continuous-time, two-stage open-loop design with a CMOS outp
 trimmed once in production at 27 C by an on-chip successive-approximation pass with both inputs on the selected
 tap. The 6-bit signed code is kept in the trim register and can be read out and loaded again after a reset.
 A hysteresis of about 3, 6 or 12 mV, centred on the trimmed threshold, can be selected with HYST[1:0].
-The main figures of the sign-off run (CI runs of commits e739ba7 and 65186a5, extracted macro) are:
+The main figures of the sign-off run (CI run of commit b7d9990, extracted macro) are:
 
-- Offset after trim at 27 C: -0.39 to +0.39 mV over the three corners (extracted macro, mismatch samples).
-- Delay at 10 mV of overdrive: 207.6 ns at worst.
-- Supply current, ladder included: 7.84 uA with OUT low, 9.39 uA with OUT high (typical corner).
+- Offset after trim at 27 C: -0.36 to +0.31 mV over the three corners (extracted macro, mismatch samples).
+- Delay at 10 mV of overdrive: 187.3 ns at worst.
+- Supply current, ladder included: 7.99 uA with OUT low, 9.54 uA with OUT high (typical corner).
+- Hysteresis width against 2k trim steps: -2.4 to +2.6 % at HYST 1 to 3 over the three corners.
 - Trim pass of 50 clocks, about 50 us at the 1 MHz trim clock.
 
 Block diagram
@@ -248,8 +249,8 @@ extracted layout of the whole analog macro luzar_analog (Magic, capacitance only
 included), and the kit cells around it are extracted from the kit's own layouts. The Source column names the run as
 follows:
 
-- CI: the sign-off run ``signoff run signoff/luzar.toml`` of the clean clone of commit e739ba7, and the CI run of
-  65186a5 with the antenna diodes, which gave the same figures (those of the README).
+- CI: the sign-off run ``signoff run signoff/luzar.toml`` in ``.ci/run`` of a clean clone of commit b7d9990, with
+  the hysteresis (those of the README). Rows from DS were run before the hysteresis was added.
 - DS: ``make datasheet-runs`` on commit 8601609 (configuration ``build/datasheet/luzar_datasheet.toml``, written by
   ``tools/datasheet.tcl``), outside CI.
 - RL: the ladder part of ``make datasheet-runs`` on commit 7210590 (configuration
@@ -296,11 +297,11 @@ follows:
      - DS, 30 samples per corner; CI at tt
    * - Input offset after trim
      - pass and measurement at 27 C, taps 0.2 and 0.4 V
-     - -0.39
-     - sigma 0.22
-     - +0.39
+     - -0.36
+     -
+     - +0.31
      - mV
-     - DS and CI, 10 samples per corner and tap
+     - CI, 10 samples per corner and tap
    * - Input offset after trim, at 0 and 85 C
      - code found at 27 C, tap 0.2 V
      - -0.71
@@ -335,10 +336,10 @@ follows:
      - 0
      - 0
      - LSB
-     - CI row trim_code (one run of 24 at -1)
+     - CI row trim_code (0 in all 24 runs)
    * - DC gain
      - taps 0.2 and 0.4 V, at the trip point
-     - 66.98
+     - 66.93
      -
      -
      - dB
@@ -347,7 +348,7 @@ follows:
      - both edges, taps 0.2 and 0.4 V
      -
      -
-     - 207.6
+     - 187.3
      - ns
      - CI row delay (slow, 0.4 V)
    * - Delay, 10 mV past the trip point
@@ -387,23 +388,23 @@ follows:
      - HD
    * - Hysteresis width against 2k trim steps
      - HYST 1 to 3, taps 0.2 and 0.4 V, step of the same corner
-     - @CI:hysteresis_width:min@
+     - -2.45
      -
-     - @CI:hysteresis_width:max@
+     - +2.57
      - %
      - CI row hysteresis_width
    * - Centre of the trip points after trim
      - HYST 3, pass and measurement at 27 C, tap 0.2 V, slow and fast
-     - @CI:hysteresis_centre:min@
+     - -0.26
      -
-     - @CI:hysteresis_centre:max@
+     - +0.36
      - mV
      - CI row hysteresis_centre, 10 samples per corner
    * - Delay at HYST 3, 10 mV past each trip point
      - both edges, taps 0.2 and 0.4 V
      -
      -
-     - @CI:delay_hysteresis:max@
+     - 286.6
      - ns
      - CI row delay_hysteresis
    * - Supply current, OUT low
@@ -412,35 +413,35 @@ follows:
      - 7.86
      -
      - uA
-     - DS (supply sweep), CI row supply_current 7.84
+     - DS (supply sweep), CI row supply_current 7.99
    * - Supply current, OUT high
      - as above
      -
      - 9.39
      - 10.49
      - uA
-     - DS, CI row supply_current; Max from X (worse state, ff, 1.32 V, 0 C)
+     - DS, CI row supply_current 9.54; Max from X (worse state, ff, 1.32 V, 0 C)
    * - Supply current at the trip point
      - VIN held at the trip point, tt
      -
-     - 9.78
+     - 11.68
      -
      - uA
-     - DS and CI (idd_trip_ua)
+     - CI (idd_trip_ua); 9.78 in DS, before the hysteresis
    * - Current of the load cell at the trip point
      - one sg13g2_inv_1 on OUT, tt
      -
-     - 13.04
+     - 12.47
      -
      - uA
-     - DS and CI (load_trip_ua)
+     - CI (load_trip_ua); 13.04 in DS
    * - Logic input leakage
      - larger of all nineteen logic inputs high and eighteen low, each corner
-     - @CI:input_leakage:slow@
-     - @CI:input_leakage:tt@
-     - @CI:input_leakage:fast@
+     - 0.07
+     - 0.67
+     - 6.51
      - nA
-     - CI row input_leakage of ``luzar_analog.toml``
+     - CI row input_leakage of ``luzar_analog.toml``, CI run of cdfd9c2
    * - CLK during a trim pass
      - slow corner
      -
@@ -450,11 +451,11 @@ follows:
      - DS delay bound (5.5 MHz) and clock bench at 4 MHz (8 samples, slow); CI at 1 MHz
    * - Delay of the model less that of the transistors
      - 10 mV about the tap, both edges, taps 0.2 and 0.4 V
-     - -1.74
+     - -22.18
      -
-     - +8.73
+     - +29.54
      - %
-     - CI row model_delay (model against the extracted macro)
+     - CI row model_delay (model against the extracted macro), not met: in signoff/pending
 
 The supply current limit of the specification (12 uA) applies at the typical corner; the crossings' figure is
 given for information.

@@ -740,6 +740,9 @@ mid-supply. Longer weak devices would draw less, but each um of length adds abou
 the output inverter's 0.15 um PMOS must charge, so we keep L of 2 um and give the trip-point figure for
 information.
 
+With the levels gated by HYS0 (below) the out_low branch no longer conducts at HYST 0, and the CI run of b7d9990
+gives 11.68 uA at the trip point, with 12.47 uA in the load inverter.
+
 Hysteresis benches that failed in the first CI run
 --------------------------------------------------
 

@@ -145,40 +145,41 @@ that reaches a gate (TRIM[5:0], HALF, HYS[2:0], SEL[7:0] and CAL) carries a kit 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 65186a5, with the locked limits beside
-it as CI has them. The runs of e739ba7, before the antenna diodes, and of da693a3 gave the same figures, except for
-trim_range_mismatch (22.54 mV at e739ba7), whose samples draw their mismatch in another order now that the
-extracted macro holds the diodes. The run of 4a9604b, whose antenna tool takes its limits from the kit's rule
-values, gave the same figures in 30 min 38 s. For the macro that is `signoff run signoff/luzar.toml` at the corners of the
-locked limits (tt: 1.2 V, 27 C; slow: ss, 1.08 V, 0 C, resistors and capacitors wcs; fast: ff, 1.32 V, 85 C, bcs),
-with its fixed-seed mismatch samples. In every run the whole analog macro is the extracted layout of luzar_analog (Magic,
+Every figure below comes from one run of `.ci/run` on a clean clone of commit b7d9990, with the locked limits beside
+it as CI has them. For the macro that is `signoff run signoff/luzar.toml` at the corners of the locked limits (tt:
+1.2 V, 27 C; slow: ss, 1.08 V, 0 C, resistors and capacitors wcs; fast: ff, 1.32 V, 85 C, bcs), with its
+fixed-seed mismatch samples. In every run the whole analog macro is the extracted layout of luzar_analog (Magic,
 capacitance only, the straps between the leaves included, each unit, finger and dummy its own device with its own
 mismatch draw), and the kit cells around it (the control buffers sg13g2_buf_1 and the load sg13g2_inv_1) are
 extracted from the kit's own layouts. Sign-off prints "Configured netlists" for every bench and no row "on the
-schematic".
+schematic". The rows of the specification run at HYST 0.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| function_typical, function | 0 errors | 0 errors (trim at tap 5, steps of 10 and 3 mV, slow ramps, 0 V and VDD) | tt, slow, fast |
-| offset_untrimmed | within ±16 mV, 3 sigma | -2.27 to +2.87 mV (mean ± 3 sigma) | tt, 30 samples |
+| function_typical, function | 0 errors | 0 errors (trim at tap 5, steps of 10 and 3 mV, slow ramps, 0 V and VDD, then noisy ramps at HYST 3) | tt, slow, fast |
+| offset_untrimmed | within ±16 mV, 3 sigma | -2.63 to +2.56 mV (mean ± 3 sigma) | tt, 30 samples |
 | trim_range | at least 20 mV | 22.86 mV | slow at 27 C |
-| trim_range_mismatch (project) | at least 20 mV, mean less 3 sigma | 22.77 mV | tt, 30 samples |
-| trim_step (project) | at least 0.68 mV | 0.750 mV (0.777 at fast) | slow at 27 C |
-| offset_trimmed | within ±2 mV | -0.39 to +0.39 mV | every corner at 27 C, taps 0.2 and 0.4 V, 10 samples each |
-| offset_trimmed_stretch | within ±0.5 mV (stretch) | -0.39 to +0.39 mV | as above |
-| trim_code | within ±1 LSB | 0 LSB in 23 runs, -1 LSB in one | every corner, 8 samples each |
-| gain | at least 60 dB | 66.98 dB | fast, tap 0.2 V |
-| delay | at most 400 ns | 207.6 ns | slow, tap 0.4 V |
-| delay_mid_tap (project) | at most 400 ns | 191.3 ns | slow, tap 4 (0.314 V) |
-| supply_current | at most 12 uA | 7.84 uA (OUT low), 9.39 uA (OUT high) | tt |
-| settling (project) | at most 10 mV of o2 ripple | 0.0043 mV | fast |
-| model_delay | within ±15 % | -1.74 to +8.73 % | every corner, taps 0.2 and 0.4 V, both edges (model against the extracted macro) |
-| model_tpd (project) | at most 400 ns | 208.4 ns | slow, tap 0.4 V, rising edge (model) |
+| trim_range_mismatch (project) | at least 20 mV, mean less 3 sigma | 22.70 mV | tt, 30 samples |
+| trim_step (project) | at least 0.68 mV | 0.750 mV (0.776 at fast) | slow at 27 C |
+| offset_trimmed | within ±2 mV | -0.36 to +0.31 mV | every corner at 27 C, taps 0.2 and 0.4 V, 10 samples each |
+| offset_trimmed_stretch | within ±0.5 mV (stretch) | -0.36 to +0.31 mV | as above |
+| trim_code | within ±1 LSB | 0 LSB in all 24 runs | every corner, 8 samples each |
+| gain | at least 60 dB | 66.93 dB | fast, tap 0.2 V |
+| delay | at most 400 ns | 187.3 ns | slow, tap 0.4 V |
+| delay_mid_tap (project) | at most 400 ns | 182.4 ns | slow, tap 4 (0.314 V) |
+| supply_current | at most 12 uA | 7.99 uA (OUT low), 9.54 uA (OUT high) | tt |
+| settling (project) | at most 10 mV of o2 ripple | 0.0013 mV | fast |
+| model_delay | within ±15 % | not met: -22.18 to +29.54 %, 9 of 12 outside (in signoff/pending) | every corner, taps 0.2 and 0.4 V, both edges (model against the extracted macro) |
+| model_tpd (project) | at most 400 ns | 206.5 ns | tt, tap 0.2 V, rising edge (model) |
+| model_width (project) | within ±10 % | -3.00 to +1.95 % | every corner, taps 0.2 and 0.4 V, HYST 1 to 3 (model against the extracted macro) |
+| hysteresis_width (project) | within ±25 % of 2k steps | -2.45 to +2.57 % | every corner, taps 0.2 and 0.4 V, HYST 1 to 3 |
+| delay_hysteresis (project) | at most 400 ns | 286.6 ns (rising; falling at most 205.1 ns) | slow, tap 0.4 V, HYST 3 |
+| hysteresis_centre (project) | within ±2 mV | -0.26 to +0.36 mV | slow and fast at 27 C, tap 0.2 V, HYST 3 after a pass, 10 samples each |
 | logic_bench | 0 failures | 0 failures | RTL and model in Icarus |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus |
 | flow_violations | 0 | 0 (13 chip-level density markers left out, see below) | routed trim logic |
-| flow_setup_slack | at least 0 ns | 59.24 ns (slow), 59.69 ns (fast) | 10 MHz, 5 % derate |
-| flow_hold_slack | at least 0 ns | 0.295 ns (slow), 0.125 ns (fast) | as above |
+| flow_setup_slack | at least 0 ns | 59.25 ns (slow), 59.69 ns (fast) | 10 MHz, 5 % derate |
+| flow_hold_slack | at least 0 ns | 0.296 ns (slow), 0.125 ns (fast) | as above |
 
 The drawn cells have their own configurations, each with the kit's DRC, LVS, extraction and the rule script, all
 signed off in the same run. Their rows:
@@ -204,27 +205,29 @@ The antenna row counts the gates and diodes that fail a rule of the kit's antenn
 worst cumulative metal ratio after TopMetal2 as a share of its limit (Ant.e, 20000, for the macro's worst gate, a
 trim inverter at a ratio of 246 with its diode).
 
-signoff/pending is empty: every row of the specification is met, and every row is judged on extracted layout.
+signoff/pending holds one row, model_delay. Since the core was redrawn with the hysteresis and shorter n1 and n2,
+the model's delay is off by -22 to +30 % against the extracted macro, where it meets the row on the schematic
+(-0.4 to +6.1 % at fast), and the C1 that the model bench takes from n2's admittance at the trip point no longer
+stands for what n2 slews (doc/design_notes.rst). Every other row of the specification is met, and every row is
+judged on extracted layout.
 Antenna rules are not run by sign-off, and the project's own row (above) stands in for them. The LEF gives each
 pin's gate and diffusion area for the chip's own antenna check, and obstructs Metal5, TopMetal1 and TopMetal2 over
 the whole macro, so that no top-level line crosses it.
 
-The one search run that ended 1 LSB off (tt, sample 3) decided on a residual 0.016 of a step from the half step:
-code 0 leaves -0.393 mV and code 1 +0.378 mV (step 0.761 mV). Against the CI run of 98f1e2f, with the bias, the
-ladder and the inverter as schematics, the worst delay is 3.6 ns longer (207.6 against 204.0 ns) and the delay at
-tap 4 about 5 ns longer (191.3 against 186 ns). The extraction of the supply bench's macro puts 36.8 fF on the tap line
-and 23.5 fF on inp, the tracks in the core and the ladder included, where the ladder's schematic had estimated 10 and
-5 fF for the routes between the blocks. The offset samples differ because the extracted macro draws its mismatch in
-another order.
+At HYST 3 the rising delay is 263 to 287 ns and the falling one 128 to 205 ns, from a step to 10 mV past each trip
+point. Both trip points then lie some 6 mV from the threshold, so each step starts 16 mV on the far side of it, where
+the rising delay at HYST 0 starts 10 mV away. The width at each setting follows the trim step of its corner, and
+the centre of the two trip points after a pass stays within 0.36 mV of the tap.
 
-At the trip point itself the supply bench gives 9.78 uA for the macro and 13.04 uA more in the kit inverter that OUT
-drives (tt, extracted from its layout). This state lasts only while VIN is within some tens of microvolts of the
+At the trip point itself the supply bench gives 11.68 uA for the macro and 12.47 uA more in the kit inverter that
+OUT drives (tt, extracted from its layout). The macro drew 9.78 uA there before the hysteresis; the difference is
+drawn by the levels of OUT, whose inverters conduct at mid-supply (doc/design_notes.rst). This state lasts only while VIN is within some tens of microvolts of the
 threshold, and it is printed for information.
 
 The corner crossings (fast and hot at low supply, slow and cold at high supply, slow and hot at low supply, fast
 and cold at high supply, and each process with the other extreme of the passives) were run once outside CI with
-`make crossings` on commit 8601609, on the extracted macro. Every row was met there; doc/design_notes.rst has the
-table.
+`make crossings` on commit 8601609, on the extracted macro before the hysteresis was added. Every row was met
+there; doc/design_notes.rst has the table. They were not run again for this macro.
 
 ## Model, trim logic and flow
 
@@ -267,7 +270,7 @@ The planted faults, each a patch in `tests/faults/` that sign-off applies to a c
 | mirror_length | mirror load at L 1.2 um in place of 12 um, in the schematic and the layout script | gain (58.6 dB at fast in the CI run) |
 | logic_fault | HALF never asserted in rtl/luzar_trim.sv | logic_bench |
 | model_fault | bias copy into the vbp diode at L 64 um in place of 16 um, in the schematic and the layout script | model_tpd (474 ns at slow in the CI run) |
-| hyst_sign_fault | the hysteresis sign pair's gates swapped, so the units oppose the decision, in the schematic and the layout script | hysteresis_width (@CI:hyst_fault@) |
+| hyst_sign_fault | the hysteresis sign pair's gates swapped, so the units oppose the decision, in the schematic and the layout script | hysteresis_width (-202.7 to -193.9 % at every corner in the CI run of cdfd9c2) |
 | pair_well_vdd (luzar_core.toml) | the pair's well drawn into the tail's well, which shorts cs to VDD | lvs |
 | inputs_swapped (luzar_analog.toml) | the ladder's inp and tap straps landed on each other's core track | lvs |
 | trim_diode_missing (luzar_analog.toml) | the antenna diode of TRIM3 left out of the schematic and the layout | antenna (3 gates of the TRIM3 line over Ant.b) |
