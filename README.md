@@ -181,22 +181,23 @@ schematic". The rows of the specification run at HYST 0.
 | flow_setup_slack | at least 0 ns | 59.25 ns (slow), 59.69 ns (fast) | 10 MHz, 5 % derate |
 | flow_hold_slack | at least 0 ns | 0.296 ns (slow), 0.125 ns (fast) | as above |
 
-The drawn cells have their own configurations, each with the kit's DRC, LVS, extraction and the rule script, all
-signed off in the same run. Their rows:
+The drawn cells have their own configurations, each with the kit's DRC, LVS, extraction and the rule script. Their
+rows below are those of the CI run of cdfd9c2, whose layout differs from b7d9990 only by the five devices that gate
+the levels of OUT; the bias, ladder and inverter are unchanged:
 
 | Configuration | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| luzar_analog | supply_current (project) | at most 12 uA | 7.84 and 9.39 uA | | |
-| luzar_analog | input_leakage (project, stretch), larger of all nineteen logic inputs high and eighteen low | at most 50 nA | 0.46 nA | 0.06 nA | 4.54 nA |
+| luzar_analog | supply_current (project) | at most 12 uA | 7.99 and 9.54 uA | | |
+| luzar_analog | input_leakage (project, stretch), larger of all nineteen logic inputs high and eighteen low | at most 50 nA | 0.67 nA | 0.07 nA | 6.51 nA |
 | luzar_bias | branch_error (project), worst of vbp and vbp2 against IBIAS | within ±5 % | +2.75 % | +0.96 % | +3.93 % |
 | luzar_ladder | tap_error (project), worst tap against VREF x ratio, switch included | at most 1 mV | 0.0033 mV | 0.0001 mV | 0.247 mV |
 | luzar_outbuf | crowbar (project), at the inverter's own trip level | at most 1 uA | 0.39 uA | 0.14 uA | 0.72 uA |
-| luzar_core | core_gain | at least 60 dB | 68.55 dB | 68.70 dB | 66.98 dB |
+| luzar_core | core_gain | at least 60 dB | | 69.99 dB at most | 66.95 dB |
 
 | Cell | tie_distance (at most 20 um) | wide_spacing | own_devices | antenna | antenna_ratio | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|---|---|
-| luzar_analog | 2.25 um | 0 | 0 | 0 | 1.23 % | 19,875 | 1633 |
-| luzar_core | 1.68 um | 0 | 0 | 0 | 0.67 % | 9492 | 1217 |
+| luzar_analog | 8.93 um | 0 | 0 | 0 | 1.53 % | 24,609 | not taken again |
+| luzar_core | 8.93 um | 0 | 0 | 0 | 2.04 % | 13,216 | not taken again |
 | luzar_ladder | 2.25 um | 0 | 0 | 0 | 0.15 % | 2697 | 165 |
 | luzar_bias | 1.29 um | 0 | 0 | 0 | 0.02 % | 1136 | 78 |
 | luzar_outbuf | 0.80 um | 0 | 0 | 0 | 1.38 % | 28.5 | 3.1 |
