@@ -192,7 +192,7 @@ the levels of OUT; the bias, ladder and inverter are unchanged:
 | luzar_bias | branch_error (project), worst of vbp and vbp2 against IBIAS | within ±5 % | +2.75 % | +0.96 % | +3.93 % |
 | luzar_ladder | tap_error (project), worst tap against VREF x ratio, switch included | at most 1 mV | 0.0033 mV | 0.0001 mV | 0.247 mV |
 | luzar_outbuf | crowbar (project), at the inverter's own trip level | at most 1 uA | 0.39 uA | 0.14 uA | 0.72 uA |
-| luzar_core | core_gain | at least 60 dB | between the two | 69.99 dB (best, tap 0.4 V) | 66.95 dB (worst, tap 0.2 V) |
+| luzar_core | core_gain | at least 60 dB | not listed | 69.99 dB (best, tap 0.4 V) | 66.95 dB (worst, tap 0.2 V) |
 
 | Cell | tie_distance (at most 20 um) | wide_spacing | own_devices | antenna | antenna_ratio | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|---|---|
