@@ -206,7 +206,8 @@ The antenna row counts the gates and diodes that fail a rule of the kit's antenn
 worst cumulative metal ratio after TopMetal2 as a share of its limit (Ant.e, 20000, for the macro's worst gate, a
 trim inverter at a ratio of 246 with its diode).
 
-signoff/pending holds one row, model_delay. Since the core was redrawn with the hysteresis and shorter n1 and n2,
+signoff/pending holds three rows: model_delay, and the planted faults model_fault and hyst_sign_fault, which the
+CI run of b7d9990 did not count as caught (the reasons are in the file). Since the core was redrawn with the hysteresis and shorter n1 and n2,
 the model's delay is off by -22 to +30 % against the extracted macro, where it meets the row on the schematic
 (-0.4 to +6.1 % at fast), and the C1 that the model bench takes from n2's admittance at the trip point no longer
 stands for what n2 slews (doc/design_notes.rst). Every other row of the specification is met, and every row is
