@@ -163,18 +163,19 @@ foreach {input output} {HYS0 hys0_b HYS1 hys1_b HYS2 hys2_b} {
     mos nmos MIN_$suffix $x 680 $output $input VSS VSS 0.3u 0.13u
     incr x 150
 }
-mos pmos MIP_out_low $x 560 out_low_series OUT VDD VDD 0.15u 2u
-mos pmos MIP_out_low_en $x 440 out_low hys0_b out_low_series VDD 0.5u 0.13u
-mos nmos MIN_out_low $x 680 out_low OUT VSS VSS 1u 0.13u
-mos nmos MIN_out_low_en $x 800 out_low hys0_b VSS VSS 0.3u 0.13u
+# NOR of a level and hys0_b: the level's PMOS and NMOS set its threshold, the enable pair is a plain one
+proc level_nor {name x input pw pl nw nl} {
+    mos pmos MIP_$name $x 560 ${name}_series $input VDD VDD $pw $pl
+    mos pmos MIP_${name}_en $x 440 $name hys0_b ${name}_series VDD 0.5u 0.13u
+    mos nmos MIN_$name $x 680 $name $input VSS VSS $nw $nl
+    mos nmos MIN_${name}_en $x 800 $name hys0_b VSS VSS 0.3u 0.13u
+}
+level_nor out_low $x OUT 0.15u 2u 1u 0.13u
 incr x 150
 mos pmos MIP_out_high_b $x 560 out_high_b OUT VDD VDD 2u 0.13u
 mos nmos MIN_out_high_b $x 680 out_high_b OUT VSS VSS 0.15u 2u
 incr x 150
-mos pmos MIP_out_high $x 560 out_high_series out_high_b VDD VDD 0.5u 0.13u
-mos pmos MIP_out_high_en $x 440 out_high hys0_b out_high_series VDD 0.5u 0.13u
-mos nmos MIN_out_high $x 680 out_high out_high_b VSS VSS 0.3u 0.13u
-mos nmos MIN_out_high_en $x 800 out_high hys0_b VSS VSS 0.3u 0.13u
+level_nor out_high $x out_high_b 0.5u 0.13u 0.3u 0.13u
 incr x 150
 mos nmos MYTIE $x 680 hsum hys0_b VSS VSS $switch_w $switch_l
 
