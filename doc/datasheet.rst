@@ -80,7 +80,9 @@ Pins
      - asynchronous reset, active low; clears the code to 0
    * - START
      - in
-     - starts one trim pass when sampled high; ignored while a pass runs
+     - starts one trim pass when sampled high; ignored while a pass runs. START must be low again before the pass
+       ends (within 49 clocks of the clock that sampled it). A START still high at the clock after DONE starts
+       another pass, which clears the code and DONE.
    * - LOAD, CODE[5:0]
      - in
      - loads a stored code on a clock edge with LOAD high; ignored while a pass runs
@@ -167,8 +169,8 @@ restored with LOAD and CODE[5:0], or found by a trim pass. TAP can change at any
 follows it without a clock. OUT follows VIN about the selected threshold with the delays given below.
 
 With HYST at 0 the macro has no hysteresis, so a slow VIN that rests within a fraction of a millivolt of the
-threshold leaves OUT and the output inverter near mid-supply, where the macro draws its trip-point current and the
-cell that OUT drives its own crowbar current (see the supply curve). HYST[1:0] at 1, 2 or 3 switches in 2, 4 or 8
+threshold leaves OUT and the output inverter near mid-supply, where the macro draws up to the peak given under the
+supply curve and the cell that OUT drives its own crowbar current. HYST[1:0] at 1, 2 or 3 switches in 2, 4 or 8
 units of the trim DAC on the side that holds the present decision. With OUT low they raise the rising trip point
 by k trim steps, and with OUT high they lower the falling trip point by as much, so the width between the two is
 2k steps, centred on the trimmed threshold. The units are copies of the trim units, so the width tracks the trim
@@ -181,7 +183,9 @@ Trim procedure
 --------------
 
 The pass is made once at 27 C, with VIN free, TAP set to the threshold that the part will use, and CLK running.
-START sampled high begins the pass and asserts CAL, which puts both comparator inputs on the tap. CAL also switches
+START sampled high begins the pass and asserts CAL, which puts both comparator inputs on the tap. START must be
+low again before the pass ends (within 49 clocks of the clock that sampled it). A START still high at the clock
+after DONE starts another pass, which clears the code and DONE. CAL also switches
 the hysteresis off whatever HYST is, so the pass measures the offset alone, and HYST takes effect again with DONE.
 The logic then
 takes one sign decision and five magnitude decisions, eight clocks each. During the magnitude decisions a half unit
@@ -338,7 +342,7 @@ follows:
      - LSB
      - CI row trim_code (0 in all 24 runs)
    * - DC gain
-     - taps 0.2 and 0.4 V, at the trip point
+     - taps 0.2 and 0.4 V, largest slope of the DC transfer from VIN to o2
      - 66.93
      -
      -
@@ -571,7 +575,9 @@ DC sweep of VIN in steps of 5 uV across the trip point at tt, tap 0.2 V, code 0.
 from VDD, VREF and IBIAS, and the current of the kit inverter that OUT drives is shown apart, on its own supply.
 Bench ``bench/supply_sweep.sp``, run DS, extracted macro with the load cell extracted from the kit's layout. The
 macro draws 7.86 uA 5 mV below the trip point, 9.39 uA 5 mV above it and 9.78 uA at the trip point itself, where
-the load cell adds a spike of 13.05 uA that is only tens of microvolts wide.
+the load cell adds a spike of 13.05 uA that is only tens of microvolts wide. Note that this curve was drawn before
+the hysteresis was added. The macro's current now peaks a few microvolts from the trip point, above the trip-point
+figure of the table (11.68 uA, CI).
 
 Offset over temperature after trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -51,7 +51,7 @@ CLK RST_N START LOAD CODE[5:0] TAP[2:0] HYST[1:0] --> trim logic --> SEL[7:0], C
 | TAP[2:0] | in | threshold 0.2 V + TAP x 28.57 mV; followed whenever no pass runs, held during a pass |
 | HYST[1:0] | in | hysteresis of 0, 2, 4 or 8 trim steps either side of the threshold (about 0, 3, 6 or 12 mV wide); off during a pass |
 | CLK, RST_N | in | trim clock (1 MHz), asynchronous reset to code 0 |
-| START | in | one trim pass of 50 clocks with CAL high until DONE; ignored while a pass runs |
+| START | in | one trim pass of 50 clocks with CAL high until DONE; ignored while a pass runs. START must be low again before the pass ends (within 49 clocks of the clock that sampled it). A START still high at the clock after DONE starts another pass, which clears the code and DONE. |
 | LOAD, CODE[5:0] | in | loads a stored code; ignored while a pass runs |
 | TRIM[5:0], DONE | out | code in use (TRIM5 sign, TRIM4..0 magnitude), end of pass |
 | OUT | out | high while VIN is above the selected threshold |
@@ -164,7 +164,7 @@ schematic". The rows of the specification run at HYST 0.
 | offset_trimmed | within ±2 mV | -0.36 to +0.31 mV | every corner at 27 C, taps 0.2 and 0.4 V, 10 samples each |
 | offset_trimmed_stretch | within ±0.5 mV (stretch) | -0.36 to +0.31 mV | as above |
 | trim_code | within ±1 LSB | 0 LSB in all 24 runs | every corner, 8 samples each |
-| gain | at least 60 dB | 66.93 dB | fast, tap 0.2 V |
+| gain | at least 60 dB | 66.93 dB (largest slope of the DC transfer from VIN to o2) | fast, tap 0.2 V |
 | delay | at most 400 ns | 187.3 ns | slow, tap 0.4 V |
 | delay_mid_tap (project) | at most 400 ns | 182.4 ns | slow, tap 4 (0.314 V) |
 | supply_current | at most 12 uA | 7.99 uA (OUT low), 9.54 uA (OUT high) | tt |
@@ -192,7 +192,7 @@ the levels of OUT; the bias, ladder and inverter are unchanged:
 | luzar_bias | branch_error (project), worst of vbp and vbp2 against IBIAS | within ±5 % | +2.75 % | +0.96 % | +3.93 % |
 | luzar_ladder | tap_error (project), worst tap against VREF x ratio, switch included | at most 1 mV | 0.0033 mV | 0.0001 mV | 0.247 mV |
 | luzar_outbuf | crowbar (project), at the inverter's own trip level | at most 1 uA | 0.39 uA | 0.14 uA | 0.72 uA |
-| luzar_core | core_gain | at least 60 dB | not listed | 69.99 dB (best, tap 0.4 V) | 66.95 dB (worst, tap 0.2 V) |
+| luzar_core | core_gain, largest slope of the DC transfer from the inputs to o2 | at least 60 dB | not listed | 69.99 dB (best, tap 0.4 V) | 66.95 dB (worst, tap 0.2 V) |
 
 | Cell | tie_distance (at most 20 um) | wide_spacing | own_devices | antenna | antenna_ratio | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|---|---|---|
