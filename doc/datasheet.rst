@@ -183,10 +183,10 @@ Trim procedure
 --------------
 
 The pass is made once at 27 C, with VIN free, TAP set to the threshold that the part will use, and CLK running.
-START sampled high begins the pass and asserts CAL, which puts both comparator inputs on the tap. START must be
-low again before the pass ends (within 49 clocks of the clock that sampled it). A START still high at the clock
-after DONE starts another pass, which clears the code and DONE. CAL also switches
+START sampled high begins the pass and asserts CAL, which puts both comparator inputs on the tap. CAL also switches
 the hysteresis off whatever HYST is, so the pass measures the offset alone, and HYST takes effect again with DONE.
+START must be low again before the pass ends (within 49 clocks of the clock that sampled it). A START still high at
+the clock after DONE starts another pass, which clears the code and DONE.
 The logic then
 takes one sign decision and five magnitude decisions, eight clocks each. During the magnitude decisions a half unit
 is steered against the magnitude units, so the pass rounds to the code of least offset instead of truncating.
@@ -577,7 +577,7 @@ Bench ``bench/supply_sweep.sp``, run DS, extracted macro with the load cell extr
 macro draws 7.86 uA 5 mV below the trip point, 9.39 uA 5 mV above it and 9.78 uA at the trip point itself, where
 the load cell adds a spike of 13.05 uA that is only tens of microvolts wide. Note that this curve was drawn before
 the hysteresis was added. The macro's current now peaks a few microvolts from the trip point, above the trip-point
-figure of the table (11.68 uA, CI).
+figure in the table.
 
 Offset over temperature after trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
