@@ -169,7 +169,7 @@ restored with LOAD and CODE[5:0], or found by a trim pass. TAP can change at any
 follows it without a clock. OUT follows VIN about the selected threshold with the delays given below.
 
 With HYST at 0 the macro has no hysteresis, so a slow VIN that rests within a fraction of a millivolt of the
-threshold leaves OUT and the output inverter near mid-supply, where the macro draws up to the peak given under the
+threshold leaves OUT and the output inverter near mid-supply, where the macro draws up to the peak noted under the
 supply curve and the cell that OUT drives its own crowbar current. HYST[1:0] at 1, 2 or 3 switches in 2, 4 or 8
 units of the trim DAC on the side that holds the present decision. With OUT low they raise the rising trip point
 by k trim steps, and with OUT high they lower the falling trip point by as much, so the width between the two is
@@ -185,11 +185,10 @@ Trim procedure
 The pass is made once at 27 C, with VIN free, TAP set to the threshold that the part will use, and CLK running.
 START sampled high begins the pass and asserts CAL, which puts both comparator inputs on the tap. CAL also switches
 the hysteresis off whatever HYST is, so the pass measures the offset alone, and HYST takes effect again with DONE.
-START must be low again before the pass ends (within 49 clocks of the clock that sampled it). A START still high at
-the clock after DONE starts another pass, which clears the code and DONE.
-The logic then
-takes one sign decision and five magnitude decisions, eight clocks each. During the magnitude decisions a half unit
-is steered against the magnitude units, so the pass rounds to the code of least offset instead of truncating.
+The logic then takes one sign decision and five magnitude decisions, eight clocks each. During the magnitude
+decisions a half unit is steered against the magnitude units, so the pass rounds to the code of least offset
+instead of truncating. START must be low again before the pass ends (within 49 clocks of the clock that sampled
+it). A START still high at the clock after DONE starts another pass, which clears the code and DONE.
 
 .. list-table::
    :header-rows: 1
@@ -575,9 +574,9 @@ DC sweep of VIN in steps of 5 uV across the trip point at tt, tap 0.2 V, code 0.
 from VDD, VREF and IBIAS, and the current of the kit inverter that OUT drives is shown apart, on its own supply.
 Bench ``bench/supply_sweep.sp``, run DS, extracted macro with the load cell extracted from the kit's layout. The
 macro draws 7.86 uA 5 mV below the trip point, 9.39 uA 5 mV above it and 9.78 uA at the trip point itself, where
-the load cell adds a spike of 13.05 uA that is only tens of microvolts wide. Note that this curve was drawn before
-the hysteresis was added. The macro's current now peaks a few microvolts from the trip point, above the trip-point
-figure in the table.
+the load cell adds a spike of 13.05 uA that is only tens of microvolts wide. This curve was drawn before the
+hysteresis was added. The macro's current now peaks a few microvolts from the trip point, above the table's supply
+current at the trip point.
 
 Offset over temperature after trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
